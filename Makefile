@@ -1,0 +1,104 @@
+# bexlay: build the tool and the cells into build/, check, refresh views.
+#   make                   the tool and the core cells (GDS, LEF, schematic netlists)
+#   make check CELLS=core  unit tests, own checks, signoff, then signoff/pending
+#   make views             copy built views onto the committed ones (lef/, rules/)
+#   make bench-synth       time of bexlay synth for each built cell
+# The normal build writes to build/ only and never overwrites a committed file.
+
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+KIT := $(PDK_ROOT)/ihp-sg13g2
+export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
+KLAYOUT ?= klayout
+JOBS ?= $(shell nproc)
+
+CELLS ?= core
+CELLS_core := bias ringend
+cell_list = $(if $(CELLS_$(CELLS)),$(CELLS_$(CELLS)),$(CELLS))
+CELL_NAMES := $(call cell_list)
+
+B := build
+BEXLAY := $(B)/cmake/bexlay
+UNIT := $(B)/cmake/unit_tests
+FRAME := frames/tall.json
+RULES := rules/sg13g2.json
+
+GDS := $(CELL_NAMES:%=$(B)/gds/%.gds)
+LEF := $(CELL_NAMES:%=$(B)/lef/%.lef) $(B)/lef/bexlay_tall_site.lef
+SCH := $(CELL_NAMES:%=$(B)/xschem/%.spice)
+
+.PHONY: all tool cells pcells views check unit cli own signoff pending bench-synth clean
+.DELETE_ON_ERROR:
+
+all: tool cells
+
+$(B)/cmake/Makefile: CMakeLists.txt
+	cmake -S . -B $(B)/cmake -DCMAKE_BUILD_TYPE=Release >/dev/null
+
+tool: $(B)/cmake/Makefile
+	cmake --build $(B)/cmake -j $(JOBS)
+
+$(BEXLAY) $(UNIT): tool
+
+cells: $(GDS) $(LEF) $(SCH) $(B)/rules/sg13g2.json
+
+# The rule table as the kit gives it now; signoff's [[rebuilt]] compares it
+# with the committed rules/sg13g2.json, which synth reads.
+$(B)/rules/sg13g2.json: $(BEXLAY)
+	@mkdir -p $(@D)
+	$(BEXLAY) rules --from $(KIT) --out $@
+
+# PCell variants that the cell netlists use, one GDS each.
+$(B)/pcells/.stamp: $(wildcard cells/*.sp) scripts/export_pcells.py
+	@mkdir -p $(@D)
+	$(KLAYOUT) -zz -r scripts/export_pcells.py -rd out=$(B)/pcells -rd netlists="$(wildcard cells/*.sp)" >$(B)/pcells/export.log 2>&1 || { cat $(B)/pcells/export.log; exit 1; }
+	@touch $@
+pcells: $(B)/pcells/.stamp
+
+$(B)/gds/%.gds: cells/%.sp $(RULES) $(FRAME) $(B)/pcells/.stamp $(BEXLAY)
+	@mkdir -p $(@D)
+	$(BEXLAY) synth $< --rules $(RULES) --frame $(FRAME) --pcells $(B)/pcells --out $@
+
+$(B)/lef/%.lef: $(B)/gds/%.gds cells/%.sp $(FRAME) $(BEXLAY)
+	@mkdir -p $(@D)
+	$(BEXLAY) abstract $< --frame $(FRAME) --netlist cells/$*.sp --lef $@
+
+$(B)/lef/bexlay_tall_site.lef: $(FRAME) $(BEXLAY)
+	@mkdir -p $(@D)
+	$(BEXLAY) site --frame $(FRAME) --lef $@
+
+# The LVS reference: the netlist of the hand-drawn xschem schematic.
+$(B)/xschem/%.spice: xschem/%.sch xschem/%.sym scripts/xschem_netlist.sh
+	@mkdir -p $(@D)
+	bash scripts/xschem_netlist.sh $* $(B)/xschem
+
+views: cells
+	cp $(B)/rules/sg13g2.json $(RULES)
+	cp $(B)/lef/*.lef lef/
+
+unit: tool
+	$(UNIT)
+
+cli: tool
+	BEXLAY=$(BEXLAY) bash tests/cli/test_bad_netlists.sh
+
+own: cells
+
+signoff: cells
+	signoff run signoff/bexlay.toml
+
+pending:
+	@echo "signoff/pending (open items):"; awk '!/^[[:space:]]*(#|$$)/' signoff/pending
+
+check: unit cli own
+	$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+bench-synth: $(GDS)
+	@for c in $(CELL_NAMES); do \
+	  TIMEFORMAT="synth $$c %3R s (budget 10 s)"; \
+	  time $(BEXLAY) synth cells/$$c.sp --rules $(RULES) --frame $(FRAME) --pcells $(B)/pcells --out $(B)/bench/$$c.gds || exit 1; \
+	done
+
+clean:
+	rm -rf $(B)

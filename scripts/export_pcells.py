@@ -1,0 +1,126 @@
+# Export the kit PCell variants that the synthesis netlists use, one GDS each.
+#
+#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
+#   klayout -zz -r scripts/export_pcells.py -rd out=build/pcells -rd variants="npn13G2:Nx=1 rppd:w=0.5u,l=2u,b=0"
+#
+# or -rd netlists="cells/a.sp cells/b.sp": every npn13G2, rppd, rsil and cap_cmim
+# line of those netlists is read for its parameters.
+#
+# A variant's file is build/pcells/NAME.gds, with NAME the device followed by
+# its parameters sorted by key, each as _key=value (value as the netlist
+# writes it, SI prefix kept): npn13G2_Nx=1.gds, rppd_b=0_l=2u_w=0.5u.gds.
+# bexlay synth computes the same name and, when the file is missing, prints
+# this command. The GDS top cell is named like the file with '=' dropped and
+# '.' written 'p' (npn13G2_Nx1, rppd_b0_l2u_w0p5u): Magic and netgen read
+# plain cell names only.
+import os
+import re
+import sys
+
+import pya
+
+PCELL_DEVICES = ("npn13G2", "rppd", "rsil", "cap_cmim")
+# Parameters that change the drawing; every other netlist parameter is left to the PCell default.
+DRAWN = {
+    "npn13G2": ("Nx",),
+    "rppd": ("w", "l", "b"),
+    "rsil": ("w", "l", "b"),
+    "cap_cmim": ("w", "l"),
+}
+PCELL_NAME = {"npn13G2": "npn13G2", "rppd": "rppd", "rsil": "rsil", "cap_cmim": "cmim"}
+
+
+def fail(message):
+    sys.stderr.write("export_pcells: " + message + "\n")
+    sys.exit(1)
+
+
+def variant_name(device, params):
+    return device + "".join("_%s=%s" % (k, params[k]) for k in sorted(params))
+
+
+def cell_name(variant):
+    return variant.replace("=", "").replace(".", "p")
+
+
+def variants_from_netlist(path):
+    found = []
+    try:
+        text = open(path).read()
+    except OSError as error:
+        fail("cannot read %s: %s" % (path, error))
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words or not words[0][0] in "XxQqRrCc":
+            continue
+        device = next((w for w in words[1:] if w in PCELL_DEVICES), None)
+        if device is None:
+            continue
+        params = dict(w.split("=", 1) for w in words if "=" in w)
+        missing = [k for k in DRAWN[device] if k not in params]
+        if missing:
+            fail("%s: %s line %d lacks %s" % (path, device, number, ", ".join(missing)))
+        found.append((device, {k: params[k] for k in DRAWN[device]}))
+    return found
+
+
+def variants_from_text(text):
+    found = []
+    for item in text.split():
+        device, _, rest = item.partition(":")
+        if device not in PCELL_DEVICES:
+            fail("unknown PCell device %r" % device)
+        params = dict(p.split("=", 1) for p in rest.split(",") if p)
+        found.append((device, params))
+    return found
+
+
+def export(device, params, out_dir):
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    lib = pya.Library.library_by_name("SG13_dev", "sg13g2")
+    if lib is None:
+        fail("PCell library SG13_dev not found; set KLAYOUT_PATH to the kit's klayout folder")
+    decl = lib.layout().pcell_declaration(PCELL_NAME[device])
+    if decl is None:
+        fail("SG13_dev has no PCell %s" % PCELL_NAME[device])
+    values = {k: (v if k != "Nx" else int(v)) for k, v in params.items()}
+    name = variant_name(device, params)
+    top = layout.create_cell(cell_name(name))
+    pcell = layout.create_cell(PCELL_NAME[device], "SG13_dev", values)
+    if pcell is None:
+        fail("PCell %s refused %r" % (device, params))
+    top.insert(pya.CellInstArray(pcell.cell_index(), pya.Trans()))
+    top.flatten(True)
+    path = os.path.join(out_dir, name + ".gds")
+    opts = pya.SaveLayoutOptions()
+    opts.write_context_info = False
+    layout.write(path, opts)
+    print("export_pcells: wrote %s" % path)
+
+
+def main():
+    out_dir = globals().get("out") or "build/pcells"
+    os.makedirs(out_dir, exist_ok=True)
+    variants = []
+    if globals().get("netlists"):
+        for path in netlists.split():
+            variants += variants_from_netlist(path)
+    if globals().get("variants"):
+        variants += variants_from_text(globals()["variants"])
+    seen = set()
+    for device, params in variants:
+        key = variant_name(device, params)
+        if key not in seen:
+            seen.add(key)
+            export(device, params, out_dir)
+
+
+main()

@@ -1,0 +1,6 @@
+* expect: .include is not allowed: the synthesis netlist must be self-contained
+* line: 3
+.include /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib
+.subckt load VCC Y VEE
+XR1 VCC Y VEE rppd w=0.5u l=2u b=0
+.ends load

@@ -1,0 +1,3 @@
+* expect: no .subckt in the netlist
+* line: 3
+.end

@@ -1,0 +1,152 @@
+# bias: sizing of the tail mirror reference
+
+**Provisional.** This sizing is for the provisional 1.6 V supply and a
+300 uA tail. The headroom study (docs/headroom.md, architecture section 3)
+fixes the supply and the tail current and re-sizes bias from them. The
+figures below are schematic figures, not extracted ones.
+
+## Circuit
+
+rppd R1 from VCC to BIAS (body VEE); sg13_lv_nmos M1 diode-connected
+(drain = gate = BIAS, source = body = VEE). Each CML cell's tail is an
+sg13_lv_nmos with its gate on BIAS, k times M1: same finger width and L,
+k times the fingers. S0, S0_N, S1, S1_N pass through unconnected.
+Schematic: xschem/bias.sch, netlisted by `scripts/xschem_netlist.sh bias
+build/xschem`.
+
+## Chosen sizes
+
+| device | size |
+|---|---|
+| R1 | rppd, w = 0.5 um, l = 6.35 um, b = 0, m = 1 |
+| M1 | sg13_lv_nmos, w = 16 um total (8 fingers of 2.0 um), l = 1 um, ng = 8 |
+| tail | k = 1: w = 16 um, l = 1 um, ng = 8, as M1 |
+
+Why k = 1. R1 is one rppd segment, w = 0.5 um, l at most 10 um, so R1 is at
+most 140 + 260 x 10 / 0.512 = 5.22 kOhm at res_typ. k = 2 needs Iref of
+about 150 uA, so VCC - VGS <= 0.78 V and VGS >= 0.82 V at 1.6 V: only a
+small, high-overdrive M1 gets there. Of the k = 2 candidates tried
+(/tmp/h4/k2.py, R1 trimmed to a 300 uA tail at tt), two fit in l <= 10 um:
+
+| k = 2, M1 | R1 l | VGS tt | itail ss_hot (VDS 0.41 V) | sat_ratio ss_hot | itail ff_cold |
+|---|---|---|---|---|---|
+| l = 1 um, ng = 1 | 7.85 um | 0.946 V | 172.8 uA | 0.880 | 438.1 uA |
+| l = 2 um, ng = 2 | 8.43 um | 0.909 V | 173.4 uA | 0.879 | 434.2 uA |
+| k = 1 (chosen) | 6.35 um | 0.587 V | 213.2 uA | 0.955 | 404.9 uA |
+
+(ff_cold with the drain at 1.76 - 0.2 - 0.876 = 0.684 V.) With k = 2, less of
+VCC lies across R1, so the tail spreads more over corners, and the tail's
+high VGS puts it near its knee at ss_hot. k = 2 would save 150 uA per strip
+and most of the tail's gate (4 um or 8 um of width against 16 um); k = 1 is
+chosen for margin.
+The bias cell draws as much as one tail, 300 uA per strip.
+
+Why l = 1 um, 8 fingers. Candidates, each with R1 trimmed to 300 uA at tt
+(ngspice 45 op decks /tmp/h4/d_*.sp from /tmp/h4/cand2.py, tail drain at
+VCC - 0.2 V - VBE, VBE 0.83 / 0.735 / 0.892 V at 27 / 125 / -40 C):
+
+| l, ng (2 um fingers) | VGS tt | sat_ratio tt | sat_ratio ss_cold (VDS 0.348 V) |
+|---|---|---|---|
+| 0.5 um, 6 | 0.564 V | 0.951 | 0.925 |
+| 1 um, 8 (chosen) | 0.587 V | 0.964 | 0.944 |
+| 1 um, 12 | 0.523 V | 0.959 | 0.936 |
+| 2 um, 12 | 0.615 V | 0.973 | 0.957 |
+| 2 um, 16 | 0.562 V | 0.971 | 0.953 |
+
+More fingers do not raise sat_ratio (it even drops slightly); the loss is
+output conductance, which a longer L cuts. l = 2 um gains 0.9 % of sat_ratio
+for 1.5 times the fingers, each 1 um longer; cmux2_x1 has two tails, so the
+cell width pays twice. l = 1 um, ng = 8 is the compromise. At tt its VGS
+(0.587 V) sits within 17 mV of the tail's VDS (0.57 V), so the 1:1 mirror
+has almost no systematic error (300.0 uA tail against 301.0 uA reference).
+
+## Figures
+
+Bench benches/tail.sp, run as
+`signoff sim signoff/bexlay.toml tail --corner C --schematic` on
+build/xschem/bias.spice. The replica tail's drain is held at
+{vdd} - 1.03 V; a second replica sits 0.2 V higher for sat_ratio.
+
+| figure | tt (1.6 V, 27 C) | ss_hot (1.44 V, 125 C) | tt at 1.44 V | tt at 1.76 V |
+|---|---|---|---|---|
+| itail_ua | 299.97 uA | 213.16 uA | 250.92 uA | 349.23 uA |
+| iref_ua | 301.01 uA | 222.89 uA | 260.45 uA | 341.99 uA |
+| vbias = tail_vgs | 0.5872 V | 0.6049 V | 0.5637 V | 0.6093 V |
+| tail_vds | 0.57 V | 0.41 V | 0.41 V | 0.73 V |
+| sat_ratio (I at VDS / I at VDS + 0.2 V) | 0.9645 | 0.9554 | 0.9541 | 0.9713 |
+| I at VDS + 0.2 V (from sat_ratio) | 311.0 uA | 223.1 uA | 263.0 uA | 359.6 uA |
+
+The last two columns come from `--corner tt --at vdd=1.44,1.76`.
+
+The bench holds the tail drain at {vdd} - 1.03 V at every corner. At 125 C,
+VBE is 0.735 V, so the real drain is 1.44 - 0.2 - 0.735 = 0.505 V, not
+0.41 V: the bench is pessimistic there.
+
+Cross-check with the chosen sizes in plain ngspice (/tmp/h4/final.py, decks
+/tmp/h4/final_*.sp, not signoff; the bench-drain rows repeat signoff's tt
+and ss_hot figures exactly). "real" puts the drain at VCC - 0.2 V - VBE;
+the last column is the current 0.2 V below that VDS, as a fraction:
+
+| corner | drain | VDS | itail | sat_ratio | I(VDS - 0.2 V) / I |
+|---|---|---|---|---|---|
+| tt | real = bench | 0.570 V | 299.97 uA | 0.9645 | 0.952 |
+| ss_hot | bench | 0.410 V | 213.16 uA | 0.9554 | 0.828 |
+| ss_hot | real | 0.505 V | 218.41 uA | 0.9629 | 0.929 |
+| ss_cold (ss, wcs, 1.44 V, -40 C) | real | 0.348 V | 217.34 uA | 0.9435 | 0.851 |
+| ff_cold (ff, bcs, 1.76 V, -40 C) | real | 0.684 V | 404.88 uA | 0.9677 | 0.959 |
+
+ss_cold and ff_cold are not in signoff/bexlay.toml yet; these are their
+only figures. At ss_hot with the bench's drain, 0.2 V less VDS (0.21 V)
+costs 17 % of the current: the tail is saturated at 0.41 V, but not by much.
+
+lv device rating: the kit's cornerMOSlv.lib gives 1.5 V maximum VDS. Here
+VGS is 0.56 V to 0.61 V and tail VDS 0.35 V to 0.73 V, far below it.
+
+## Hand calculation: R1 and Iref
+
+The rppd model (resistors_mod.lib, `.subckt rppd`) at res_typ:
+rsh_rppd = 260 Ohm/sq, weff = w + 6 nm, and the r3_cmc model adds
+xw = 6 nm more, so the body is 260 x l / (w + 12 nm); each end adds
+rz = 35e-6 / w = 70 Ohm.
+
+    R1 = 2 x 70 + 260 x 6.35 / 0.512 = 140 + 3225 = 3365 Ohm
+    Iref = (VCC - VGS) / R1 = (1.6 - 0.587) / 3365 = 301.0 uA
+
+Simulated (tail bench, tt): (1.6 - 0.58718) / 301.01 uA = 3364.7 Ohm. The
+hand figure agrees to 0.01 %. Dropping the xw term (the xschem symbol's
+R= label uses w + 6 nm) gives 3403 Ohm, 1.1 % high; dropping the end
+resistance gives 3302 Ohm, 1.9 % low.
+
+At ss_hot (res_wcs: rsh_rppd = 286 Ohm/sq; tc1 = 170e-6/K, tc2 = 0.4e-6/K2
+on the body, tc1rc = -950e-6/K on the ends, 98 K above 27 C):
+
+    body = 286 x 6.35 / 0.512 x (1 + 0.0167 + 0.0038) = 3620 Ohm
+    ends = 140 x (1 - 0.093) = 127 Ohm
+    R1 = 3747 Ohm; Iref = (1.44 - 0.605) / 3747 = 222.9 uA
+
+Simulated: 222.89 uA.
+
+A separate deck (/tmp/h4/rcheck.sp, rppd alone, 1 V, res_typ) gives
+3186.97 Ohm at l = 6 um against 140 + 260 x 6 / 0.512 = 3186.9 Ohm.
+
+## What the figures say for the headroom study
+
+- The tail current follows (VCC - VGS) / R1: -29 % at ss_hot, +16 % for
+  +10 % supply at tt, +35 % at ff_cold. A resistor-fed mirror does not hold
+  the tail current against supply; what holds is the swing if the load
+  resistors are rppd too (swing tracks RL / R1). The study decides whether
+  that is enough (design review L5).
+- In saturation the tail still loses 3 % to 6 % of its current per
+  0.2 V less VDS (output conductance); more headroom does not cut that, a
+  longer L does (l = 2 um: 2.7 % at tt).
+- Re-sizing for another supply or tail current: R1 = (VCC - VGS) / Iref,
+  l = (R1 - 140) x 0.512 / 260 um; l at most 10 um.
+
+## What was run and what was not
+
+Run: ngspice 45 op decks in /tmp/h4 (cand2.py, k2.py, final.py, rcheck.sp);
+`scripts/xschem_netlist.sh bias build/xschem`; the tail bench under
+`signoff sim ... --schematic` at tt, ss_hot and tt with
+`--at vdd=1.44,1.76`. Not run: layout, extraction, mismatch (samples),
+transient or start-up, signoff's full `run`, and the corners ss_cold and
+ff_cold, which are not in signoff/bexlay.toml yet.
