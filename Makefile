@@ -41,7 +41,7 @@ tool: $(B)/cmake/Makefile
 
 $(BEXLAY) $(UNIT): tool
 
-cells: $(GDS) $(LEF) $(SCH) $(B)/rules/sg13g2.json
+cells: $(GDS) $(LEF) $(SCH) $(B)/rules/sg13g2.json $(B)/lib/.stamp
 
 # The rule table as the kit gives it now; signoff's [[rebuilt]] compares it
 # with the committed rules/sg13g2.json, which synth reads.
@@ -73,9 +73,21 @@ $(B)/xschem/%.spice: xschem/%.sch xschem/%.sym scripts/xschem_netlist.sh
 	@mkdir -p $(@D)
 	bash scripts/xschem_netlist.sh $* $(B)/xschem
 
+# Wiring capacitance per pin from signoff's own extraction, for the Liberty.
+$(B)/extracted/.stamp: $(GDS) $(LEF) $(SCH) signoff/bexlay.toml
+	@mkdir -p $(@D)
+	signoff extract signoff/bexlay.toml $(CELL_NAMES)
+	@touch $@
+
+# Function-only Liberty, one file per signoff corner.
+$(B)/lib/.stamp: $(B)/extracted/.stamp scripts/function_lib.py $(wildcard cells/*.sp)
+	python3 scripts/function_lib.py --config signoff/bexlay.toml --out-dir $(B)/lib
+	@touch $@
+
 views: cells
 	cp $(B)/rules/sg13g2.json $(RULES)
 	cp $(B)/lef/*.lef lef/
+	cp $(B)/lib/*.lib lib/
 
 unit: tool
 	$(UNIT)

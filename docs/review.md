@@ -1,0 +1,42 @@
+# Review table
+
+Each finding of the plan's design review (the architecture's companion
+document, "Design review of the architecture"), and each case of the second
+review of the plan, with the test or run that covers it and its state.
+States: covered (the named test or run exists and passes), open (listed in
+signoff/pending with its reason), not built yet (the part it concerns does
+not exist yet; listed in signoff/pending).
+
+## Design review
+
+| finding | what | covered by | state |
+|---|---|---|---|
+| O1 | selbuf's emitter follower cannot make Type I | selbuf's logic at ss_cold and the strip's; the headroom sweep | not built yet (plan:cell:selbuf) |
+| O2 | trid_x1's disabled state is not a float | trid_x1 under `signoff sim` and `--only logic` before layout; the two-driver bus bench | not built yet (plan:cell:trid_x1, plan:bench:bus) |
+| O3 | energy of a constant-current cell | Liberty energy by signoff's own definition on the same netlist | not built yet: today's Liberty is function-only (plan:liberty:tables) |
+| O4 | rebuilt views written onto their committed paths | the Makefile writes build/ only; `make views` copies; signoff `[[rebuilt]]` compares lef/, lib/ and rules/sg13g2.json with build/ | covered: signoff's rebuilt check in `make check` |
+| O5 | kpex netlist names | kpex used as `extracted` only if it matches ports and names | not built yet (plan:measure) |
+| L1 | supply derived from one cell; lv NMOS ratings | bias's tail bench rows tail_vgs and tail_vds (at most 1.65 V, the highest supply the kit's own lv cells are characterised at); the headroom study over every cell on the strip's rails | open: rows met at today's corners (signoff spec); the study is plan:study:headroom |
+| L2 | the rule reader rejects the kit's own table | unit tests of `bexlay rules` on the kit: Cnt_c_sram (6 nm, off grid, kept), Act_d (122000 nm2), Mn_d (144000 nm2, an area), LBE_h (text, not applicable) | covered: tests/unit/test_rules.cpp |
+| L3 | the rule probe is one-sided and misses most of the table | maximal-deck rules read with their deck lines (NW_a, Gat_c, pSD_c, M1_c1, V1_c1 unit tests; M2.c1 and M3.c1 kept with their inline values); the two-sided probe | reader covered (tests/unit/test_rules.cpp); probe not built yet (plan:check:probe) |
+| L4 | cmux2_stk at its own supply | its own configuration, signoff/bexlay_stk.toml | not built yet (plan:cell:cmux2_stk) |
+| L5 | no high corner | ff_cold in the configuration | open: added with the headroom study (plan:corners:ff_cold); ff_wcs_cold (+10 %, -40 C) runs now |
+| L6 | one select per row | four select tracks and BIAS in the frame (frames/tall.json); strips placed by script | frame covered (docs/frame.md, every cell carries the five tracks, signoff abutment); placement not built yet (plan:block:strip) |
+| L7 | the spacing fault depends on a drawn limit | the loosened-spacing patch names an entry drawn at its limit | not built yet (plan:fault:loosen_spacing) |
+| B1 | CI time | the budget table; 3 x 3 Liberty grids | open: CI time measured on each run (.ci/run prints it) |
+| B2 | order of work | every cell lands with function-only Liberty and Verilog: bias and ringend do (lib/, verilog/) | covered for bias and ringend |
+| B3 | rule probe cost | one generated probe GDS, one run_drc.py | not built yet (plan:check:probe) |
+| B4 | second configuration | one signoff run per configuration | not built yet (plan:cell:cmux2_stk) |
+| B5 | raw file size | benches .save only what they measure | covered for the tail bench (operating point only, no raw file) |
+
+## Second review of the plan
+
+Cases found by reading the plan and the specification. Entered here where
+they held for the plan.
+
+| case | what | state |
+|---|---|---|
+| 1 | An idle tri-state bus floats to VCC and defeats the clamp of a deselected mux input: with every trid_x1 off, no current flows in the shared loads, so both lines sit at VCC, a level no Type II driver makes; a cmux2_x1 fed from it then splits its tail three ways and saturates. Rule for trid_x1 and the bus: an idle bus line sits at a Type II high (the suggested way: clamp collector to the bus loads' Rsh node, Rsh sized for the driver count); the bus bench drives an all-off bus into a deselected cmux2_x1. | not built yet (plan:cell:trid_x1, plan:bench:bus) |
+| 2 | No cell holds the loads that trid_x1 needs: a routed bus of trid_x1 outputs has no path to VCC, and loads inside each driver halve with each driver added. Rule: a core cell `busload` holds one set of bus loads; each bus has exactly one; the two-driver bench and the routed block use it. | not built yet (plan:cell:busload) |
+| 3 | Nothing drives S1/S1_N, so cmux4_x1 cannot be used in a strip: a second selbuf lands on the same abutted S0 tracks. Rule: a selbuf variant `selbuf_s1` drives S1/S1_N and goes in strips that hold cmux4_x1; one such strip is simulated through all four selections. | not built yet (plan:cell:selbuf_s1, plan:cell:cmux4_x1) |
+| 4 | The corner said to bound the largest swing uses low-resistance loads. Simulated with the bias cell, a replica tail and an rppd load (benches/case_corners.sp, docs/corners_case.md): with the resistor-fed bias the resistor corner cancels to first order, and the extremes are 502.4 mV at ff MOS with wcs resistors and 302.6 mV at ss MOS with bcs resistors, 125 C, against 495.0 mV (ff_cold) and 312.6 mV (ss_hot). The gap is 1.5 % and 3.2 %, not the 22 % of a load-independent reference. | fixed: corners ff_wcs_cold and ss_bcs_hot in signoff/bexlay.toml |
