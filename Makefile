@@ -90,10 +90,11 @@ views: cells
 	cp $(B)/lib/*.lib lib/
 
 unit: tool
-	$(UNIT)
+	ctest --test-dir $(B)/cmake --output-on-failure -j $(JOBS)
 
-cli: tool
+cli: tool cells
 	BEXLAY=$(BEXLAY) bash tests/cli/test_bad_netlists.sh
+	BEXLAY=$(BEXLAY) bash tests/cli/test_synth.sh
 
 own: cells
 

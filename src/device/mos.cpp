@@ -116,11 +116,26 @@ MosLayout draw_mos(synth::Drawing& d, const MosSpec& m, const MosRules& r, Coord
     Coord xc = cl + r.cnt_a / 2;
     Coord sx = synth::floor_to(xc - sw / 2, geom::kGrid);
     Rect strip{sx, c0 - r.m1_c1, sx + sw, c0 + span + r.m1_c1};
+    // Metal1 minimum area (M1.d) on a short finger: widen the strip as far as
+    // the neighbouring strips allow (M1.b), then lengthen it downwards.
+    if (strip.area() < r.m1_area_nm2) {
+      Coord widest = pitch - r.m1_b;
+      Coord want = synth::ceil_to((r.m1_area_nm2 + strip.height() - 1) / strip.height(), 2 * geom::kGrid);
+      Coord grow = (std::min(widest, want) - strip.width()) / 2;
+      if (grow > 0) strip = {strip.x0 - grow, strip.y0, strip.x1 + grow, strip.y1};
+      if (strip.area() < r.m1_area_nm2) {
+        Coord more = synth::ceil_to((r.m1_area_nm2 - strip.area() + strip.width() - 1) / strip.width(), geom::kGrid);
+        strip.y0 -= more;
+      }
+    }
     out.columns.push_back({xc, strip, net, src});
   }
   out.bbox = {x0, y0 - r.gat_c, x0 + aw, std::max(ys1, strap.y1)};
   out.bbox.x0 = std::min(out.bbox.x0, strap.x0);
   out.bbox.x1 = std::max(out.bbox.x1, strap.x1);
+  for (const auto& c : out.columns)
+    out.bbox = {std::min(out.bbox.x0, c.metal.x0), std::min(out.bbox.y0, c.metal.y0),
+                std::max(out.bbox.x1, c.metal.x1), std::max(out.bbox.y1, c.metal.y1)};
   return out;
 }
 

@@ -1,7 +1,8 @@
 // Multi-finger sg13_lv_nmos drawn by the synthesiser: Activ, GatPoly fingers
-// joined by a poly strap above the Activ, Cont and Metal1 on every
-// source/drain column and on the strap. No implant: an NMOS in SG13G2 is
-// Activ outside pSD and NWell.
+// joined by a poly strap above the Activ, Cont on every source/drain column
+// and on the strap, Metal1 on the strap. The Metal1 strip of each column is
+// returned, not drawn: the caller draws it, a source strip run down into the
+// VEE rail. No implant: an NMOS in SG13G2 is Activ outside pSD and NWell.
 //
 //   strap (GatPoly + Cont + Metal1, net g)        y = top of the device
 //   | |   | |   fingers, pitch L + Cnt_a + 2 Cnt_f

@@ -85,4 +85,20 @@ void route_net(synth::Drawing& d, const ViaRules& r, const NetRoute& n) {
   d.add("Metal2", {n.trunk_x - hw, y0, n.trunk_x + hw, y1}, n.net);
 }
 
+std::string clashes(const synth::Drawing& mine, const synth::Drawing& placed,
+                    const std::map<std::string, Coord>& space) {
+  for (const auto& [layer, limit] : space) {
+    const auto& theirs = placed.on(layer);
+    for (const auto& a : mine.on(layer))
+      for (const auto& b : theirs) {
+        if (!b.net.empty() && b.net == a.net) continue;
+        if (geom::distance(a.r, b.r) < static_cast<double>(limit) || a.r.overlaps(b.r) || a.r.touches(b.r)) {
+          return layer + " of " + a.net + " near " + (b.net.empty() ? "a shape" : b.net) + " at (" +
+                 std::to_string(a.r.x0) + "," + std::to_string(a.r.y0) + ")";
+        }
+      }
+  }
+  return "";
+}
+
 }  // namespace bx::route

@@ -3,6 +3,7 @@
 // Metal1 stays with the devices and rails; Metal3 carries the frame's tracks
 // only, reached from a trunk by a Via2.
 #pragma once
+#include <map>
 #include <string>
 #include <vector>
 
@@ -44,5 +45,11 @@ void draw_via2(synth::Drawing& d, const ViaRules& r, Coord x, Coord y, const std
 
 // Draws the trunk, the jogs and the vias of one net.
 void route_net(synth::Drawing& d, const ViaRules& r, const NetRoute& n);
+
+// The first place where a shape of `mine` comes closer than `space[layer]`
+// (Euclidean) to a shape of another net in `placed`, or touches it, as text;
+// "" where there is none. Shapes without a net in `placed` are compared too.
+std::string clashes(const synth::Drawing& mine, const synth::Drawing& placed,
+                    const std::map<std::string, Coord>& space);
 
 }  // namespace bx::route

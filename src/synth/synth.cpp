@@ -216,30 +216,61 @@ Built build(const netlist::Subckt& sc, const rules::Table& rules, const frame::F
     }
   }
 
-  // One trunk per routed net, on the pin grid, nearest to its points.
-  std::set<Coord> used;
+  // One trunk per routed net, on the pin grid. Nets with more points go
+  // first; each takes the free position nearest to its points whose trunk,
+  // jogs and vias keep their spacing to everything of other nets drawn so
+  // far (route::clashes).
   const auto& pins = f.pins;
-  for (auto& [name, n] : nets) {
-    if (rail_nets.count(name)) continue;
-    Coord best = -1, best_cost = 0;
-    for (Coord x = pins.x_offset; x + pins.width / 2 <= W - pins.x_offset + pins.width / 2 && x < W; x += pins.x_pitch) {
-      if (used.count(x)) continue;
+  const std::map<std::string, Coord> space = {{"Metal1", rules.nm("M1_b")}, {"Metal2", rules.nm("Mn_b")},
+                                               {"Metal3", rules.nm("Mn_b")}, {"Via1", rules.nm("V1_b")},
+                                               {"Via2", rules.nm("Vn_b")}};
+  std::vector<route::NetRoute*> order;
+  for (auto& [name, n] : nets)
+    if (!rail_nets.count(name)) order.push_back(&n);
+  // Every access point's Via1 is fixed by its device: draw them all first,
+  // so that no trunk is chosen over another net's via.
+  for (auto* np : order)
+    for (auto& p : np->points)
+      if (p.on_metal1) {
+        route::draw_via1(d, vr, p.x, p.y, np->net);
+        p.on_metal1 = false;
+      }
+  std::stable_sort(order.begin(), order.end(),
+                   [](const route::NetRoute* a, const route::NetRoute* b) { return a->points.size() > b->points.size(); });
+  for (auto* np : order) {
+    auto& n = *np;
+    const std::string& name = n.net;
+    if (const auto* tr = f.track(name)) n.via2_at_y.push_back(tr->y_center);
+    const bool pin = !f.track(name) && ports.count(name);
+    if (pin) n.reach.push_back({pins.y_min, pins.y_max});
+    std::vector<std::pair<Coord, Coord>> candidates;  // (cost, x)
+    for (Coord x = pins.x_offset; x + pins.width / 2 <= W; x += pins.x_pitch) {
       Coord cost = 0;
       for (const auto& p : n.points) cost += std::llabs(p.x - x);
-      if (best < 0 || cost < best_cost) { best = x; best_cost = cost; }
+      candidates.push_back({cost, x});
     }
-    if (best < 0) fail(sc.name + ": no free Metal2 trunk position for net " + name);
-    used.insert(best);
-    n.trunk_x = best;
-    if (const auto* tr = f.track(name)) {
-      n.via2_at_y.push_back(tr->y_center);
-    } else if (ports.count(name)) {
-      n.reach.push_back({pins.y_min, pins.y_max});
-      Rect pin{best - pins.width / 2, pins.y_min, best + pins.width / 2, pins.y_max};
-      d.add(pins.layer + ".pin", pin, name);
-      d.label(pins.layer, name, {best, (pins.y_min + pins.y_max) / 2});
+    std::sort(candidates.begin(), candidates.end());
+    bool routed = false;
+    std::string last;
+    for (const auto& [cost, x] : candidates) {
+      n.trunk_x = x;
+      Drawing mine;
+      route::route_net(mine, vr, n);
+      if (pin) mine.add(pins.layer, {x - pins.width / 2, pins.y_min, x + pins.width / 2, pins.y_max}, name);
+      auto clash = route::clashes(mine, d, space);
+      if (!clash.empty()) {
+        last = clash;
+        continue;
+      }
+      route::route_net(d, vr, n);
+      if (pin) {
+        d.add(pins.layer + ".pin", {x - pins.width / 2, pins.y_min, x + pins.width / 2, pins.y_max}, name);
+        d.label(pins.layer, name, {x, (pins.y_min + pins.y_max) / 2});
+      }
+      routed = true;
+      break;
     }
-    route::route_net(d, vr, n);
+    if (!routed) fail(sc.name + ": no Metal2 trunk position for net " + name + " keeps its spacing (last: " + last + ")");
   }
   // A port that is a frame line needs no route; any other port must have been routed.
   for (const auto& p : sc.ports)

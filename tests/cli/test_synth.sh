@@ -1,0 +1,225 @@
+#!/usr/bin/env bash
+# bexlay synth and abstract from the command line:
+#   - the PCell variant of cells/bias.sp, exported here by scripts/export_pcells.py
+#   - determinism: two runs on bias and on ringend give the same GDS bytes
+#   - a missing PCell variant: the error names export_pcells.py and the file
+#   - a failed run deletes an older output at --out
+#   - tests/cases/synth/*.sp: each must fail with its "* expect:" fragment
+#     (and "FILE:LINE:" when it has a "* line:"), leaving no GDS
+#   - tests/cases/synth_ok/*.sp: each must synthesise (its own checks clean)
+#   - bexlay abstract of the bias GDS gives the committed lef/bias.lef byte for byte
+# Each synth call is timed and printed against the plan's budget of 10 s a
+# core cell; the time never fails a case.
+#
+# Usage: BEXLAY=/path/to/bexlay bash tests/cli/test_synth.sh   (from the repo root)
+# Needs klayout and the kit ($PDK_ROOT, default /opt/pdk). Prints one line per
+# case and a last line "N passed, M failed"; exits 1 if any case failed. A
+# missing binary or klayout fails the cases that need it; nothing is skipped.
+set -u
+
+ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
+BEXLAY=${BEXLAY:-$ROOT/build/cmake/bexlay}
+PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+RULES=rules/sg13g2.json
+FRAME=tall
+BUDGET_S=10
+TIMEFORMAT=%R
+
+TMP=$(mktemp -d "${TMPDIR:-/tmp}/test_synth.XXXXXX") || { echo "cannot make a temporary directory"; echo "0 passed, 1 failed"; exit 1; }
+trap 'rm -rf "$TMP"' EXIT
+
+cd "$ROOT" || { echo "cannot cd to $ROOT"; echo "0 passed, 1 failed"; exit 1; }
+
+passed=0
+failed=0
+pass() { passed=$((passed + 1)); echo "PASS $1"; }
+fail() { failed=$((failed + 1)); echo "FAIL $1: $2"; }
+have_bexlay() { [[ -f $BEXLAY && -x $BEXLAY ]]; }
+no_bexlay() { fail "$1" "bexlay binary not found or not executable: $BEXLAY"; }
+excerpt() { head -c 400 "$1" | tr '\n' ' '; }
+
+# synth NETLIST OUT ERRFILE [PCELLS]: runs bexlay synth, prints its time,
+# returns its exit status. The subshell keeps bash's own crash report off.
+synth() {
+  local netlist=$1 out=$2 err=$3 pcells=${4:-$TMP/pcells} rc t
+  { time { ("$BEXLAY" synth "$netlist" --rules "$RULES" --frame "$FRAME" --pcells "$pcells" --out "$out" \
+      >/dev/null 2>"$err" </dev/null; exit $?) 2>/dev/null; }; } 2>"$TMP/time"
+  rc=$?
+  t=$(tail -n 1 "$TMP/time")
+  echo "time synth $netlist -> $(basename "$out"): $t s (budget $BUDGET_S s a core cell), exit $rc"
+  return $rc
+}
+
+# ---------------------------------------------------------------- PCell export
+VARIANT=rppd_b=0_l=6.35u_w=0.5u
+VARIANT_CELL=rppd_b0_l6p35u_w0p5u
+name="export the bias PCell variant ($VARIANT.gds)"
+if ! command -v klayout >/dev/null 2>&1; then
+  fail "$name" "klayout not on PATH"
+else
+  KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/export_pcells.py \
+    -rd out="$TMP/pcells" -rd netlists="cells/bias.sp" >"$TMP/export.log" 2>&1
+  rc=$?
+  if [[ $rc -ne 0 ]]; then
+    fail "$name" "export_pcells.py exit $rc: $(excerpt "$TMP/export.log")"
+  elif [[ ! -s $TMP/pcells/$VARIANT.gds ]]; then
+    fail "$name" "no $TMP/pcells/$VARIANT.gds: $(excerpt "$TMP/export.log")"
+  elif ! grep -qaF "$VARIANT_CELL" "$TMP/pcells/$VARIANT.gds"; then
+    fail "$name" "$VARIANT.gds holds no cell named $VARIANT_CELL"
+  else
+    pass "$name"
+  fi
+fi
+
+# ---------------------------------------------------------------- determinism
+for cell in bias ringend; do
+  name="synth cells/$cell.sp twice gives the same GDS"
+  if ! have_bexlay; then no_bexlay "$name"; continue; fi
+  mkdir -p "$TMP/$cell"
+  synth "cells/$cell.sp" "$TMP/$cell/a.gds" "$TMP/$cell/a.err"; rc_a=$?
+  synth "cells/$cell.sp" "$TMP/$cell/b.gds" "$TMP/$cell/b.err"; rc_b=$?
+  if [[ $rc_a -ne 0 ]]; then
+    fail "$name" "first run exit $rc_a: $(excerpt "$TMP/$cell/a.err")"
+  elif [[ $rc_b -ne 0 ]]; then
+    fail "$name" "second run exit $rc_b: $(excerpt "$TMP/$cell/b.err")"
+  elif [[ ! -s $TMP/$cell/a.gds || ! -s $TMP/$cell/b.gds ]]; then
+    fail "$name" "exit 0 but a.gds or b.gds is missing or empty"
+  elif ! cmp "$TMP/$cell/a.gds" "$TMP/$cell/b.gds" >"$TMP/cmp" 2>&1; then
+    fail "$name" "$(cat "$TMP/cmp")"
+  else
+    pass "$name"
+  fi
+done
+
+# ---------------------------------------------------------------- abstract
+# bexlay abstract writes the GDS file's name into the LEF's first line
+# ("from bias.gds"), so the GDS of the first run is copied to bias.gds first.
+for cell in bias ringend; do
+  name="abstract of the synthesised $cell equals lef/$cell.lef"
+  if ! have_bexlay; then no_bexlay "$name"; continue; fi
+  if [[ ! -s $TMP/$cell/a.gds ]]; then
+    fail "$name" "no GDS from the synth of cells/$cell.sp"
+    continue
+  fi
+  mkdir -p "$TMP/abstract"
+  cp "$TMP/$cell/a.gds" "$TMP/abstract/$cell.gds"
+  ("$BEXLAY" abstract "$TMP/abstract/$cell.gds" --frame "$FRAME" --netlist "cells/$cell.sp" \
+    --lef "$TMP/abstract/$cell.lef" >/dev/null 2>"$TMP/abstract/$cell.err" </dev/null; exit $?) 2>/dev/null
+  rc=$?
+  if [[ $rc -ne 0 ]]; then
+    fail "$name" "abstract exit $rc: $(excerpt "$TMP/abstract/$cell.err")"
+  elif [[ ! -f lef/$cell.lef ]]; then
+    fail "$name" "no committed lef/$cell.lef"
+  elif ! cmp -s "$TMP/abstract/$cell.lef" "lef/$cell.lef"; then
+    fail "$name" "differs: $(diff "lef/$cell.lef" "$TMP/abstract/$cell.lef" | head -n 12 | tr '\n' ' ')"
+  else
+    pass "$name"
+  fi
+done
+
+# ---------------------------------------------------------------- missing PCell variant
+name="synth with an empty --pcells dir names export_pcells.py and $VARIANT.gds"
+if ! have_bexlay; then
+  no_bexlay "$name"
+else
+  mkdir -p "$TMP/empty_pcells" "$TMP/nopcell"
+  out=$TMP/nopcell/bias.gds
+  synth cells/bias.sp "$out" "$TMP/nopcell/err" "$TMP/empty_pcells"; rc=$?
+  if [[ $rc -eq 0 ]]; then
+    fail "$name" "exit status 0, expected an error"
+  elif [[ $rc -ge 125 ]]; then
+    fail "$name" "exit status $rc (crash, signal or exec failure)"
+  elif ! grep -qF "export_pcells.py" "$TMP/nopcell/err"; then
+    fail "$name" "stderr lacks 'export_pcells.py': $(excerpt "$TMP/nopcell/err")"
+  elif ! grep -qF "$VARIANT.gds" "$TMP/nopcell/err"; then
+    fail "$name" "stderr lacks '$VARIANT.gds': $(excerpt "$TMP/nopcell/err")"
+  elif [[ -e $out || -e $out.tmp ]]; then
+    fail "$name" "output left behind: $(ls "$TMP/nopcell" | tr '\n' ' ')"
+  else
+    pass "$name"
+  fi
+fi
+
+# ---------------------------------------------------------------- older output deleted
+name="a failed synth deletes an older file at --out"
+bad=tests/cases/netlist/bad_value.sp
+if ! have_bexlay; then
+  no_bexlay "$name"
+elif [[ ! -f $bad ]]; then
+  fail "$name" "no case file $bad"
+else
+  mkdir -p "$TMP/old"
+  out=$TMP/old/cell.gds
+  echo "an older GDS of another run" >"$out"
+  synth "$bad" "$out" "$TMP/old/err"; rc=$?
+  if [[ $rc -eq 0 ]]; then
+    fail "$name" "exit status 0 on $bad, expected an error"
+  elif [[ $rc -ge 125 ]]; then
+    fail "$name" "exit status $rc (crash, signal or exec failure)"
+  elif [[ -e $out || -e $out.tmp ]]; then
+    fail "$name" "the older $out is still there"
+  else
+    pass "$name"
+  fi
+fi
+
+# ---------------------------------------------------------------- bad synth inputs
+# Each tests/cases/synth/*.sp starts with "* expect: FRAGMENT" and may have
+# "* line: N" next; synth must fail with "FILE:N:" (or "FILE:") and FRAGMENT
+# on stderr and leave no GDS.
+shopt -s nullglob
+cases=(tests/cases/synth/*.sp)
+[[ ${#cases[@]} -eq 0 ]] && fail "tests/cases/synth" "no case files"
+for c in "${cases[@]}"; do
+  if ! have_bexlay; then no_bexlay "$c"; continue; fi
+  first=$(sed -n '1p' "$c")
+  second=$(sed -n '2p' "$c")
+  if [[ $first != "* expect: "?* ]]; then
+    fail "$c" "first line is not '* expect: <fragment>'"
+    continue
+  fi
+  fragment=${first#"* expect: "}
+  prefix="$c:"
+  if [[ $second == "* line: "* ]]; then
+    prefix="$c:${second#"* line: "}:"
+  fi
+  mkdir -p "$TMP/cases"
+  out=$TMP/cases/out.gds
+  rm -f "$out" "$TMP/cases/err"
+  synth "$c" "$out" "$TMP/cases/err"; rc=$?
+  if [[ $rc -eq 0 ]]; then
+    fail "$c" "exit status 0, expected an error"
+  elif [[ $rc -ge 125 ]]; then
+    fail "$c" "exit status $rc (crash, signal or exec failure)"
+  elif ! grep -qF -- "$prefix" "$TMP/cases/err"; then
+    fail "$c" "stderr lacks '$prefix': $(excerpt "$TMP/cases/err")"
+  elif ! grep -qF -- "$fragment" "$TMP/cases/err"; then
+    fail "$c" "stderr lacks '$fragment': $(excerpt "$TMP/cases/err")"
+  elif [[ -e $out || -e $out.tmp ]]; then
+    fail "$c" "$out left behind"
+  else
+    pass "$c"
+  fi
+done
+
+# ---------------------------------------------------------------- good synth inputs
+# Each tests/cases/synth_ok/*.sp must synthesise: exit 0 and a GDS, which
+# means its own checks (spacing, shorts, enclosures, area, grid) found nothing.
+ok_cases=(tests/cases/synth_ok/*.sp)
+[[ ${#ok_cases[@]} -eq 0 ]] && fail "tests/cases/synth_ok" "no case files"
+for c in "${ok_cases[@]}"; do
+  if ! have_bexlay; then no_bexlay "$c"; continue; fi
+  mkdir -p "$TMP/ok"
+  out=$TMP/ok/$(basename "$c" .sp).gds
+  synth "$c" "$out" "$TMP/ok/err"; rc=$?
+  if [[ $rc -ne 0 ]]; then
+    fail "$c" "exit status $rc: $(excerpt "$TMP/ok/err")"
+  elif [[ ! -s $out ]]; then
+    fail "$c" "no GDS written"
+  else
+    pass "$c"
+  fi
+done
+
+echo "$passed passed, $failed failed"
+[[ $failed -eq 0 ]]

@@ -30,6 +30,7 @@ side) and l + 1.22 along it, with 0.46 by 0.30 Metal1 terminals.
 | VEE rail | Metal1, y -0.48 to 0.48 (0.96 wide, centred on the bottom edge) | 6 x M1.a (0.16); a strip's whole tail current returns through it; abutted rows flipped about X share it |
 | VCC rail | Metal1, y 14.64 to 15.60 (centred on the top edge) | as VEE |
 | VEE tie | Activ 0.60 tall, pSD 0.96 tall, both to the cell's sides; Cont 0.16 at x = 0.16 + k x 0.48 | pSD.a 0.31; Cnt.a 0.16; Cnt.c 0.07 (0.22 drawn); contacts 0.16 in from each side, so abutted cells put theirs 0.32 apart (Cnt.b 0.18); implants that cross a cell side run to it (the abutment lesson of architecture section 10) |
+| implants at the sides | the tie's and the ring rows' pSD run 0.03 past each cell side | pSD.c1 (pSD enclosure of P+Activ, 0.03): the Activ stops at the side, so the pSD must pass it; a first drawing with pSD stopping at the side failed pSD.c1 in the kit's run_drc.py (this session) |
 | MOS row | y 0.48 to 3.80 | from the rail's top to the lower ring row's pSD; an NMOS Activ starts at 0.80: tie pSD top 0.48 + pSD.j 0.30 (pSD space to an NFET gate), rounded up to 0.1 |
 | guard-ring rows | Activ 0.50 wide centred at y 4.25 and 10.46; pSD 0.20 beyond; Metal1 0.40; Cont 0.16 at x = 0.16 + k x 0.48 | the npn13G2 PCell placed with its origin at y 7.13 puts its own Activ ring at y 4.00 to 4.50 and 10.21 to 10.71, so the frame's rows lie on it; Metal1 0.40 = Cont 0.16 + 2 x 0.12 |
 | HBT row | y 4.50 to 10.21 (the ring's inner opening), PCell origin y 7.13, pitch 5.80 | 5.80 = 6.30 - 0.50: adjacent HBTs share one ring side |

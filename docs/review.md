@@ -16,7 +16,7 @@ not exist yet; listed in signoff/pending).
 | O3 | energy of a constant-current cell | Liberty energy by signoff's own definition on the same netlist | not built yet: today's Liberty is function-only (plan:liberty:tables) |
 | O4 | rebuilt views written onto their committed paths | the Makefile writes build/ only; `make views` copies; signoff `[[rebuilt]]` compares lef/, lib/ and rules/sg13g2.json with build/ | covered: signoff's rebuilt check in `make check` |
 | O5 | kpex netlist names | kpex used as `extracted` only if it matches ports and names | not built yet (plan:measure) |
-| L1 | supply derived from one cell; lv NMOS ratings | bias's tail bench rows tail_vgs and tail_vds (at most 1.65 V, the highest supply the kit's own lv cells are characterised at); the headroom study over every cell on the strip's rails | open: rows met at today's corners (signoff spec); the study is plan:study:headroom |
+| L1 | supply derived from one cell; lv NMOS ratings | bias's tail bench rows tail_vgs and tail_vds (at most 1.5 V, the maximum drain-source voltage that the kit's cornerMOSlv.lib states for the lv device); the headroom study over every cell on the strip's rails | open: rows met at today's corners (signoff spec); the study is plan:study:headroom |
 | L2 | the rule reader rejects the kit's own table | unit tests of `bexlay rules` on the kit: Cnt_c_sram (6 nm, off grid, kept), Act_d (122000 nm2), Mn_d (144000 nm2, an area), LBE_h (text, not applicable) | covered: tests/unit/test_rules.cpp |
 | L3 | the rule probe is one-sided and misses most of the table | maximal-deck rules read with their deck lines (NW_a, Gat_c, pSD_c, M1_c1, V1_c1 unit tests; M2.c1 and M3.c1 kept with their inline values); the two-sided probe | reader covered (tests/unit/test_rules.cpp); probe not built yet (plan:check:probe) |
 | L4 | cmux2_stk at its own supply | its own configuration, signoff/bexlay_stk.toml | not built yet (plan:cell:cmux2_stk) |
