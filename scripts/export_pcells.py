@@ -62,7 +62,14 @@ def variants_from_netlist(path):
         device = next((w for w in words[1:] if w in PCELL_DEVICES), None)
         if device is None:
             continue
-        params = dict(w.split("=", 1) for w in words if "=" in w)
+        # Keys in the kit's spelling whatever case the netlist wrote (W= is w=),
+        # as bexlay's netlist reader does, so that both name the same file.
+        spelling = {k.lower(): k for k in DRAWN[device]}
+        params = {}
+        for w in words:
+            if "=" in w:
+                k, v = w.split("=", 1)
+                params[spelling.get(k.lower(), k)] = v
         missing = [k for k in DRAWN[device] if k not in params]
         if missing:
             fail("%s: %s line %d lacks %s" % (path, device, number, ", ".join(missing)))

@@ -155,7 +155,9 @@ Built build(const netlist::Subckt& sc, const rules::Table& rules, const frame::F
     }
   }
 
-  place::Rules pr{rules.nm("Act_b") + 270, 480, rules.nm("pSD_j")};
+  // Devices keep one site (0.48 um) from the cell's sides and from each
+  // other: abutted neighbours' devices are then 0.96 um apart at least.
+  place::Rules pr{f.site.width, f.site.width, rules.nm("pSD_j")};
   const Coord end_width = sc.devices.empty() ? 2 * f.site.width : 0;
   auto plan = place::plan_rows(mos, mr, loads, f, pr, end_width);
   const Coord W = plan.width;
@@ -181,8 +183,11 @@ Built build(const netlist::Subckt& sc, const rules::Table& rules, const frame::F
         continue;
       }
       d.add("Metal1", strip, c.net);
-      // Drains land a Via1 near the strip's top, sources near its bottom.
-      Coord y = c.source ? strip.y0 + 300 : strip.y1 - 300;
+      // Drains land a Via1 near the strip's top, sources near its bottom, so
+      // that a device with both on signal nets keeps their Metal2 apart; on a
+      // short strip both land at its middle.
+      const Coord mid = (strip.y0 + strip.y1) / 2;
+      Coord y = c.source ? std::min(strip.y0 + 300, mid) : std::max(strip.y1 - 300, mid);
       reach(c.net, {c.x, floor_to(y, geom::kGrid), true, m.name + (c.source ? " source" : " drain")});
     }
     Coord gy = (lay.strap_metal.y0 + lay.strap_metal.y1) / 2;
