@@ -33,8 +33,8 @@ const Metal kMetals[] = {{"Metal1", 8},     {"Metal2", 10},     {"Metal3", 30}, 
 const Metal kCuts[] = {{"Via1", 19}, {"Via2", 29}, {"Via3", 49}, {"Via4", 66}, {"TopVia1", 125}, {"TopVia2", 133}};
 constexpr int kDrawing = 0;
 constexpr int kPin = 2;
-// prBoundary: the brief's 189/0 (prBoundary.drawing); the kit's cells and the
-// synthesiser's "prBoundary.boundary" are 189/4. Either is read; both must agree.
+// prBoundary: 189/0 (prBoundary.drawing) or 189/4 (prBoundary.boundary, which
+// the kit's cells and the synthesiser draw). Either is read; both must agree.
 const LayerKey kPrBoundary{189, 0};
 const LayerKey kPrBoundaryB{189, 4};
 

@@ -60,6 +60,18 @@ std::vector<geom::Finding> own_checks(const Drawing& d, const rules::Table& t) {
       }
     }
   }
+  // Inside the cell: the frame alone draws past the boundary (rails centred
+  // on the edges, pSD past the sides); routing and vias stay inside it.
+  // (A cell's drawing has one boundary, which draw_frame gives it; a drawing
+  // with none is a fragment, as in the unit tests, and has no inside.)
+  const auto& boundary = d.on("prBoundary.boundary");
+  if (boundary.size() > 1) {
+    out.push_back({"prBoundary.boundary: more than one rectangle", 0, boundary[1].r});
+  } else if (boundary.size() == 1) {
+    for (const char* layer : {"Metal2", "Via1", "Via2"})
+      for (const auto& s : d.on(layer))
+        if (!boundary.front().r.contains(s.r)) out.push_back({std::string(layer) + " outside the cell", 0, s.r});
+  }
   // Enclosures.
   geom::Region activ = d.region("Activ"), poly = d.region("GatPoly"), m1 = d.region("Metal1"),
                m2 = d.region("Metal2"), m3 = d.region("Metal3");

@@ -396,3 +396,24 @@ TEST_CASE("synth: PCell variant names as scripts/export_pcells.py writes them", 
   mos.model = "sg13_lv_nmos";
   CHECK_THROWS_AS(variant_name(mos), std::runtime_error);
 }
+
+TEST_CASE("synth: own_checks, routing stays inside the cell's boundary", "[synth]") {
+  Drawing d;
+  d.add("prBoundary.boundary", {0, 0, 4800, 15120});
+  SECTION("Metal2 inside, touching the top edge: no finding") {
+    d.add("Metal2", {1000, 14120, 1200, 15120}, "A");
+    CHECK(checks(d).empty());
+  }
+  SECTION("Metal2 5 nm past the top edge: a finding") {
+    d.add("Metal2", {1000, 14125, 1200, 15125}, "A");
+    CHECK(checks(d) == Names{"Metal2 outside the cell"});
+  }
+  SECTION("Metal2 5 nm past the left edge: a finding") {
+    d.add("Metal2", {-5, 5000, 195, 6000}, "A");
+    CHECK(checks(d) == Names{"Metal2 outside the cell"});
+  }
+  SECTION("two boundaries: a finding") {
+    d.add("prBoundary.boundary", {0, 0, 480, 15120});
+    CHECK(checks(d) == Names{"prBoundary.boundary: more than one rectangle"});
+  }
+}

@@ -57,3 +57,9 @@ The headroom study (next issue) fixes the supply. Until then signoff runs at
 1.6 V: at ss_cold a Type II-driven pair needs 0.2 V (Type II depth) +
 0.892 V (VBE at 300 uA, hbt_wcs, -40 C, architecture section 3) + about
 0.35 V across the tail = 1.44 V, which is 0.9 x 1.6 V.
+
+The bias cell is sized for this supply and a 300 uA tail per pair by the
+hand calculation and the runs in docs/bias.md (R1 = 140 + 260 x 6.35 / 0.512
+= 3365 Ohm from the kit's rppd model; Iref = (1.6 - 0.587) / 3365 = 301 uA,
+against 301.01 uA in the tail bench at tt). The bias cell is 12.48 um wide:
+its 8-finger NMOS (Activ 11.34 um) sets the width.
