@@ -72,19 +72,18 @@ MosLayout draw_mos(synth::Drawing& d, const MosSpec& m, const MosRules& r, Coord
     Coord gx = x0 + e + i * pitch;
     d.add("GatPoly", {gx, y0 - r.gat_c, gx + m.l, ys1}, m.g);
   }
-  // Strap: wide enough for one contact per finger with poly enclosure.
-  Coord sx0 = std::min(gx_first, gx_first + m.l / 2 - r.cnt_a / 2 - r.cnt_d);
-  Coord sx1 = std::max(gx_last, gx_last - m.l / 2 + r.cnt_a / 2 + r.cnt_d);
+  // One contact per finger on the strap, centred on the finger (floored to
+  // the grid: an odd L in 5 nm steps has no grid point at its centre); the
+  // strap reaches over every finger and every contact with poly enclosure.
+  std::vector<Coord> gate_cx;
+  for (int i = 0; i < m.ng; ++i)
+    gate_cx.push_back(synth::floor_to(x0 + e + i * pitch + m.l / 2 - r.cnt_a / 2, geom::kGrid));
+  Coord sx0 = std::min(gx_first, gate_cx.front() - r.cnt_d);
+  Coord sx1 = std::max(gx_last, gate_cx.back() + r.cnt_a + r.cnt_d);
   d.add("GatPoly", {sx0, ys0, sx1, ys1}, m.g);
   Coord cy0 = ys0 + r.cnt_d;
-  Coord mx0 = 0, mx1 = 0;
-  for (int i = 0; i < m.ng; ++i) {
-    Coord cx = x0 + e + i * pitch + m.l / 2 - r.cnt_a / 2;
-    cx = synth::floor_to(cx, geom::kGrid);
-    d.add("Cont", {cx, cy0, cx + r.cnt_a, cy0 + r.cnt_a}, m.g);
-    if (i == 0) mx0 = cx - r.m1_c1;
-    mx1 = cx + r.cnt_a + r.m1_c1;
-  }
+  for (Coord cx : gate_cx) d.add("Cont", {cx, cy0, cx + r.cnt_a, cy0 + r.cnt_a}, m.g);
+  const Coord mx0 = gate_cx.front() - r.m1_c1, mx1 = gate_cx.back() + r.cnt_a + r.m1_c1;
   Rect strap{mx0, cy0 - r.m1_c1, mx1, cy0 + r.cnt_a + r.m1_c1};
   // Metal1 minimum area (M1.d): widen the strap symmetrically.
   while (strap.area() < r.m1_area_nm2) strap = {strap.x0 - geom::kGrid, strap.y0, strap.x1 + geom::kGrid, strap.y1};
@@ -121,7 +120,7 @@ MosLayout draw_mos(synth::Drawing& d, const MosSpec& m, const MosRules& r, Coord
     if (strip.area() < r.m1_area_nm2) {
       Coord widest = pitch - r.m1_b;
       Coord want = synth::ceil_to((r.m1_area_nm2 + strip.height() - 1) / strip.height(), 2 * geom::kGrid);
-      Coord grow = (std::min(widest, want) - strip.width()) / 2;
+      Coord grow = synth::floor_to((std::min(widest, want) - strip.width()) / 2, geom::kGrid);
       if (grow > 0) strip = {strip.x0 - grow, strip.y0, strip.x1 + grow, strip.y1};
       if (strip.area() < r.m1_area_nm2) {
         Coord more = synth::ceil_to((r.m1_area_nm2 - strip.area() + strip.width() - 1) / strip.width(), geom::kGrid);
