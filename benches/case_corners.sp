@@ -1,6 +1,6 @@
 * bexlay case_corners: CML swing (Itail x RL) at six corners, resistor-fed tail vs ideal 300 uA tail
 *
-* What it shows. A reviewer argued that the signoff corners (architecture.md
+* What it shows. A reviewer argued that the signoff corners (the architecture,
 * section 3) miss the largest swing: ff_cold takes bcs (low) resistors, the
 * slow corners take wcs (high), and high RL never meets fast MOS and +10 %
 * supply. This deck tests that on the real bias cell. The bias cell
