@@ -95,6 +95,7 @@ unit: tool
 cli: tool cells
 	BEXLAY=$(BEXLAY) bash tests/cli/test_bad_netlists.sh
 	BEXLAY=$(BEXLAY) bash tests/cli/test_synth.sh
+	bash tests/cli/test_function_lib.sh
 
 own: cells
 

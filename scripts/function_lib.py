@@ -65,8 +65,10 @@ def pin_caps(cell, extracted):
     caps = {}
     for line in read(path).splitlines():
         words = line.split()
-        if not words or not words[0][0] in "Cc" or len(words) < 4:
+        if not words or words[0][0] not in "Cc":
             continue
+        if len(words) < 4:
+            fail(f"{path}: capacitor line not understood: {line}")
         try:
             value = float(words[3])
         except ValueError:

@@ -260,8 +260,7 @@ Built build(const netlist::Subckt& sc, const rules::Table& rules, const frame::F
     for (const auto& [cost, x] : candidates) {
       n.trunk_x = x;
       Drawing mine;
-      route::route_net(mine, vr, n);
-      if (pin) mine.add(pins.layer, {x - pins.width / 2, pins.y_min, x + pins.width / 2, pins.y_max}, name);
+      route::route_net(mine, vr, n);  // the trunk covers the pin span (n.reach)
       auto clash = route::clashes(mine, d, space);
       if (!clash.empty()) {
         last = clash;

@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# Every bad netlist in tests/cases/netlist/ must make `bexlay synth` fail
+# Every bad netlist in tests/cases/netlist/ (the reader's cases) and
+# tests/cases/synth/ (synth's own refusals) must make `bexlay synth` fail
 # cleanly: non-zero exit (not a crash), a "FILE:LINE: message" on stderr
 # naming the case file and carrying the case's expected fragment, and no GDS.
 #
@@ -65,10 +66,11 @@ run_case() {
 }
 
 shopt -s nullglob
-cases=(tests/cases/netlist/*.sp)
-if [[ ${#cases[@]} -eq 0 ]]; then
-  fail "tests/cases/netlist" "no case files"
-fi
+cases=(tests/cases/netlist/*.sp tests/cases/synth/*.sp)
+for dir in tests/cases/netlist tests/cases/synth; do
+  files=("$dir"/*.sp)
+  [[ ${#files[@]} -eq 0 ]] && fail "$dir" "no case files"
+done
 for c in "${cases[@]}"; do
   base=$(basename "$c")
   [[ $base == good_* ]] && continue

@@ -4,8 +4,8 @@
 #   - determinism: two runs on bias and on ringend give the same GDS bytes
 #   - a missing PCell variant: the error names export_pcells.py and the file
 #   - a failed run deletes an older output at --out
-#   - tests/cases/synth/*.sp: each must fail with its "* expect:" fragment
-#     (and "FILE:LINE:" when it has a "* line:"), leaving no GDS
+#   (tests/cases/synth/*.sp, the cases synth must refuse, run in
+#   tests/cli/test_bad_netlists.sh with the reader's cases)
 #   - tests/cases/synth_ok/*.sp: each must synthesise (its own checks clean)
 #   - bexlay abstract of the bias GDS gives the committed lef/bias.lef byte for byte
 # Each synth call is timed and printed against the plan's budget of 10 s a
@@ -163,45 +163,7 @@ else
   fi
 fi
 
-# ---------------------------------------------------------------- bad synth inputs
-# Each tests/cases/synth/*.sp starts with "* expect: FRAGMENT" and may have
-# "* line: N" next; synth must fail with "FILE:N:" (or "FILE:") and FRAGMENT
-# on stderr and leave no GDS.
 shopt -s nullglob
-cases=(tests/cases/synth/*.sp)
-[[ ${#cases[@]} -eq 0 ]] && fail "tests/cases/synth" "no case files"
-for c in "${cases[@]}"; do
-  if ! have_bexlay; then no_bexlay "$c"; continue; fi
-  first=$(sed -n '1p' "$c")
-  second=$(sed -n '2p' "$c")
-  if [[ $first != "* expect: "?* ]]; then
-    fail "$c" "first line is not '* expect: <fragment>'"
-    continue
-  fi
-  fragment=${first#"* expect: "}
-  prefix="$c:"
-  if [[ $second == "* line: "* ]]; then
-    prefix="$c:${second#"* line: "}:"
-  fi
-  mkdir -p "$TMP/cases"
-  out=$TMP/cases/out.gds
-  rm -f "$out" "$TMP/cases/err"
-  synth "$c" "$out" "$TMP/cases/err"; rc=$?
-  if [[ $rc -eq 0 ]]; then
-    fail "$c" "exit status 0, expected an error"
-  elif [[ $rc -ge 125 ]]; then
-    fail "$c" "exit status $rc (crash, signal or exec failure)"
-  elif ! grep -qF -- "$prefix" "$TMP/cases/err"; then
-    fail "$c" "stderr lacks '$prefix': $(excerpt "$TMP/cases/err")"
-  elif ! grep -qF -- "$fragment" "$TMP/cases/err"; then
-    fail "$c" "stderr lacks '$fragment': $(excerpt "$TMP/cases/err")"
-  elif [[ -e $out || -e $out.tmp ]]; then
-    fail "$c" "$out left behind"
-  else
-    pass "$c"
-  fi
-done
-
 # ---------------------------------------------------------------- good synth inputs
 # Each tests/cases/synth_ok/*.sp must synthesise: exit 0 and a GDS, which
 # means its own checks (spacing, shorts, enclosures, area, grid) found nothing.
