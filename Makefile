@@ -96,6 +96,7 @@ cli: tool cells
 	BEXLAY=$(BEXLAY) bash tests/cli/test_bad_netlists.sh
 	BEXLAY=$(BEXLAY) bash tests/cli/test_synth.sh
 	bash tests/cli/test_function_lib.sh
+	bash tests/cli/test_layers.sh
 
 own: cells
 

@@ -51,7 +51,7 @@ Coord mos_height(const MosSpec& m, const MosRules& r) {
   return wf + r.gat_c + strap_height(r);
 }
 
-MosLayout draw_mos(synth::Drawing& d, const MosSpec& m, const MosRules& r, Coord x0, Coord y0) {
+MosLayout draw_mos(layout::Drawing& d, const MosSpec& m, const MosRules& r, Coord x0, Coord y0) {
   if (m.ng < 1) throw std::runtime_error(m.name + ": ng must be at least 1");
   if (m.w % m.ng != 0 || (m.w / m.ng) % geom::kGrid != 0)
     throw std::runtime_error(m.name + ": finger width w/ng is not on the 5 nm grid");
@@ -77,7 +77,7 @@ MosLayout draw_mos(synth::Drawing& d, const MosSpec& m, const MosRules& r, Coord
   // strap reaches over every finger and every contact with poly enclosure.
   std::vector<Coord> gate_cx;
   for (int i = 0; i < m.ng; ++i)
-    gate_cx.push_back(synth::floor_to(x0 + e + i * pitch + m.l / 2 - r.cnt_a / 2, geom::kGrid));
+    gate_cx.push_back(layout::floor_to(x0 + e + i * pitch + m.l / 2 - r.cnt_a / 2, geom::kGrid));
   Coord sx0 = std::min(gx_first, gate_cx.front() - r.cnt_d);
   Coord sx1 = std::max(gx_last, gate_cx.back() + r.cnt_a + r.cnt_d);
   d.add("GatPoly", {sx0, ys0, sx1, ys1}, m.g);
@@ -96,7 +96,7 @@ MosLayout draw_mos(synth::Drawing& d, const MosSpec& m, const MosRules& r, Coord
   if (usable < r.cnt_a) throw std::runtime_error(m.name + ": finger too narrow for a contact");
   int n = static_cast<int>((usable + r.cnt_b) / (r.cnt_a + r.cnt_b));
   Coord span = n * r.cnt_a + (n - 1) * r.cnt_b;
-  Coord c0 = synth::floor_to(y0 + r.cnt_c + (usable - span) / 2, geom::kGrid);
+  Coord c0 = layout::floor_to(y0 + r.cnt_c + (usable - span) / 2, geom::kGrid);
   for (int j = 0; j <= m.ng; ++j) {
     Coord cl;  // contact's left edge
     if (j == 0)
@@ -105,7 +105,7 @@ MosLayout draw_mos(synth::Drawing& d, const MosSpec& m, const MosRules& r, Coord
       cl = x0 + e + (m.ng - 1) * pitch + m.l + r.cnt_f;
     else
       cl = x0 + e + (j - 1) * pitch + m.l + (sd - r.cnt_a) / 2;
-    cl = synth::floor_to(cl, geom::kGrid);
+    cl = layout::floor_to(cl, geom::kGrid);
     const bool src = (j % 2 == 0);
     const std::string& net = src ? m.s : m.d;
     for (int k = 0; k < n; ++k) {
@@ -113,17 +113,17 @@ MosLayout draw_mos(synth::Drawing& d, const MosSpec& m, const MosRules& r, Coord
       d.add("Cont", {cl, cy, cl + r.cnt_a, cy + r.cnt_a}, net);
     }
     Coord xc = cl + r.cnt_a / 2;
-    Coord sx = synth::floor_to(xc - sw / 2, geom::kGrid);
+    Coord sx = layout::floor_to(xc - sw / 2, geom::kGrid);
     Rect strip{sx, c0 - r.m1_c1, sx + sw, c0 + span + r.m1_c1};
     // Metal1 minimum area (M1.d) on a short finger: widen the strip as far as
     // the neighbouring strips allow (M1.b), then lengthen it downwards.
     if (strip.area() < r.m1_area_nm2) {
       Coord widest = pitch - r.m1_b;
-      Coord want = synth::ceil_to((r.m1_area_nm2 + strip.height() - 1) / strip.height(), 2 * geom::kGrid);
-      Coord grow = synth::floor_to((std::min(widest, want) - strip.width()) / 2, geom::kGrid);
+      Coord want = layout::ceil_to((r.m1_area_nm2 + strip.height() - 1) / strip.height(), 2 * geom::kGrid);
+      Coord grow = layout::floor_to((std::min(widest, want) - strip.width()) / 2, geom::kGrid);
       if (grow > 0) strip = {strip.x0 - grow, strip.y0, strip.x1 + grow, strip.y1};
       if (strip.area() < r.m1_area_nm2) {
-        Coord more = synth::ceil_to((r.m1_area_nm2 - strip.area() + strip.width() - 1) / strip.width(), geom::kGrid);
+        Coord more = layout::ceil_to((r.m1_area_nm2 - strip.area() + strip.width() - 1) / strip.width(), geom::kGrid);
         strip.y0 -= more;
       }
     }

@@ -12,7 +12,7 @@
 #include <vector>
 
 #include "rules/rules.hpp"
-#include "synth/drawing.hpp"
+#include "layout/drawing.hpp"
 
 namespace bx::device {
 
@@ -54,6 +54,6 @@ Coord mos_activ_width(const MosSpec& m, const MosRules& r);
 Coord mos_height(const MosSpec& m, const MosRules& r);
 
 // Draws the MOS with its Activ's lower-left corner at (x0, y0).
-MosLayout draw_mos(synth::Drawing& d, const MosSpec& m, const MosRules& r, Coord x0, Coord y0);
+MosLayout draw_mos(layout::Drawing& d, const MosSpec& m, const MosRules& r, Coord x0, Coord y0);
 
 }  // namespace bx::device

@@ -17,7 +17,7 @@
 #include <vector>
 
 #include "gds/gds.hpp"
-#include "lef/frame.hpp"
+#include "frame/frame.hpp"
 
 namespace bx::lef {
 

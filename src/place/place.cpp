@@ -3,7 +3,7 @@
 #include <algorithm>
 #include <stdexcept>
 
-#include "synth/drawing.hpp"
+#include "layout/drawing.hpp"
 
 namespace bx::place {
 
@@ -12,7 +12,7 @@ RowPlan plan_rows(const std::vector<device::MosSpec>& mos, const device::MosRule
                   Coord min_width) {
   RowPlan p;
   const Coord tie_psd_top = f.rail_tie.y_center + f.rail_tie.psd_height / 2;
-  p.mos_y = synth::ceil_to(tie_psd_top + r.psd_j, 100);
+  p.mos_y = layout::ceil_to(tie_psd_top + r.psd_j, 100);
   Coord x = r.edge_margin, right = 0;
   for (const auto& m : mos) {
     if (p.mos_y + device::mos_height(m, mr) > f.regions.mos.hi)
@@ -34,14 +34,14 @@ RowPlan plan_rows(const std::vector<device::MosSpec>& mos, const device::MosRule
     t.angle = 90;
     // After the turn the bbox is x in [-b.y1, -b.y0], y in [b.x0, b.x1].
     Coord dx = x + b.y1;
-    Coord dy = synth::floor_to(load_mid - (b.x0 + b.x1) / 2, geom::kGrid);
+    Coord dy = layout::floor_to(load_mid - (b.x0 + b.x1) / 2, geom::kGrid);
     t.origin = {dx, dy};
     p.load_t.push_back(t);
     x += len;
     right = std::max(right, x);
     x += r.gap;
   }
-  p.width = synth::ceil_to(std::max(right + r.edge_margin, min_width), f.cell_width_step);
+  p.width = layout::ceil_to(std::max(right + r.edge_margin, min_width), f.cell_width_step);
   return p;
 }
 

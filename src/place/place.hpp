@@ -6,7 +6,7 @@
 
 #include "device/mos.hpp"
 #include "device/pcell.hpp"
-#include "lef/frame.hpp"
+#include "frame/frame.hpp"
 
 namespace bx::place {
 

@@ -22,10 +22,10 @@ ViaRules ViaRules::from(const rules::Table& t) {
 }
 
 namespace {
-Coord half_up(Coord v) { return synth::ceil_to(v, 2 * geom::kGrid) / 2; }
+Coord half_up(Coord v) { return layout::ceil_to(v, 2 * geom::kGrid) / 2; }
 }  // namespace
 
-void draw_via1(synth::Drawing& d, const ViaRules& r, Coord x, Coord y, const std::string& net) {
+void draw_via1(layout::Drawing& d, const ViaRules& r, Coord x, Coord y, const std::string& net) {
   const Coord h = r.v1_a / 2;
   d.add("Via1", {x - h, y - h, x + h, y + h}, net);
   // Metal1: endcap along x, side enclosure along y.
@@ -37,7 +37,7 @@ void draw_via1(synth::Drawing& d, const ViaRules& r, Coord x, Coord y, const std
   d.add("Metal2", {x - fx, y - fy, x + fx, y + fy}, net);
 }
 
-void draw_via2(synth::Drawing& d, const ViaRules& r, Coord x, Coord y, const std::string& net) {
+void draw_via2(layout::Drawing& d, const ViaRules& r, Coord x, Coord y, const std::string& net) {
   const Coord h = r.v2_a / 2;
   d.add("Via2", {x - h, y - h, x + h, y + h}, net);
   // Metal2 landing: vertical (endcap along y).
@@ -48,7 +48,7 @@ void draw_via2(synth::Drawing& d, const ViaRules& r, Coord x, Coord y, const std
   d.add("Metal3", {x - fx, y - fy, x + fx, y + fy}, net);
 }
 
-void route_net(synth::Drawing& d, const ViaRules& r, const NetRoute& n) {
+void route_net(layout::Drawing& d, const ViaRules& r, const NetRoute& n) {
   const Coord hw = half_up(r.m2_a);
   Coord y0 = 0, y1 = 0;
   bool any = false;
@@ -76,7 +76,7 @@ void route_net(synth::Drawing& d, const ViaRules& r, const NetRoute& n) {
   if (!any) return;
   // Metal2 minimum area: lengthen a short trunk about its middle.
   Coord len = y1 - y0;
-  Coord need = synth::ceil_to((r.m2_area_nm2 + 2 * hw - 1) / (2 * hw), 2 * geom::kGrid);
+  Coord need = layout::ceil_to((r.m2_area_nm2 + 2 * hw - 1) / (2 * hw), 2 * geom::kGrid);
   if (len < need) {
     Coord grow = (need - len) / 2;
     y0 -= grow;
@@ -85,7 +85,7 @@ void route_net(synth::Drawing& d, const ViaRules& r, const NetRoute& n) {
   d.add("Metal2", {n.trunk_x - hw, y0, n.trunk_x + hw, y1}, n.net);
 }
 
-std::string clashes(const synth::Drawing& mine, const synth::Drawing& placed,
+std::string clashes(const layout::Drawing& mine, const layout::Drawing& placed,
                     const std::map<std::string, Coord>& space) {
   for (const auto& [layer, limit] : space) {
     const auto& theirs = placed.on(layer);

@@ -8,7 +8,7 @@
 #include <vector>
 
 #include "rules/rules.hpp"
-#include "synth/drawing.hpp"
+#include "layout/drawing.hpp"
 
 namespace bx::route {
 
@@ -39,17 +39,17 @@ struct NetRoute {
 
 // Draws a Via1 centred at (x, y) with Metal1 and Metal2 landings that meet
 // the enclosure rules: horizontal landings (endcap along x).
-void draw_via1(synth::Drawing& d, const ViaRules& r, Coord x, Coord y, const std::string& net);
+void draw_via1(layout::Drawing& d, const ViaRules& r, Coord x, Coord y, const std::string& net);
 // Draws a Via2 centred at (x, y); Metal2 landing vertical, Metal3 horizontal.
-void draw_via2(synth::Drawing& d, const ViaRules& r, Coord x, Coord y, const std::string& net);
+void draw_via2(layout::Drawing& d, const ViaRules& r, Coord x, Coord y, const std::string& net);
 
 // Draws the trunk, the jogs and the vias of one net.
-void route_net(synth::Drawing& d, const ViaRules& r, const NetRoute& n);
+void route_net(layout::Drawing& d, const ViaRules& r, const NetRoute& n);
 
 // The first place where a shape of `mine` comes closer than `space[layer]`
 // (Euclidean) to a shape of another net in `placed`, or touches it, as text;
 // "" where there is none. Shapes without a net in `placed` are compared too.
-std::string clashes(const synth::Drawing& mine, const synth::Drawing& placed,
+std::string clashes(const layout::Drawing& mine, const layout::Drawing& placed,
                     const std::map<std::string, Coord>& space);
 
 }  // namespace bx::route

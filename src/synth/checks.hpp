@@ -8,9 +8,11 @@
 #include <vector>
 
 #include "rules/rules.hpp"
-#include "synth/drawing.hpp"
+#include "layout/drawing.hpp"
 
 namespace bx::synth {
+
+using layout::Drawing;
 
 std::vector<geom::Finding> own_checks(const Drawing& d, const rules::Table& rules);
 

@@ -12,17 +12,22 @@
 #include "device/mos.hpp"
 #include "device/pcell.hpp"
 #include "gds/gds.hpp"
-#include "lef/frame.hpp"
+#include "frame/frame.hpp"
 #include "netlist/netlist.hpp"
 #include "place/place.hpp"
 #include "route/route.hpp"
 #include "rules/rules.hpp"
 #include "synth/checks.hpp"
-#include "synth/drawing.hpp"
+#include "layout/drawing.hpp"
 
 namespace fs = std::filesystem;
 
 namespace bx::synth {
+
+using geom::Coord;
+using geom::Rect;
+using layout::Drawing;
+using layout::floor_to;
 
 namespace {
 

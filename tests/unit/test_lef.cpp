@@ -11,7 +11,7 @@
 
 #include "gds/gds.hpp"
 #include "geom/geom.hpp"
-#include "lef/frame.hpp"
+#include "frame/frame.hpp"
 #include "lef/lef.hpp"
 
 namespace fs = std::filesystem;

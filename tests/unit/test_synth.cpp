@@ -15,11 +15,11 @@
 #include "netlist/netlist.hpp"
 #include "rules/rules.hpp"
 #include "synth/checks.hpp"
-#include "synth/drawing.hpp"
+#include "layout/drawing.hpp"
 
 using bx::geom::Coord;
 using bx::geom::Rect;
-using bx::synth::Drawing;
+using bx::layout::Drawing;
 
 namespace {
 

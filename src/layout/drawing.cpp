@@ -1,10 +1,10 @@
-#include "synth/drawing.hpp"
+#include "layout/drawing.hpp"
 
 #include <algorithm>
 #include <set>
 #include <stdexcept>
 
-namespace bx::synth {
+namespace bx::layout {
 
 std::pair<std::string, std::string> split_layer(const std::string& layer) {
   auto dot = layer.find('.');
@@ -73,4 +73,4 @@ gds::Library Drawing::to_gds(const std::string& name, const rules::Table& rules,
   return lib;
 }
 
-}  // namespace bx::synth
+}  // namespace bx::layout

@@ -1,4 +1,4 @@
-#include "lef/frame.hpp"
+#include "frame/frame.hpp"
 
 #include <fstream>
 #include <set>

@@ -1,4 +1,4 @@
-// The synthesiser's own drawing: shapes by kit layer and purpose, each with
+// The cell under construction: shapes by kit layer and purpose, each with
 // the net it belongs to (empty for implants, wells and markers), plus PCell
 // references and labels. Turned into GDS by to_gds().
 #pragma once
@@ -10,7 +10,7 @@
 #include "geom/geom.hpp"
 #include "rules/rules.hpp"
 
-namespace bx::synth {
+namespace bx::layout {
 
 using geom::Coord;
 using geom::Rect;
@@ -63,4 +63,4 @@ std::pair<std::string, std::string> split_layer(const std::string& layer);
 Coord ceil_to(Coord v, Coord step);
 Coord floor_to(Coord v, Coord step);
 
-}  // namespace bx::synth
+}  // namespace bx::layout

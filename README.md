@@ -52,7 +52,7 @@ is never edited here.
 
 | path | what |
 |---|---|
-| src/ | the tool: geom, gds, rules, netlist, device, place, route, lef, synth |
+| src/ | the tool, by floor (each folder uses only those below it; tests/cli/test_layers.sh): geom, rules, netlist, frame; gds; layout (the cell under construction); device, route, lef; place; synth |
 | cells/NAME.sp | synthesis input netlists |
 | xschem/NAME.sch, .sym | schematics; their netlist is the LVS reference |
 | frames/tall.json | the row frame |
