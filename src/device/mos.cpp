@@ -24,8 +24,8 @@ MosRules MosRules::from(const rules::Table& t) {
   r.v1_a = t.nm("V1_a");
   r.v1_c = t.nm("V1_c");
   r.v1_c1 = t.nm("V1_c1");
-  r.m1_area_nm2 = static_cast<Coord>(*t.get("M1_d").value);
-  r.gat_area_nm2 = static_cast<Coord>(*t.get("Gat_e").value);
+  r.m1_area_nm2 = t.area_nm2("M1_d");
+  r.gat_area_nm2 = t.area_nm2("Gat_e");
   return r;
 }
 

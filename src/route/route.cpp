@@ -17,7 +17,7 @@ ViaRules ViaRules::from(const rules::Table& t) {
   r.m3_c1 = t.nm("M3.c1");
   r.v2_c = t.nm("Vn_c");
   r.v2_c1 = t.nm("Vn_c1");
-  r.m2_area_nm2 = static_cast<Coord>(*t.get("Mn_d").value);
+  r.m2_area_nm2 = t.area_nm2("Mn_d");
   return r;
 }
 

@@ -861,7 +861,34 @@ Rule rule_from_json(const json& j, const std::string& at) {
   return r;
 }
 
+std::string number(double v) {
+  std::ostringstream ss;
+  ss << v;
+  return ss.str();
+}
+
 }  // namespace
+
+// ---------------------------------------------------------------- values
+void check_value(const Rule& r, int grid_nm, const std::string& at) {
+  if (!r.value) return;
+  const double v = *r.value;
+  const std::string what = at + ": value " + number(v) + " " + r.unit;
+  if (!std::isfinite(v)) throw Error(what + " is not a finite number");
+  if (r.unit == "nm") {
+    if (v < 0) throw Error(what + " is negative");
+    if (v > kMaxLengthNm) throw Error(what + " is past the largest length a rule may hold (" + number(kMaxLengthNm) + " nm)");
+    const bool whole = std::fabs(v - std::round(v)) < 1e-9;
+    const bool on = whole && std::llround(v) % grid_nm == 0;
+    if (r.on_grid && !on) throw Error(what + " is off the " + std::to_string(grid_nm) + " nm grid, but the entry says on_grid");
+    if (!r.on_grid && on) throw Error(what + " is on the " + std::to_string(grid_nm) + " nm grid, but the entry says off grid");
+    if (r.drawable && v == 0 && (r.kind == "width" || r.kind == "space"))
+      throw Error(what + " is zero: a " + r.kind + " the synthesiser draws with must be positive");
+  } else if (r.unit == "nm2") {
+    if (v <= 0) throw Error(what + " is not positive: a minimum area must be");
+    if (v > kMaxAreaNm2) throw Error(what + " is past the largest area a rule may hold (" + number(kMaxAreaNm2) + " nm2)");
+  }
+}
 
 // ---------------------------------------------------------------- Table
 const Rule& Table::get(const std::string& k) const {
@@ -893,6 +920,14 @@ long Table::nm(const std::string& k) const {
     throw Error(ss.str());
   }
   return std::lround(*r.value);
+}
+
+long long Table::area_nm2(const std::string& k) const {
+  const Rule& r = get(k);
+  if (!r.applicable) throw Error("rule " + r.key + " is not applicable: " + r.reason);
+  if (r.unit != "nm2" || !r.value) throw Error("rule " + r.key + " is in " + r.unit + ", not an area in nm2");
+  if (!(*r.value > 0) || *r.value > kMaxAreaNm2) throw Error("rule " + r.key + " = " + number(*r.value) + " nm2 is no usable area");
+  return std::llround(*r.value);
 }
 
 std::pair<int, int> Table::layer(const std::string& name, const std::string& purpose) const {
@@ -949,7 +984,10 @@ Table read_kit(const std::string& kit_dir) {
   });
 
   t.layers = ln.layers;
-  for (auto& [k, e] : entries) t.rules.push_back(make_rule(e, t.grid_nm, kTable));
+  for (auto& [k, e] : entries) {
+    t.rules.push_back(make_rule(e, t.grid_nm, kTable));
+    check_value(t.rules.back(), t.grid_nm, where(table_path, e.table_line) + " (" + k + ")");
+  }
 
   // optional version records
   if (fs::exists(kit / "versions.txt"))
@@ -1059,6 +1097,7 @@ Table read_json(const std::string& path) {
     std::string at = path + ": rules[" + std::to_string(i) + "]";
     if (rj.is_object() && rj.contains("key") && rj["key"].is_string()) at += " (" + rj["key"].get<std::string>() + ")";
     Rule r = rule_from_json(rj, at);
+    check_value(r, t.grid_nm, at);
     if (!keys.insert(r.key).second) throw Error(at + ": duplicate key");
     t.rules.push_back(std::move(r));
   }

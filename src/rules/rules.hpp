@@ -63,10 +63,25 @@ struct Table {
   const Rule& get(const std::string& key_or_name) const;
   // A length on the grid, in nm. Throws if not a length, off grid or not applicable.
   long nm(const std::string& key_or_name) const;
+  // A minimum area in nm2. Throws unless the entry applies, has a value and
+  // has unit nm2 (an entry in "table" or any other unit is refused).
+  long long area_nm2(const std::string& key_or_name) const;
   // layer("Metal1", "pin") or layer("Metal1.pin"). Throws if absent.
   std::pair<int, int> layer(const std::string& name,
                             const std::string& purpose = "drawing") const;
 };
+
+// The largest length (nm) and area (nm2) a rule entry may hold: 10 mm and
+// (10 mm)^2, larger than any die of the kit, so that sums and products of
+// drawn coordinates stay far inside 64 bits.
+constexpr double kMaxLengthNm = 1e7;
+constexpr double kMaxAreaNm2 = 1e14;
+
+// Refuses a value that cannot be drawn with: not finite; a negative length
+// or area; a zero width or space that the synthesiser draws with, or a zero
+// area; a length whose on_grid flag disagrees with its value; a length or
+// area past the limits above. `at` names the entry in messages.
+void check_value(const Rule& r, int grid_nm, const std::string& at);
 
 Table read_kit(const std::string& kit_dir);
 void write_json(const Table&, const std::string& path);

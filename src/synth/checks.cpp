@@ -53,7 +53,7 @@ std::vector<geom::Finding> own_checks(const Drawing& d, const rules::Table& t) {
     if (l.width) append(out, geom::check_width(reg, t.nm(l.width)), l.layer);
     if (l.space) append(out, geom::check_space(reg, t.nm(l.space)), l.layer);
     if (l.area) {
-      auto min_area = static_cast<geom::Coord>(*t.get(l.area).value);
+      const geom::Coord min_area = t.area_nm2(l.area);
       for (const auto& piece : reg.pieces()) {
         geom::Region p(piece);
         if (p.area() < min_area) out.push_back({std::string(l.layer) + " area", min_area, p.bbox()});

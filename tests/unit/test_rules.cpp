@@ -9,6 +9,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <regex>
 #include <sstream>
 #include <string>
 
@@ -353,4 +354,96 @@ TEST_CASE("read_json refuses a missing file, bad JSON and a garbled entry", "[ru
     CHECK_THAT(std::string(e.what()), ContainsSubstring("garbled.json"));
     CHECK_THAT(std::string(e.what()), ContainsSubstring("M1_b"));
   }
+}
+
+// ---------------------------------------------------------------- value ranges
+// Each case edits one entry of a table written from the hand-written good kit
+// and reads it back: read_json must refuse a drawn value that cannot be drawn
+// with, naming the file and the entry, and accept the value at each limit.
+namespace {
+
+// The good kit's table with entry `key`'s "value" (and "on_grid" when given)
+// replaced; returns the error text of read_json, "" if it read.
+std::string edited(const std::string& name, const std::string& key, const std::string& value,
+                   const std::string& on_grid = "", const std::string& unit = "") {
+  fs::path d = scratch("value_" + name);
+  bx::rules::write_json(bx::rules::read_kit((cases / "good").string()), (d / "t.json").string());
+  std::istringstream in(slurp(d / "t.json"));
+  std::string line, out;
+  bool found = false;
+  const std::string tag = "\"key\":\"" + key + "\"";
+  const std::regex val(R"("value":[^,}]*)"), grid(R"("on_grid":(true|false))"), un(R"("unit":"[^"]*")");
+  while (std::getline(in, line)) {
+    if (line.find(tag) != std::string::npos) {
+      found = true;
+      line = std::regex_replace(line, val, "\"value\":" + value);
+      if (!on_grid.empty()) line = std::regex_replace(line, grid, "\"on_grid\":" + on_grid);
+      if (!unit.empty()) line = std::regex_replace(line, un, "\"unit\":\"" + unit + "\"");
+    }
+    out += line + "\n";
+  }
+  REQUIRE(found);
+  { std::ofstream(d / "t.json") << out; }
+  try {
+    bx::rules::read_json((d / "t.json").string());
+  } catch (const Error& e) {
+    return e.what();
+  }
+  return "";
+}
+
+}  // namespace
+
+TEST_CASE("read_json refuses negative, zero, off-grid and huge drawn lengths", "[rules]") {
+  // The good kit's M1_b is a drawable space of 180 nm on the 5 nm grid.
+  CHECK(edited("base", "M1_b", "180").empty());
+  for (const char* bad : {"-180", "-5"}) {
+    INFO(bad);
+    std::string e = edited(std::string("neg") + bad, "M1_b", bad);
+    CHECK_THAT(e, ContainsSubstring("M1_b"));
+    CHECK_THAT(e, ContainsSubstring("is negative"));
+  }
+  // Off grid while the entry says on grid; and on grid while it says off.
+  CHECK_THAT(edited("half", "M1_b", "181.5"), ContainsSubstring("off the 5 nm grid, but the entry says on_grid"));
+  CHECK_THAT(edited("step1", "M1_b", "181"), ContainsSubstring("off the 5 nm grid, but the entry says on_grid"));
+  CHECK_THAT(edited("flag", "M1_b", "180", "false"), ContainsSubstring("M1_b"));  // refused as drawable and off grid
+  // Zero: a drawn space must be positive; one grid step above zero reads.
+  CHECK_THAT(edited("zero", "M1_b", "0"), ContainsSubstring("is zero"));
+  CHECK(edited("five", "M1_b", "5").empty());
+  // The largest length: 10 mm reads, one grid step past it does not, nor
+  // 1e18 and 1e19 nm (which overflowed before they were refused).
+  CHECK(edited("max", "M1_b", "10000000").empty());
+  CHECK_THAT(edited("max5", "M1_b", "10000005"), ContainsSubstring("past the largest length"));
+  CHECK_THAT(edited("e18", "M1_b", "1e18"), ContainsSubstring("past the largest length"));
+  CHECK_THAT(edited("e19", "M1_b", "1e19"), ContainsSubstring("past the largest length"));
+}
+
+TEST_CASE("read_json refuses a zero, negative or huge minimum area", "[rules]") {
+  // M1_d: the good kit's Metal1 minimum area, 90000 nm2.
+  CHECK(edited("area_ok", "M1_d", "90000").empty());
+  CHECK_THAT(edited("area0", "M1_d", "0"), ContainsSubstring("not positive"));
+  CHECK_THAT(edited("area_neg", "M1_d", "-90000"), ContainsSubstring("not positive"));
+  CHECK(edited("area_max", "M1_d", "1e14").empty());
+  CHECK_THAT(edited("area_big", "M1_d", "1.00000000001e14"), ContainsSubstring("past the largest area"));
+}
+
+TEST_CASE("Table::area_nm2 gives an nm2 minimum and refuses any other unit", "[rules]") {
+  const Table& t = kit();
+  CHECK(t.area_nm2("M1_d") == 90000);
+  CHECK(t.area_nm2("Act_d") == 122000);
+  CHECK(t.area_nm2("Mn_d") == 144000);
+  CHECK_THROWS_AS(t.area_nm2("M1_b"), Error);   // a length
+  CHECK_THROWS_AS(t.area_nm2("LBE_h"), Error);  // text, not applicable
+  // An entry written with unit "table" (the table's um2 number, 0.09) is not
+  // an nm2 area: read as one, it would be a 0 nm2 minimum.
+  Table u = t;
+  for (auto& r : u.rules)
+    if (r.key == "M1_d") {
+      r.unit = "table";
+      r.value = 0.09;
+    }
+  CHECK_THROWS_WITH(u.area_nm2("M1_d"), ContainsSubstring("not an area in nm2"));
+  // The same edit in a JSON file reads (a "table" entry is legal) but cannot
+  // be used as an area.
+  CHECK(edited("as_table", "M1_d", "0.09", "", "table").empty());
 }
