@@ -97,6 +97,7 @@ cli: tool cells
 	BEXLAY=$(BEXLAY) bash tests/cli/test_synth.sh
 	bash tests/cli/test_function_lib.sh
 	bash tests/cli/test_layers.sh
+	BEXLAY=$(BEXLAY) bash tests/cli/test_refusals.sh
 
 own: cells
 

@@ -52,10 +52,11 @@ Coord mos_height(const MosSpec& m, const MosRules& r) {
 }
 
 MosLayout draw_mos(layout::Drawing& d, const MosSpec& m, const MosRules& r, Coord x0, Coord y0) {
-  if (m.ng < 1) throw std::runtime_error(m.name + ": ng must be at least 1");
+  if (m.ng < 1) throw std::runtime_error(m.at() + ": ng must be at least 1");
   if (m.w % m.ng != 0 || (m.w / m.ng) % geom::kGrid != 0)
-    throw std::runtime_error(m.name + ": finger width w/ng is not on the 5 nm grid");
-  if (m.l % geom::kGrid != 0) throw std::runtime_error(m.name + ": l is not on the 5 nm grid");
+    throw std::runtime_error(m.at() + ": finger width w/ng = " + std::to_string(m.w) + " nm / " + std::to_string(m.ng) +
+                             " is not on the 5 nm grid");
+  if (m.l % geom::kGrid != 0) throw std::runtime_error(m.at() + ": l is not on the 5 nm grid");
   MosLayout out;
   const Coord wf = m.w / m.ng;
   out.finger_w = wf;
@@ -93,7 +94,9 @@ MosLayout draw_mos(layout::Drawing& d, const MosSpec& m, const MosRules& r, Coor
   // Source/drain columns: contacts along the finger, Metal1 strip over them.
   const Coord sw = strip_width(r);
   const Coord usable = wf - 2 * r.cnt_c;
-  if (usable < r.cnt_a) throw std::runtime_error(m.name + ": finger too narrow for a contact");
+  if (usable < r.cnt_a)
+    throw std::runtime_error(m.at() + ": finger width " + std::to_string(wf) + " nm is too narrow for a contact (" +
+                             std::to_string(r.cnt_a + 2 * r.cnt_c) + " nm at least: Cnt_a + 2 Cnt_c)");
   int n = static_cast<int>((usable + r.cnt_b) / (r.cnt_a + r.cnt_b));
   Coord span = n * r.cnt_a + (n - 1) * r.cnt_b;
   Coord c0 = layout::floor_to(y0 + r.cnt_c + (usable - span) / 2, geom::kGrid);

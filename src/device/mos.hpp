@@ -8,6 +8,7 @@
 //   | |   | |   fingers, pitch L + Cnt_a + 2 Cnt_f
 //   S  D  S ... columns alternate s, d, s, ...    Metal1 strips over Cont
 #pragma once
+#include <cstdint>
 #include <string>
 #include <vector>
 
@@ -28,9 +29,12 @@ struct MosRules {
 
 struct MosSpec {
   std::string name;
+  std::string where;   // "FILE:LINE: NAME", the netlist line, for messages
   Coord w = 0, l = 0;  // total width and length, nm
-  int ng = 1;
+  std::int64_t ng = 1;
   std::string d, g, s, b;
+  // The device as messages name it: `where`, else its name.
+  const std::string& at() const { return where.empty() ? name : where; }
 };
 
 struct Column {

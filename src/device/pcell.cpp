@@ -44,6 +44,7 @@ PCellUse load_pcell(const netlist::Device& dev, const std::string& dir, const st
                     const std::string& at, gds::LayerKey metal1) {
   PCellUse u;
   u.device = dev.name;
+  u.where = at;
   u.model = dev.model;
   u.nets = dev.nets;
   u.variant = variant_name(dev);

@@ -23,6 +23,7 @@ std::string variant_cell(const std::string& variant);
 
 struct PCellUse {
   std::string device;  // netlist name, e.g. XR1
+  std::string where;   // "FILE:LINE: XR1", for messages
   std::string model;
   std::string variant, cell, file;
   std::vector<std::string> nets;

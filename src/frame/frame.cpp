@@ -1,5 +1,6 @@
 #include "frame/frame.hpp"
 
+#include <cctype>
 #include <fstream>
 #include <set>
 #include <sstream>
@@ -67,6 +68,14 @@ class Obj {
   std::set<std::string> seen_;
 };
 
+// A name LEF takes bare: a letter or '_', then letters, digits or '_'.
+bool lef_name(const std::string& s) {
+  if (s.empty() || !(std::isalpha(static_cast<unsigned char>(s[0])) || s[0] == '_')) return false;
+  for (char c : s)
+    if (!(std::isalnum(static_cast<unsigned char>(c)) || c == '_')) return false;
+  return true;
+}
+
 const std::set<std::string> kUses = {"POWER", "GROUND", "SIGNAL", "ANALOG", "CLOCK"};
 const std::set<std::string> kMetals = {"Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"};
 
@@ -131,6 +140,8 @@ Frame parse(const std::string& text, const std::string& src) {
   {
     Obj s = top.sub("site");
     f.site.name = s.str("name");
+    if (!lef_name(f.site.name))
+      s.fail("site.name \"" + f.site.name + "\" is no LEF name (a letter or _, then letters, digits or _)");
     f.site.cls = s.str("class");
     f.site.width = s.length("width", true);
     f.site.height = s.length("height", true);
@@ -203,6 +214,9 @@ Frame parse(const std::string& text, const std::string& src) {
       f.ring.rows.push_back(y);
     }
     r.done();
+    if (f.ring.rows.size() < 2)
+      r.fail("ring.rows holds " + std::to_string(f.ring.rows.size()) +
+             " row(s); the guard ring needs a lower and an upper side, two rows at least");
     if (!f.rail(f.ring.net)) r.fail("ring.net " + f.ring.net + " is no rail");
   }
   {

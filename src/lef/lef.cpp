@@ -1,5 +1,7 @@
 #include "lef/lef.hpp"
 
+#include "io/paths.hpp"
+
 #include <algorithm>
 #include <cctype>
 #include <cstdio>
@@ -481,6 +483,15 @@ int cmd_abstract(const std::vector<std::string>& args) {
     const std::string cell = a.opt.count("--cell") ? a.opt["--cell"] : fs::path(gds_path).stem().string();
     const std::string frame_path = frame::resolve(a.opt.count("--frame") ? a.opt["--frame"] : "tall", root);
     const std::string netlist = a.opt.count("--netlist") ? a.opt["--netlist"] : root + "/cells/" + cell + ".sp";
+    try {
+      io::refuse_output_onto_input(out, {{"GDS", gds_path},
+                                         {"netlist", netlist},
+                                         {"frame", frame_path},
+                                         {"rule table", a.opt.count("--rules") ? a.opt["--rules"] : ""}});
+    } catch (const io::Error& e) {
+      std::cerr << "bexlay abstract: " << e.what() << "\n";
+      return 1;  // the input stays as it was
+    }
     if (a.opt.count("--rules")) {
       // Layer numbers are the kit's fixed map; the rule table is only checked to be readable JSON.
       std::ifstream f(a.opt["--rules"], std::ios::binary);
@@ -530,6 +541,12 @@ int cmd_site(const std::vector<std::string>& args) {
     }
     const std::string root = project_root();
     const std::string frame_path = frame::resolve(a.opt["--frame"], root);
+    try {
+      io::refuse_output_onto_input(out, {{"frame", frame_path}});
+    } catch (const io::Error& e) {
+      std::cerr << "bexlay site: " << e.what() << "\n";
+      return 1;  // the input stays as it was
+    }
     frame::Frame fr = frame::read(frame_path);
     // The header names the frame relative to the project's root, so the bytes
     // do not depend on where the tree sits.

@@ -5,6 +5,7 @@
 #include <cerrno>
 #include <charconv>
 #include <cmath>
+#include <cstdint>
 #include <cstring>
 #include <fstream>
 #include <set>
@@ -76,6 +77,18 @@ const KitSpec* kit_spec(const std::string& model) {
 
 bool contains(const std::vector<std::string>& v, const std::string& s) {
   return std::find(v.begin(), v.end(), s) != v.end();
+}
+
+struct Range {
+  std::int64_t lo, hi;
+};
+
+// The explicit range of each whole-number parameter: Nx as the kit's npn13G2
+// PCell takes it; the bend count b from 0; every other count from 1.
+Range count_range(const std::string& kit_key) {
+  if (kit_key == "Nx") return {1, kMaxNx};
+  if (kit_key == "b") return {0, kMaxCount};
+  return {1, kMaxCount};
 }
 
 // ---------------------------------------------------------------- lexing
@@ -224,16 +237,20 @@ void check_kit_device(Device& d, const KitSpec& spec, const std::vector<Tok>& pa
     if (contains(spec.integers, kit_key)) {
       if (v != std::floor(v))
         fail(d.file, t.line, d.name + ": parameter " + key + "='" + val + "' must be a whole number");
-      if (kit_key == "b") {
-        if (v < 0) fail(d.file, t.line, d.name + ": parameter b='" + val + "' must be >= 0");
-      } else if (v < 1) {
-        fail(d.file, t.line, d.name + ": parameter " + key + "='" + val + "' must be >= 1");
-      }
-      if (kit_key == "Nx" && v > 10)
-        fail(d.file, t.line, d.name + ": parameter " + key + "='" + val + "' is out of range 1..10");
+      const Range rg = count_range(kit_key);
+      if (v < static_cast<double>(rg.lo))
+        fail(d.file, t.line, d.name + ": parameter " + key + "='" + val + "' must be >= " + std::to_string(rg.lo));
+      if (v > static_cast<double>(rg.hi))
+        fail(d.file, t.line,
+             d.name + ": parameter " + key + "='" + val + "' is out of range " + std::to_string(rg.lo) + ".." +
+                 std::to_string(rg.hi));
     }
-    if (contains(spec.positive, kit_key) && !(v > 0))
-      fail(d.file, t.line, d.name + ": parameter " + key + "='" + val + "' must be > 0");
+    if (contains(spec.positive, kit_key)) {
+      if (!(v > 0)) fail(d.file, t.line, d.name + ": parameter " + key + "='" + val + "' must be > 0");
+      if (v < kMinLength || v > kMaxLength)
+        fail(d.file, t.line,
+             d.name + ": parameter " + key + "='" + val + "' is out of range 1n..1m (1 nm to 1 mm)");
+    }
   }
   for (const auto& r : spec.required)
     if (!canon.count(r))
@@ -323,6 +340,20 @@ double Device::num(const std::string& key) const {
   }
 }
 
+std::int64_t Device::count(const std::string& key, std::int64_t dflt) const {
+  if (!has(key)) return dflt;
+  const double v = num(key);
+  std::string kit_key = key;
+  for (const auto& kv : params)
+    if (iequal(kv.first, key)) kit_key = kv.first;
+  const Range rg = count_range(kit_key);
+  if (v != std::floor(v) || v < static_cast<double>(rg.lo) || v > static_cast<double>(rg.hi))
+    fail(file, line,
+         name + ": parameter " + kit_key + "=" + params.at(kit_key) + " is not a whole number in " +
+             std::to_string(rg.lo) + ".." + std::to_string(rg.hi));
+  return static_cast<std::int64_t>(v);
+}
+
 const Subckt* Netlist::find(const std::string& name) const {
   for (const auto& s : subckts)
     if (s.name == name) return &s;
@@ -346,6 +377,11 @@ Netlist parse(const std::string& text, const std::string& file, const std::set<s
   Subckt* cur = nullptr;
   std::map<std::string, int> dev_first;  // lower-case device name -> line, in cur
   std::map<std::string, int> port_line;  // port -> line of its token, in cur
+  std::map<std::string, std::string> spelling;  // lower-case net -> its spelling, in cur
+  auto net_name = [&](const std::string& written) -> std::string {
+    auto it = spelling.emplace(lower(written), written).first;
+    return it->second;
+  };
   int last_line = 0;
 
   for (const Stmt& st : stmts) {
@@ -357,6 +393,8 @@ Netlist parse(const std::string& text, const std::string& file, const std::set<s
         if (c == std::string::npos || c == 0 || c + 2 != t.text.size())
           fail(file, t.line, "*.PININFO entry '" + t.text + "' is not NAME:I, NAME:O or NAME:B");
         std::string pin = t.text.substr(0, c);
+        for (const auto& q : cur->ports)
+          if (iequal(q, pin)) pin = q;  // net names fold case
         char dir = static_cast<char>(std::toupper(static_cast<unsigned char>(t.text[c + 1])));
         if (dir != 'I' && dir != 'O' && dir != 'B')
           fail(file, t.line,
@@ -411,9 +449,15 @@ Netlist parse(const std::string& text, const std::string& file, const std::set<s
             fail(file, tk[i].line, ".subckt " + s.name + ": port '" + t + "' after the parameters");
           if (contains(s.ports, t))
             fail(file, tk[i].line, ".subckt " + s.name + ": port '" + t + "' listed twice");
+          for (const auto& q : s.ports)
+            if (iequal(q, t))
+              fail(file, tk[i].line,
+                   ".subckt " + s.name + ": port '" + t + "' is port '" + q + "' again: SPICE folds the case of net names");
           s.ports.push_back(t);
           port_line[t] = tk[i].line;
         }
+        spelling.clear();
+        for (const auto& q : s.ports) spelling[lower(q)] = q;
         nl.subckts.push_back(s);
         cur = &nl.subckts.back();
         dev_first.clear();
@@ -432,6 +476,20 @@ Netlist parse(const std::string& text, const std::string& file, const std::set<s
             fail(file, port_line[cur->ports[i]], "port '" + cur->ports[i] + "' of .subckt " + cur->name + " is not connected to any device");
           }
         }
+        // An inner net (not a port) must join two device terminals at least.
+        std::map<std::string, int> terminals;
+        std::map<std::string, const Device*> first_on;
+        for (const auto& d : cur->devices)
+          for (const auto& n : d.nets) {
+            ++terminals[n];
+            first_on.emplace(n, &d);
+          }
+        for (const auto& [n, k] : terminals)
+          if (k == 1 && !contains(cur->ports, n))
+            fail(file, first_on[n]->line,
+                 first_on[n]->name + ": net '" + n + "' is no port of .subckt " + cur->name +
+                     " and touches only this one device terminal (net names fold case: ports " +
+                     join(cur->ports, " ") + ")");
         cur = nullptr;
       } else if (cmd == ".end") {
         break;  // SPICE ignores everything after .end
@@ -470,7 +528,7 @@ Netlist parse(const std::string& text, const std::string& file, const std::set<s
         fail(file, tk[i].line, d.name + ": '" + tk[i].text + "' after the parameters (net or model out of place)");
     if (first_param < 2) fail(file, st.line, d.name + ": no model name");
     d.model = tk[first_param - 1].text;
-    for (size_t i = 1; i + 1 < first_param; ++i) d.nets.push_back(tk[i].text);
+    for (size_t i = 1; i + 1 < first_param; ++i) d.nets.push_back(net_name(tk[i].text));
     Pending p{static_cast<size_t>(cur - nl.subckts.data()), cur->devices.size(), tk[first_param - 1].line, {}};
     p.param_toks.assign(tk.begin() + static_cast<long>(first_param), tk.end());
     cur->devices.push_back(d);

@@ -19,9 +19,18 @@
 // ngspice folds them. The first line is not a title line: it is parsed.
 // .include/.inc/.lib and any other dot-command are errors.
 //
+// Net names fold case, as ngspice folds them: "bias" and "BIAS" in one
+// .subckt are one net, spelt as its port is (else as first written). Two
+// ports that differ only in case are an error, and so is an inner net (not a
+// port) that touches only one device terminal.
+//
+// Numbers have explicit ranges (kMin/kMax below); a value past one is an
+// error naming the file and line, never a wrapped or truncated number.
+//
 // Every error is a bx::netlist::Error whose what() starts "FILE:LINE: ".
 #pragma once
 
+#include <cstdint>
 #include <map>
 #include <set>
 #include <stdexcept>
@@ -33,6 +42,15 @@ namespace bx::netlist {
 struct Error : std::runtime_error {
   using std::runtime_error::runtime_error;
 };
+
+// Lengths (w, l, le, we): 1 nm to 1 mm, in metres. 1 mm is larger than any
+// device of a row cell; a nm count of it stays far inside 64 bits.
+constexpr double kMinLength = 1e-9;
+constexpr double kMaxLength = 1e-3;
+// Whole-number parameters (ng, m, Ny; b from 0): at most 1000. Nx: 1 to 10,
+// as the kit's npn13G2 PCell takes it.
+constexpr std::int64_t kMaxCount = 1000;
+constexpr std::int64_t kMaxNx = 10;
 
 struct Device {
   std::string name;                  // X1, as written
@@ -49,6 +67,10 @@ struct Device {
   // Parameter value in SI units (w=0.5u -> 5e-7). The key is matched exactly,
   // then ignoring case. Throws Error "FILE:LINE: ..." if absent or unparsable.
   double num(const std::string& key) const;
+  // A whole-number parameter (ng, m, Nx, b ...) as a 64-bit count; `dflt`
+  // where it is absent. Throws Error "FILE:LINE: ..." if it is not a whole
+  // number inside its range (kMaxCount, kMaxNx).
+  std::int64_t count(const std::string& key, std::int64_t dflt) const;
   bool has(const std::string& key) const;  // same key matching as num()
 };
 

@@ -16,7 +16,9 @@ RowPlan plan_rows(const std::vector<device::MosSpec>& mos, const device::MosRule
   Coord x = r.edge_margin, right = 0;
   for (const auto& m : mos) {
     if (p.mos_y + device::mos_height(m, mr) > f.regions.mos.hi)
-      throw std::runtime_error(m.name + ": taller than the frame's MOS row");
+      throw std::runtime_error(m.at() + ": " + std::to_string(device::mos_height(m, mr)) +
+                               " nm tall from y " + std::to_string(p.mos_y) + " nm, taller than the frame's MOS row (up to y " +
+                               std::to_string(f.regions.mos.hi) + " nm)");
     p.mos_x.push_back(x);
     x += device::mos_activ_width(m, mr);
     right = x;
@@ -29,7 +31,9 @@ RowPlan plan_rows(const std::vector<device::MosSpec>& mos, const device::MosRule
   for (const auto& u : loads) {
     const auto& b = u.bbox;  // PCell coordinates
     Coord len = b.height(), thick = b.width();
-    if (thick > f.regions.load.hi - f.regions.load.lo) throw std::runtime_error(u.device + ": wider than the load row");
+    if (thick > f.regions.load.hi - f.regions.load.lo) throw std::runtime_error((u.where.empty() ? u.device : u.where) + ": " + std::to_string(thick) +
+                               " nm wide, wider than the frame's load row (" +
+                               std::to_string(f.regions.load.hi - f.regions.load.lo) + " nm)");
     gds::Trans t;
     t.angle = 90;
     // After the turn the bbox is x in [-b.y1, -b.y0], y in [b.x0, b.x1].

@@ -1,6 +1,8 @@
 // bexlay rules: reads the IHP SG13G2 DRC rule table, layer map and decks.
 #include "rules/rules.hpp"
 
+#include "io/paths.hpp"
+
 #include <nlohmann/json.hpp>
 
 #include <algorithm>
@@ -1132,6 +1134,11 @@ int cmd_rules(const std::vector<std::string>& args) {
   }
   if (from.empty() || out.empty()) {
     std::cerr << "usage: bexlay rules --from KIT_DIR --out FILE\n";
+    return 1;
+  }
+  if (io::inside(out, from)) {
+    std::cerr << "bexlay rules: " << out << ": lies inside the kit folder given as input (" << from
+              << "); not written\n";
     return 1;
   }
   try {

@@ -1,6 +1,7 @@
 #include "synth/synth.hpp"
 
 #include <algorithm>
+#include <cctype>
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
@@ -13,6 +14,7 @@
 #include "device/pcell.hpp"
 #include "gds/gds.hpp"
 #include "frame/frame.hpp"
+#include "io/paths.hpp"
 #include "netlist/netlist.hpp"
 #include "place/place.hpp"
 #include "route/route.hpp"
@@ -32,6 +34,24 @@ using layout::floor_to;
 namespace {
 
 [[noreturn]] void fail(const std::string& m) { throw std::runtime_error(m); }
+
+std::string lower(std::string s) {
+  for (char& c : s) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  return s;
+}
+
+// Runs `step`; an error that does not already name the netlist gets `at`
+// (the netlist line of the device or statement it concerns) in front.
+template <class F>
+void located(const std::string& file, const std::string& at, F&& step) {
+  try {
+    step();
+  } catch (const std::exception& e) {
+    const std::string m = e.what();
+    if (m.rfind(file + ":", 0) == 0) throw;
+    fail(at + ": " + m);
+  }
+}
 
 Coord to_nm(double meters, const std::string& what) {
   double nm = meters * 1e9;
@@ -117,8 +137,15 @@ Built build(const netlist::Subckt& sc, const rules::Table& rules, const frame::F
   for (const auto& t : f.tracks) track_nets.insert(t.net);
   auto where = [&](int line) { return sc.file + ":" + std::to_string(line) + ": "; };
 
-  // Every rail and track of the frame is a port of every row cell.
+  // Every rail and track of the frame is a port of every row cell, spelt as
+  // the frame spells it (net names fold case in SPICE, not in LEF).
   std::set<std::string> ports(sc.ports.begin(), sc.ports.end());
+  for (const auto& p : sc.ports)
+    for (const auto* set : {&rail_nets, &track_nets})
+      for (const auto& n : *set)
+        if (p != n && lower(p) == lower(n))
+          fail(where(sc.line) + ".subckt " + sc.name + ": port " + p + " is frame " + f.name + "'s " + n +
+               "; spell it " + n);
   for (const auto* set : {&rail_nets, &track_nets})
     for (const auto& n : *set)
       if (!ports.count(n)) fail(where(sc.line) + ".subckt " + sc.name + " lacks port " + n + " of frame " + f.name);
@@ -132,10 +159,11 @@ Built build(const netlist::Subckt& sc, const rules::Table& rules, const frame::F
       if (dev.model != "sg13_lv_nmos") fail(at + ": " + dev.model + " has no row in frame " + f.name);
       device::MosSpec m;
       m.name = dev.name;
+      m.where = at;
       m.w = to_nm(dev.num("w"), at + " w");
       m.l = to_nm(dev.num("l"), at + " l");
-      m.ng = dev.params.count("ng") ? static_cast<int>(std::lround(dev.num("ng"))) : 1;
-      if (dev.params.count("m") && dev.num("m") != 1.0) fail(at + ": m other than 1 is not drawn; use ng");
+      m.ng = dev.count("ng", 1);
+      if (dev.count("m", 1) != 1) fail(at + ": m other than 1 is not drawn; use ng");
       m.d = dev.nets[0];
       m.g = dev.nets[1];
       m.s = dev.nets[2];
@@ -147,7 +175,7 @@ Built build(const netlist::Subckt& sc, const rules::Table& rules, const frame::F
       mos.push_back(m);
     } else if (is_res(dev)) {
       if (dev.nets[2] != vee) fail(at + ": resistor body on " + dev.nets[2] + "; it is the substrate, tied to " + vee);
-      if (dev.params.count("m") && dev.num("m") != 1.0) fail(at + ": m other than 1 is not drawn");
+      if (dev.count("m", 1) != 1) fail(at + ": m other than 1 is not drawn");
       auto u = device::load_pcell(dev, o.pcells, sc.file, at, {m1key.first, m1key.second});
       if (u.metal1.size() != 2) fail(at + ": PCell " + u.variant + " has " + std::to_string(u.metal1.size()) + " Metal1 terminals, not 2");
       for (int k = 0; k < 2; ++k)
@@ -164,10 +192,14 @@ Built build(const netlist::Subckt& sc, const rules::Table& rules, const frame::F
   // other: abutted neighbours' devices are then 0.96 um apart at least.
   place::Rules pr{f.site.width, f.site.width, rules.nm("pSD_j")};
   const Coord end_width = sc.devices.empty() ? 2 * f.site.width : 0;
-  auto plan = place::plan_rows(mos, mr, loads, f, pr, end_width);
+  place::RowPlan plan;
+  located(sc.file, where(sc.line) + ".subckt " + sc.name + " (frame " + o.frame + ")",
+          [&] { plan = place::plan_rows(mos, mr, loads, f, pr, end_width); });
   const Coord W = plan.width;
-  draw_frame(d, f, W, rules.nm("pSD_c1"));
-  if (sc.devices.empty()) draw_ring_end(d, f, f.site.width / 2);
+  located(sc.file, where(sc.line) + ".subckt " + sc.name + " in frame " + o.frame, [&] {
+    draw_frame(d, f, W, rules.nm("pSD_c1"));
+    if (sc.devices.empty()) draw_ring_end(d, f, f.site.width / 2);
+  });
 
   std::map<std::string, route::NetRoute> nets;
   auto reach = [&](const std::string& net, route::Access a) {
@@ -179,51 +211,55 @@ Built build(const netlist::Subckt& sc, const rules::Table& rules, const frame::F
 
   for (size_t i = 0; i < mos.size(); ++i) {
     const auto& m = mos[i];
-    auto lay = device::draw_mos(d, m, mr, plan.mos_x[i], plan.mos_y);
-    for (const auto& c : lay.columns) {
-      Rect strip = c.metal;
-      if (c.net == vee) {
-        strip.y0 = vee_rail->y_center;  // down into the rail
+    located(sc.file, m.where + " (frame " + o.frame + ")", [&] {
+      auto lay = device::draw_mos(d, m, mr, plan.mos_x[i], plan.mos_y);
+      for (const auto& c : lay.columns) {
+        Rect strip = c.metal;
+        if (c.net == vee) {
+          strip.y0 = vee_rail->y_center;  // down into the rail
+          d.add("Metal1", strip, c.net);
+          continue;
+        }
         d.add("Metal1", strip, c.net);
-        continue;
+        // Drains land a Via1 near the strip's top, sources near its bottom, so
+        // that a device with both on signal nets keeps their Metal2 apart; on a
+        // short strip both land at its middle.
+        const Coord mid = (strip.y0 + strip.y1) / 2;
+        Coord y = c.source ? std::min(strip.y0 + 300, mid) : std::max(strip.y1 - 300, mid);
+        reach(c.net, {c.x, floor_to(y, geom::kGrid), true, m.name + (c.source ? " source" : " drain")});
       }
-      d.add("Metal1", strip, c.net);
-      // Drains land a Via1 near the strip's top, sources near its bottom, so
-      // that a device with both on signal nets keeps their Metal2 apart; on a
-      // short strip both land at its middle.
-      const Coord mid = (strip.y0 + strip.y1) / 2;
-      Coord y = c.source ? std::min(strip.y0 + 300, mid) : std::max(strip.y1 - 300, mid);
-      reach(c.net, {c.x, floor_to(y, geom::kGrid), true, m.name + (c.source ? " source" : " drain")});
-    }
-    Coord gy = (lay.strap_metal.y0 + lay.strap_metal.y1) / 2;
-    Coord gx = floor_to((lay.strap_metal.x0 + lay.strap_metal.x1) / 2, geom::kGrid);
-    reach(m.g, {gx, floor_to(gy, geom::kGrid), true, m.name + " gate"});
+      Coord gy = (lay.strap_metal.y0 + lay.strap_metal.y1) / 2;
+      Coord gx = floor_to((lay.strap_metal.x0 + lay.strap_metal.x1) / 2, geom::kGrid);
+      reach(m.g, {gx, floor_to(gy, geom::kGrid), true, m.name + " gate"});
+    });
   }
 
   for (size_t i = 0; i < loads.size(); ++i) {
     const auto& u = loads[i];
     const auto& t = plan.load_t[i];
-    d.place({u.cell, t, u.device});
-    b.pcells.push_back(u.lib);
-    // Terminals after the turn, left to right: the first carries nets[0].
-    std::vector<Rect> pads;
-    for (const auto& p : u.metal1) pads.push_back(t.apply(p));
-    std::sort(pads.begin(), pads.end());
-    for (int k = 0; k < 2; ++k) {
-      const auto& pad = pads[k];
-      const std::string& net = u.nets[k];
-      // The PCell's own terminal, copied into the drawing so that the own
-      // checks see the Metal1 that lands on it as one piece with it.
-      d.add("Metal1", pad, net);
-      Coord cx = floor_to((pad.x0 + pad.x1) / 2, geom::kGrid), cy = floor_to((pad.y0 + pad.y1) / 2, geom::kGrid);
-      if (rail_nets.count(net)) {
-        const auto* rail = f.rail(net);
-        if (rail->y_center < cy) fail(u.device + ": a load tied to the lower rail is not drawn");
-        d.add("Metal1", {pad.x0, pad.y0, pad.x1, rail->y_center}, net);
-      } else {
-        reach(net, {cx, cy, true, u.device + " pin " + std::to_string(k + 1)});
+    located(sc.file, u.where + " (frame " + o.frame + ")", [&] {
+      d.place({u.cell, t, u.device});
+      b.pcells.push_back(u.lib);
+      // Terminals after the turn, left to right: the first carries nets[0].
+      std::vector<Rect> pads;
+      for (const auto& p : u.metal1) pads.push_back(t.apply(p));
+      std::sort(pads.begin(), pads.end());
+      for (int k = 0; k < 2; ++k) {
+        const auto& pad = pads[k];
+        const std::string& net = u.nets[k];
+        // The PCell's own terminal, copied into the drawing so that the own
+        // checks see the Metal1 that lands on it as one piece with it.
+        d.add("Metal1", pad, net);
+        Coord cx = floor_to((pad.x0 + pad.x1) / 2, geom::kGrid), cy = floor_to((pad.y0 + pad.y1) / 2, geom::kGrid);
+        if (rail_nets.count(net)) {
+          const auto* rail = f.rail(net);
+          if (rail->y_center < cy) fail("a load tied to the lower rail is not drawn");
+          d.add("Metal1", {pad.x0, pad.y0, pad.x1, rail->y_center}, net);
+        } else {
+          reach(net, {cx, cy, true, u.device + " pin " + std::to_string(k + 1)});
+        }
       }
-    }
+    });
   }
 
   // One trunk per routed net, on the pin grid. Nets with more points go
@@ -279,7 +315,12 @@ Built build(const netlist::Subckt& sc, const rules::Table& rules, const frame::F
       routed = true;
       break;
     }
-    if (!routed) fail(sc.name + ": no Metal2 trunk position for net " + name + " keeps its spacing (last: " + last + ")");
+    if (!routed) {
+      std::string who;
+      for (const auto& p : n.points) who += (who.empty() ? "" : ", ") + p.what;
+      fail(where(sc.line) + ".subckt " + sc.name + ": no Metal2 trunk position for net " + name + " (" + who +
+           ") keeps its spacing in frame " + o.frame + " (last: " + last + ")");
+    }
   }
   // A port that is a frame line needs no route; any other port must have been routed.
   for (const auto& p : sc.ports)
@@ -342,6 +383,18 @@ int cmd_synth(const std::vector<std::string>& args) {
       else fail("one netlist only: " + a);
     }
     if (!o.frame.empty()) o.frame = frame::resolve(o.frame, ".");
+  } catch (const std::exception& e) {
+    std::cerr << "bexlay synth: " << e.what() << "\n";
+    return 1;
+  }
+  // An output onto an input is refused before anything is written or removed.
+  try {
+    io::refuse_output_onto_input(o.out, {{"netlist", o.netlist}, {"rule table", o.rules}, {"frame", o.frame}});
+  } catch (const std::exception& e) {
+    std::cerr << "bexlay synth: " << e.what() << "\n";
+    return 1;
+  }
+  try {
     synthesise(o);
   } catch (const std::exception& e) {
     std::cerr << "bexlay synth: " << e.what() << "\n";

@@ -1,9 +1,9 @@
 #!/usr/bin/env bash
 # The module floors of src/: each folder includes only the folders below it.
-#   floor 0: geom, rules, netlist, frame
-#   floor 1: gds (geom)
+#   floor 0: geom, netlist, frame, io (paths)
+#   floor 1: gds (geom), rules (io)
 #   floor 2: layout (the cell under construction: gds, geom, rules)
-#   floor 3: device (layout, gds, netlist, rules), route (layout, rules), lef (frame, gds)
+#   floor 3: device (layout, gds, netlist, rules), route (layout, rules), lef (frame, gds, io)
 #   floor 4: place (device, frame, layout)
 #   floor 5: synth (all of the above but lef)
 # A folder of src/ that is not in the table fails, and so does an include of
@@ -12,14 +12,15 @@
 set -u
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 declare -A ALLOWED=(
-  [geom]="" [rules]="" [netlist]="" [frame]=""
+  [geom]="" [netlist]="" [frame]="" [io]=""
+  [rules]="io"
   [gds]="geom"
   [layout]="gds geom rules"
   [device]="layout gds geom netlist rules"
   [route]="layout geom rules"
-  [lef]="frame gds geom"
+  [lef]="frame gds geom io"
   [place]="device frame layout gds geom netlist rules"
-  [synth]="place device route layout frame gds geom netlist rules"
+  [synth]="place device route layout frame gds geom netlist rules io"
 )
 passed=0
 failed=0

@@ -7,6 +7,8 @@
 #   (tests/cases/synth/*.sp, the cases synth must refuse, run in
 #   tests/cli/test_bad_netlists.sh with the reader's cases)
 #   - tests/cases/synth_ok/*.sp: each must synthesise (its own checks clean)
+#   - tests/cases/synth_same/*.sp: each must give the GDS of the cell its
+#     first line names, byte for byte
 #   - bexlay abstract of the bias GDS gives the committed lef/bias.lef byte for byte
 # Each synth call is timed and printed against the plan's budget of 10 s a
 # core cell; the time never fails a case.
@@ -180,6 +182,29 @@ for c in "${ok_cases[@]}"; do
     fail "$c" "no GDS written"
   else
     pass "$c"
+  fi
+done
+
+# ---------------------------------------------------------------- same GDS as a cell
+# Each tests/cases/synth_same/*.sp names on its first line "* same as: cells/X.sp"
+# and must give that cell's GDS byte for byte (net names fold case, say).
+same_cases=(tests/cases/synth_same/*.sp)
+[[ ${#same_cases[@]} -eq 0 ]] && fail "tests/cases/synth_same" "no case files"
+for c in "${same_cases[@]}"; do
+  if ! have_bexlay; then no_bexlay "$c"; continue; fi
+  ref=$(sed -n '1s/^\* same as: //p' "$c")
+  if [[ -z $ref || ! -f $ref ]]; then fail "$c" "first line names no cell netlist ('* same as: cells/X.sp')"; continue; fi
+  mkdir -p "$TMP/same"
+  synth "$ref" "$TMP/same/ref.gds" "$TMP/same/ref.err"; rc_r=$?
+  synth "$c" "$TMP/same/case.gds" "$TMP/same/case.err"; rc_c=$?
+  if [[ $rc_r -ne 0 ]]; then
+    fail "$c" "synth of $ref exit $rc_r: $(excerpt "$TMP/same/ref.err")"
+  elif [[ $rc_c -ne 0 ]]; then
+    fail "$c" "exit $rc_c: $(excerpt "$TMP/same/case.err")"
+  elif ! cmp -s "$TMP/same/ref.gds" "$TMP/same/case.gds"; then
+    fail "$c" "GDS differs from that of $ref"
+  else
+    pass "$c gives the GDS of $ref"
   fi
 done
 

@@ -1,5 +1,6 @@
 // LEF abstracts and the frame reader: src/lef.
 #include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <algorithm>
 #include <filesystem>
@@ -194,6 +195,36 @@ TEST_CASE("a garbled frame fails", "[lef][frame]") {
   SECTION("empty region") { spit(path, replace("\"mos\": [480, 3800]", "\"mos\": [3800, 480]")); }
   CHECK_THROWS_AS(bx::frame::read(path), bx::frame::Error);
   fs::remove_all(dir);
+}
+
+TEST_CASE("frame: site.name must be a LEF name; the ring needs two rows", "[lef][frame]") {
+  const std::string good = slurp(kRoot + "/frames/tall.json");
+  REQUIRE(!good.empty());
+  auto with = [&](const std::string& from, const std::string& to) {
+    std::string s = good;
+    auto p = s.find(from);
+    REQUIRE(p != std::string::npos);
+    return s.replace(p, from.size(), to);
+  };
+  auto error = [&](const std::string& text) -> std::string {
+    try {
+      bx::frame::parse(text, "f.json");
+    } catch (const bx::frame::Error& e) {
+      return e.what();
+    }
+    return "";
+  };
+  const std::string name = "\"name\": \"bexlay_tall\"";
+  CHECK(error(with(name, "\"name\": \"_tall9\"")).empty());
+  for (const char* bad : {"bad name;", "bad;", "9tall", "tall-x", "a b"}) {
+    INFO(bad);
+    CHECK_THAT(error(with(name, std::string("\"name\": \"") + bad + "\"")),
+               Catch::Matchers::ContainsSubstring("is no LEF name"));
+  }
+  const std::string rows = "\"rows\": [4250, 10460]";
+  CHECK(error(with(rows, "\"rows\": [4250, 4255]")).empty());
+  CHECK_THAT(error(with(rows, "\"rows\": []")), Catch::Matchers::ContainsSubstring("ring.rows holds 0 row(s)"));
+  CHECK_THAT(error(with(rows, "\"rows\": [4250]")), Catch::Matchers::ContainsSubstring("ring.rows holds 1 row(s)"));
 }
 
 TEST_CASE("a missing frame file fails", "[lef][frame]") {

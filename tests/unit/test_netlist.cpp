@@ -121,7 +121,9 @@ TEST_CASE("netlist: every bad case file fails as its header says", "[netlist]") 
       const Expect e = header(path);
       REQUIRE_FALSE(e.fragment.empty());
       REQUIRE(e.line > 0);
-      const std::string msg = error_of([&] { read(path); });
+      // Read as bexlay synth reads a row cell: the frame's rails and tracks
+      // may reach no device.
+      const std::string msg = error_of([&] { read(path, {"VCC", "VEE", "BIAS", "S0", "S0_N", "S1", "S1_N"}); });
       INFO("message: " << msg);
       CHECK(starts_with(msg, path + ":" + std::to_string(e.line) + ": "));
       CHECK(has(msg, e.fragment));
@@ -296,17 +298,57 @@ TEST_CASE("netlist: $ starts a comment only at a token start", "[netlist]") {
   CHECK(s.devices.at(0).num("w") == Approx(1e-6));
 }
 
-TEST_CASE("netlist: dot-commands are case-insensitive, nets case-sensitive", "[netlist]") {
-  const std::string text =
+TEST_CASE("netlist: dot-commands are case-insensitive; net names fold case as ngspice's do", "[netlist]") {
+  // Two ports that differ only in case are one net in ngspice: refused.
+  const std::string two =
       ".SubCkt s A a\n"
       "XR1 A a A rsil w=1u l=1u b=0\n"
-      ".ENDS s\n"
+      ".ENDS s\n";
+  CHECK(starts_with(error_of([&] { parse(two, "mem.sp"); }),
+                    "mem.sp:1: .subckt s: port 'a' is port 'A' again: SPICE folds the case of net names"));
+
+  // The review's case: R1 written onto "bias" in a cell whose port is BIAS is
+  // on BIAS, not on a second, floating net.
+  const std::string text =
+      ".SubCkt bias VCC VEE BIAS\n"
+      "*.PININFO vcc:B VEE:B bias:O\n"
+      "XR1 VCC bias VEE rppd w=0.5u l=6.35u b=0\n"
+      "XM1 BIAS Bias vee VEE sg13_lv_nmos w=16u l=1u ng=8\n"
+      ".ENDS bias\n"
       ".END\n"
       "this line is after .end and is ignored\n";
   const Netlist nl = parse(text, "mem.sp");
   const auto& s = nl.subckts.at(0);
-  CHECK(s.ports == std::vector<std::string>{"A", "a"});
-  CHECK(s.devices.at(0).nets == std::vector<std::string>{"A", "a", "A"});
+  CHECK(s.ports == std::vector<std::string>{"VCC", "VEE", "BIAS"});
+  CHECK(s.devices.at(0).nets == std::vector<std::string>{"VCC", "BIAS", "VEE"});
+  CHECK(s.devices.at(1).nets == std::vector<std::string>{"BIAS", "BIAS", "VEE", "VEE"});
+  CHECK(s.directions == std::map<std::string, char>{{"VCC", 'B'}, {"VEE", 'B'}, {"BIAS", 'O'}});
+
+  // An inner net keeps the spelling it was first written with.
+  const std::string inner =
+      ".subckt s P Q\n"
+      "XM1 mid P Q Q sg13_lv_nmos w=1u l=1u\n"
+      "XM2 P MID Q Q sg13_lv_nmos w=1u l=1u\n"
+      ".ends\n";
+  const Netlist n2 = parse(inner, "mem.sp");
+  CHECK(n2.subckts.at(0).devices.at(0).nets.at(0) == "mid");
+  CHECK(n2.subckts.at(0).devices.at(1).nets.at(1) == "mid");
+}
+
+TEST_CASE("netlist: an inner net on one device terminal is refused at that device's line", "[netlist]") {
+  // "bias" spelt apart from the port would be such a net if case were kept;
+  // here "x" is one: R1's second end goes nowhere.
+  const std::string text =
+      ".subckt s VCC VEE BIAS\n"
+      "XR1 VCC x VEE rppd w=0.5u l=6.35u b=0\n"
+      "XM1 BIAS BIAS VEE VEE sg13_lv_nmos w=16u l=1u ng=8\n"
+      ".ends s\n";
+  const std::string msg = error_of([&] { parse(text, "mem.sp"); });
+  CHECK(starts_with(msg, "mem.sp:2: XR1: net 'x' is no port of .subckt s and touches only this one device terminal"));
+  // Two terminals of one device on an inner net are a net (a diode-connected
+  // device's drain and gate, say); one terminal each of two devices too.
+  CHECK_NOTHROW(parse(".subckt s P\nXM1 g g P P sg13_lv_nmos w=1u l=1u\n.ends\n", "mem.sp"));
+  CHECK_NOTHROW(parse(".subckt s P\nXM1 P g P P sg13_lv_nmos w=1u l=1u\nXR1 g P P rppd w=1u l=1u b=0\n.ends\n", "mem.sp"));
 }
 
 TEST_CASE("netlist: subckt header parameters and PARAMS:", "[netlist]") {
@@ -411,4 +453,45 @@ TEST_CASE("netlist: parse_value rejects garbage", "[netlist]") {
 TEST_CASE("netlist: kit_models lists the six kit devices", "[netlist]") {
   CHECK(bx::netlist::kit_models() ==
         std::vector<std::string>{"sg13_lv_nmos", "sg13_lv_pmos", "npn13G2", "rppd", "rsil", "cap_cmim"});
+}
+
+TEST_CASE("netlist: numbers at each limit read; one step past fails (cases in tests/cases/netlist)", "[netlist]") {
+  const auto one = [](const std::string& dev) {
+    return parse(".subckt s A B C\n" + dev + "\n.ends\n", "lim.sp").subckts.at(0).devices.at(0);
+  };
+  // Lengths: 1 nm and 1 mm read; their counterparts past the range are the
+  // case files w_below_min, w_past_max, l_below_min, l_past_max, le_past_max.
+  CHECK(one("XM1 A B C C sg13_lv_nmos w=1m l=1n").num("w") == Approx(1e-3));
+  CHECK(one("XM1 A B C C sg13_lv_nmos w=1n l=1m").num("l") == Approx(1e-3));
+  CHECK(one("XQ1 A B C C npn13G2 Nx=1 le=1m we=1n").num("le") == Approx(1e-3));
+  // Counts: ng and m 1..1000, Nx 1..10, b 0..1000; past them: ng_zero,
+  // ng_1001, m_1001, nx_zero, nx_11, b_1001 and the 2^31 .. 2^64 cases.
+  const Device m = one("XM1 A B C C sg13_lv_nmos w=1u l=1u ng=1000 m=1000");
+  CHECK(m.count("ng", 1) == 1000);
+  CHECK(m.count("m", 1) == 1000);
+  CHECK(m.count("NG", 1) == 1000);  // keys match ignoring case
+  CHECK(one("XM1 A B C C sg13_lv_nmos w=1u l=1u").count("ng", 1) == 1);  // absent: the default
+  CHECK(one("XQ1 A B C C npn13G2 Nx=10").count("Nx", 1) == 10);
+  CHECK(one("XR1 A B C rppd w=1u l=1u b=1000").count("b", 0) == 1000);
+  CHECK(one("XR1 A B C rppd w=1u l=1u b=0").count("b", 0) == 0);
+  CHECK(starts_with(error_of([&] { one("XM1 A B C C sg13_lv_nmos w=1u l=1u ng=1001"); }),
+                    "lim.sp:2: XM1: parameter ng='1001' is out of range 1..1000"));
+  CHECK(starts_with(error_of([&] { one("XQ1 A B C C npn13G2 Nx=11"); }),
+                    "lim.sp:2: XQ1: parameter Nx='11' is out of range 1..10"));
+  CHECK(starts_with(error_of([&] { one("XR1 A B C rppd w=1u l=1u b=1001"); }),
+                    "lim.sp:2: XR1: parameter b='1001' is out of range 0..1000"));
+  CHECK(starts_with(error_of([&] { one("XM1 A B C C sg13_lv_nmos w=1.000005m l=1u"); }),
+                    "lim.sp:2: XM1: parameter w='1.000005m' is out of range 1n..1m"));
+  CHECK(starts_with(error_of([&] { one("XM1 A B C C sg13_lv_nmos w=1u l=0.5n"); }),
+                    "lim.sp:2: XM1: parameter l='0.5n' is out of range 1n..1m"));
+  // A subckt call's parameters are the callee's business: count() still
+  // refuses what is not a whole number in range when asked.
+  Device call;
+  call.name = "X1";
+  call.file = "lim.sp";
+  call.line = 7;
+  call.params = {{"ng", "4294967297"}};
+  CHECK(starts_with(error_of([&] { call.count("ng", 1); }), "lim.sp:7: X1: parameter ng=4294967297 is not a whole number in 1..1000"));
+  call.params = {{"ng", "2.5"}};
+  CHECK_THROWS_AS(call.count("ng", 1), Error);
 }
