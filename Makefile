@@ -3,6 +3,8 @@
 #   make check CELLS=core  unit tests, own checks, signoff, then signoff/pending
 #   make views             copy built views onto the committed ones (lef/, rules/)
 #   make bench-synth       time of bexlay synth for each built cell
+#   make crosscheck        plain-ngspice cross-checks of docs/bias.md, docs/corners_case.md
+#   make crosscheck-test   tests of the cross-check's comparison (tests/cli/test_crosscheck.sh)
 # The normal build writes to build/ only and never overwrites a committed file.
 
 SHELL := /bin/bash
@@ -28,7 +30,7 @@ GDS := $(CELL_NAMES:%=$(B)/gds/%.gds)
 LEF := $(CELL_NAMES:%=$(B)/lef/%.lef) $(B)/lef/bexlay_tall_site.lef
 SCH := $(CELL_NAMES:%=$(B)/xschem/%.spice)
 
-.PHONY: all tool cells pcells views check unit cli own signoff pending bench-synth clean
+.PHONY: all tool cells pcells views check unit cli own signoff pending bench-synth crosscheck crosscheck-test clean
 .DELETE_ON_ERROR:
 
 all: tool cells
@@ -113,6 +115,17 @@ bench-synth: $(GDS)
 	  TIMEFORMAT="synth $$c %3R s (budget 10 s)"; \
 	  time $(BEXLAY) synth cells/$$c.sp --rules $(RULES) --frame $(FRAME) --pcells $(B)/pcells --out $(B)/bench/$$c.gds || exit 1; \
 	done
+
+# Re-make the figures that docs/bias.md and docs/corners_case.md compare, by
+# plain ngspice (benches/crosscheck/figures.txt lists each with its tolerance).
+# Runs the decks one at a time in $(B)/crosscheck with the kit's .spiceinit;
+# fails on a figure out of tolerance, a missing or garbled output line or an
+# ngspice error. Not part of check.
+crosscheck: $(B)/xschem/bias.spice
+	PDK=ihp-sg13g2 python3 benches/crosscheck/crosscheck.py --run $(B)/crosscheck
+
+crosscheck-test:
+	bash tests/cli/test_crosscheck.sh
 
 clean:
 	rm -rf $(B)

@@ -25,10 +25,15 @@
 *   ss_bcs_hot   ss   bcs  1.44 V  125 C   (not a signoff corner)
 *
 * Run (ngspice 45; .spiceinit is read from the working directory, so copy
-* the kit's one there; one process, one thread, about 0.2 s):
-*   mkdir -p /tmp/h6 && cd /tmp/h6
+* the kit's one there; one process, one thread, about 0.2 s), from the
+* repository root:
+*   make build/xschem/bias.spice
+*   mkdir -p build/case && cd build/case
 *   cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit .
-*   PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 ngspice -b /work/main/benches/case_corners.sp
+*   PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 ngspice -b ../../benches/case_corners.sp
+* `make crosscheck` runs it too, compares its rows with docs/corners_case.md,
+* and runs the same circuit with the .lib sections loaded directly
+* (benches/crosscheck/x_<corner>.sp).
 * bias.spice is included relative to this file (../build/xschem/bias.spice,
 * made by scripts/xschem_netlist.sh bias build/xschem).
 *

@@ -1,0 +1,18 @@
+* bexlay crosscheck x_ss_bcs_hot: benches/case_corners.sp's corner ss_bcs_hot (ss, bcs, 1.44 V, 125 C), .lib loaded directly
+*
+* docs/corners_case.md, section "Setup": the same circuit as
+* benches/case_corners.sp, with the kit's corner sections loaded directly
+* (.lib cornerMOSlv.lib mos_ss, .lib cornerRES.lib res_bcs) and the temperature
+* set by .option temp, one process for this corner. Run by
+* benches/crosscheck/crosscheck.py (make crosscheck), from a run folder that
+* holds the kit's .spiceinit, with PDK=ihp-sg13g2. The bias cell is included
+* relative to this file (../../build/xschem/bias.spice). Circuit and figures:
+* see x_body.inc.
+
+.lib cornerMOSlv.lib mos_ss
+.lib cornerRES.lib res_bcs
+.option temp=125
+.param vdd=1.44
+.include ../../build/xschem/bias.spice
+.include x_body.inc
+.end

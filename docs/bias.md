@@ -26,7 +26,9 @@ Why k = 1. R1 is one rppd segment, w = 0.5 um, l at most 10 um, so R1 is at
 most 140 + 260 x 10 / 0.512 = 5.22 kOhm at res_typ. k = 2 needs Iref of
 about 150 uA, so VCC - VGS <= 0.78 V and VGS >= 0.82 V at 1.6 V: only a
 small, high-overdrive M1 gets there. Of the k = 2 candidates tried
-(/tmp/h4/k2.py, R1 trimmed to a 300 uA tail at tt), two fit in l <= 10 um:
+(ngspice 45 op decks benches/crosscheck/cand_tt.sp, cand_ss_hot.sp and
+cand_ff_cold.sp, run by `make crosscheck`; R1 trimmed to a 300 uA tail at
+tt, the lengths in benches/crosscheck/cand.inc), two fit in l <= 10 um:
 
 | k = 2, M1 | R1 l | VGS tt | itail ss_hot (VDS 0.41 V) | sat_ratio ss_hot | itail ff_cold |
 |---|---|---|---|---|---|
@@ -34,7 +36,8 @@ small, high-overdrive M1 gets there. Of the k = 2 candidates tried
 | l = 2 um, ng = 2 | 8.43 um | 0.909 V | 173.4 uA | 0.879 | 434.2 uA |
 | k = 1 (chosen) | 6.35 um | 0.587 V | 213.2 uA | 0.955 | 404.9 uA |
 
-(ff_cold with the drain at 1.76 - 0.2 - 0.876 = 0.684 V.) With k = 2, less of
+(ff_cold with the drain at 1.76 - 0.2 - 0.876 = 0.684 V. The k = 1 row comes
+from benches/crosscheck/final_*.sp, below.) With k = 2, less of
 VCC lies across R1, so the tail spreads more over corners, and the tail's
 high VGS puts it near its knee at ss_hot. k = 2 would save 150 uA per strip
 and most of the tail's gate (4 um or 8 um of width against 16 um); k = 1 is
@@ -42,7 +45,10 @@ chosen for margin.
 The bias cell draws as much as one tail, 300 uA per strip.
 
 Why l = 1 um, 8 fingers. Candidates, each with R1 trimmed to 300 uA at tt
-(ngspice 45 op decks /tmp/h4/d_*.sp from /tmp/h4/cand2.py, tail drain at
+(ngspice 45 op decks benches/crosscheck/cand_tt.sp and cand_ss_cold.sp, run by
+`make crosscheck`; the trimmed R1 lengths are in benches/crosscheck/cand.inc;
+the chosen row is trimmed too, to l = 6.349 um against the drawn 6.35 um,
+with the same figures to the printed digits; tail drain at
 VCC - 0.2 V - VBE, VBE 0.83 / 0.735 / 0.892 V at 27 / 125 / -40 C):
 
 | l, ng (2 um fingers) | VGS tt | sat_ratio tt | sat_ratio ss_cold (VDS 0.348 V) |
@@ -76,25 +82,36 @@ build/xschem/bias.spice. The replica tail's drain is held at
 | sat_ratio (I at VDS / I at VDS + 0.2 V) | 0.9645 | 0.9554 | 0.9541 | 0.9713 |
 | I at VDS + 0.2 V (from sat_ratio) | 311.0 uA | 223.1 uA | 263.0 uA | 359.6 uA |
 
-The last two columns come from `--corner tt --at vdd=1.44,1.76`.
+The last two columns come from `--corner tt --at vdd=1.44,1.76`. The
+whole table is re-made in plain ngspice, with the kit's .lib sections loaded
+directly, by benches/crosscheck/final_tt.sp, final_ss_hot.sp,
+final_tt_1v44.sp and final_tt_1v76.sp (`make crosscheck`), to the printed
+digits.
 
 The bench holds the tail drain at {vdd} - 1.03 V at every corner. At 125 C,
 VBE is 0.735 V, so the real drain is 1.44 - 0.2 - 0.735 = 0.505 V, not
 0.41 V: the bench is pessimistic there.
 
-Cross-check with the chosen sizes in plain ngspice (/tmp/h4/final.py, decks
-/tmp/h4/final_*.sp, not signoff; the bench-drain rows repeat signoff's tt
-and ss_hot figures exactly). "real" puts the drain at VCC - 0.2 V - VBE;
-the last column is the current 0.2 V below that VDS, as a fraction:
+Cross-check with the chosen sizes in plain ngspice (decks
+benches/crosscheck/final_<corner>.sp with the kit's .lib sections loaded
+directly, run by `make crosscheck`, not signoff; the bench-drain rows repeat
+signoff's tt and ss_hot figures exactly). "real" puts the drain at
+VCC - 0.2 V - VBE; the last column is the current 0.2 V below that VDS, as a
+fraction:
 
 | corner | drain | VDS | itail | sat_ratio | I(VDS - 0.2 V) / I |
 |---|---|---|---|---|---|
 | tt | real = bench | 0.570 V | 299.97 uA | 0.9645 | 0.952 |
 | ss_hot | bench | 0.410 V | 213.16 uA | 0.9554 | 0.828 |
 | ss_hot | real | 0.505 V | 218.41 uA | 0.9629 | 0.929 |
-| ss_cold (ss, wcs, 1.44 V, -40 C) | real | 0.348 V | 217.34 uA | 0.9435 | 0.851 |
+| ss_cold (ss, wcs, 1.44 V, -40 C) | real | 0.348 V | 217.34 uA | 0.9436 | 0.851 |
 | ff_cold (ff, bcs, 1.76 V, -40 C) | real | 0.684 V | 404.88 uA | 0.9677 | 0.959 |
 
+ss_cold's sat_ratio read 0.9435 here before the re-made run; the run gives
+0.943551, which rounds to 0.9436 (a rounding slip in the old table; the
+l, ng table's 0.944 for the chosen row agrees). The VBE values (0.83,
+0.735, 0.892 V, and 0.876 V for ff_cold) are taken as stated, not re-made:
+no HBT is simulated in these decks.
 ss_cold and ff_cold are not in signoff/bexlay.toml yet; these are their
 only figures. At ss_hot with the bench's drain, 0.2 V less VDS (0.21 V)
 costs 17 % of the current: the tail is saturated at 0.41 V, but not by much.
@@ -112,8 +129,9 @@ rz = 35e-6 / w = 70 Ohm.
     R1 = 2 x 70 + 260 x 6.35 / 0.512 = 140 + 3225 = 3365 Ohm
     Iref = (VCC - VGS) / R1 = (1.6 - 0.587) / 3365 = 301.0 uA
 
-Simulated (tail bench, tt): (1.6 - 0.58718) / 301.01 uA = 3364.7 Ohm. The
-hand figure agrees to 0.01 %. Dropping the xw term (the xschem symbol's
+Simulated (tail bench, tt): (1.6 - 0.58718) / 301.01 uA = 3364.7 Ohm
+(benches/crosscheck/final_tt.sp: 3364.71 Ohm). The hand figure agrees to
+0.01 %. Dropping the xw term (the xschem symbol's
 R= label uses w + 6 nm) gives 3403 Ohm, 1.1 % high; dropping the end
 resistance gives 3302 Ohm, 1.9 % low.
 
@@ -124,10 +142,12 @@ on the body, tc1rc = -950e-6/K on the ends, 98 K above 27 C):
     ends = 140 x (1 - 0.093) = 127 Ohm
     R1 = 3747 Ohm; Iref = (1.44 - 0.605) / 3747 = 222.9 uA
 
-Simulated: 222.89 uA.
+Simulated: 222.89 uA (tail bench and benches/crosscheck/final_ss_hot.sp;
+R1 there 3746.8 Ohm).
 
-A separate deck (/tmp/h4/rcheck.sp, rppd alone, 1 V, res_typ) gives
-3186.97 Ohm at l = 6 um against 140 + 260 x 6 / 0.512 = 3186.9 Ohm.
+A separate deck (benches/crosscheck/rcheck.sp, rppd alone, 1 V, res_typ,
+`make crosscheck`) gives 3186.97 Ohm at l = 6 um against
+140 + 260 x 6 / 0.512 = 3186.9 Ohm.
 
 ## What the figures say for the headroom study
 
@@ -144,7 +164,17 @@ A separate deck (/tmp/h4/rcheck.sp, rppd alone, 1 V, res_typ) gives
 
 ## What was run and what was not
 
-Run: ngspice 45 op decks in /tmp/h4 (cand2.py, k2.py, final.py, rcheck.sp);
+Run: the ngspice 45 op decks in benches/crosscheck (rcheck.sp,
+final_<corner>.sp, cand_<corner>.sp) by `make crosscheck`, which makes
+build/xschem/bias.spice, runs each deck in build/crosscheck with the kit's
+.spiceinit and PDK=ihp-sg13g2, and compares every figure of the sections
+"Chosen sizes", "Figures" (tt and ss_hot columns, cross-check table) and
+"Hand calculation" with the figure here, to half a unit of its last printed
+digit, or with the hand figure within a stated tolerance
+(benches/crosscheck/figures.txt); it exits non-zero on a miss, a missing
+or garbled output line or an ngspice error, and takes about 4 s for both
+documents (18 decks, 154 figures, all within tolerance when this was
+written);
 `scripts/xschem_netlist.sh bias build/xschem`; the tail bench under
 `signoff sim ... --schematic` at tt, ss_hot and tt with
 `--at vdd=1.44,1.76`. Not run: layout, extraction, mismatch (samples),

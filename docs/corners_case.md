@@ -18,8 +18,9 @@ a 1 uA probe, which gives the RL column. R1 = (VCC - VBIAS) / Iref.
 Corners: kit nmos parameters of mos_tt / mos_ss / mos_ff and rsh_rppd of
 res_typ / res_wcs / res_bcs (260 / 286 / 234 Ohm/sq), set by alterparam in one
 process. The same six points run with the .lib sections loaded directly
-(/tmp/h6/x_*.sp, six sequential processes) give the same itail, RL and swing
-to all printed digits.
+(benches/crosscheck/x_<corner>.sp, six sequential processes, `make
+crosscheck`) give the same itail, RL and swing to all printed digits (each
+within half a unit of the table's last digit of case_corners.sp's figure).
 
 ## Table
 
@@ -33,7 +34,8 @@ to all printed digits.
 | ss_bcs_hot (not in signoff) | ss, bcs, 1.44 V, 125 C | 247.43 uA | 0.6362 V | 3088.7 Ohm | 1223.0 Ohm | 0.3960 | **302.6 mV** | 366.9 mV |
 
 The drop across the load that carries the simulated Itail agrees with
-Itail x RL(1 uA) within 0.02 mV at every corner: rppd has no voltage
+Itail x RL(1 uA) within 0.02 mV at every corner (largest 0.019 mV, at
+ff_wcs_cold; benches/crosscheck/x_<corner>.sp): rppd has no voltage
 coefficient worth counting at 0.3 V to 0.5 V.
 
 ## Answer
@@ -65,16 +67,30 @@ gap is 1.5 % to 3.2 %, not 22 %.
 
 ## Commands
 
-Every figure in the table comes from one run:
+Every figure in the table comes from one run of benches/case_corners.sp
+(one process, one thread, about 0.2 s). One command re-makes it and the
+cross-check, and compares each figure with the table:
 
-    mkdir -p /tmp/h6 && cd /tmp/h6
+    make crosscheck
+
+It makes build/xschem/bias.spice, copies the kit's .spiceinit into the run
+folder build/crosscheck, and runs there, one at a time, with PDK=ihp-sg13g2:
+benches/case_corners.sp, whose 42 table figures (Itail, VBIAS, R1, RL,
+RL / R1, swing, swing with the ideal 300 uA) must equal the table's to half a
+unit of the last printed digit; and benches/crosscheck/x_<corner>.sp, the
+same circuit (benches/crosscheck/x_body.inc) with `.lib cornerMOSlv.lib
+mos_<c>`, `.lib cornerRES.lib res_<r>` and `.option temp`, one process a
+corner, whose itail, RL and swing must equal case_corners.sp's to the same
+digits. The list of figures and tolerances is
+benches/crosscheck/figures.txt; the command exits non-zero on a miss, a
+missing or garbled output line or an ngspice error, and also re-makes the
+figures of docs/bias.md (about 4 s in all). By hand, from the repository
+root:
+
+    make build/xschem/bias.spice
+    mkdir -p build/case && cd build/case
     cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit .
-    PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 ngspice -b /work/main/benches/case_corners.sp
-
-(one process, one thread, about 0.2 s). Cross-check: /tmp/h6/x_<corner>.sp,
-the same circuit with `.lib cornerMOSlv.lib mos_<c>` and
-`.lib cornerRES.lib res_<r>` and `option temp`, run one at a time with
-`ngspice -b`.
+    PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 ngspice -b ../../benches/case_corners.sp
 
 Not run: HBTs, the real CML cell, base-collector voltage itself, the real
 tail drain (VCC - 0.2 V - VBE; the bench holds VCC - 1.03 V, so ff corners
