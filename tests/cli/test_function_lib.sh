@@ -1,10 +1,22 @@
 #!/usr/bin/env bash
-# scripts/function_lib.py on a hand-written cell (tests/cases/function_lib):
+# scripts/function_lib.py on hand-written cells (tests/cases/function_lib):
 #   - area from the LEF's SIZE: 1.92 x 15.12 = 29.0304 um2
 #   - pin capacitance, the sum of every capacitor on the net: A = 1 fF + 2 fF
 #     = 0.003 pF, B = 2 fF = 0.002 pF; no capacitance on the output Y
-#   - a missing extraction, a garbled capacitor line and a pin missing from
-#     the extraction each fail with a message and write no Liberty
+#   - pins and directions from every *.PININFO line inside .subckt tcell ...
+#     .ends (split.sp: two lines and a + line; other_first.sp: another
+#     subcircuit's PININFO before it, and one after .ends)
+#   - net names compare case-blind: lower-case ports against an upper-case
+#     extraction, upper-case ports against a lower-case one
+#   - each corner file's header names the extraction; a corner whose cap is
+#     not typ says its cap setting is not applied to the pin capacitance
+#   - each of these fails with a message and writes no Liberty: a missing
+#     extraction, a garbled capacitor line, a SPICE suffix, an input pin with
+#     no capacitor or a total of 0, a nan, inf or negative capacitor, no
+#     .subckt tcell in the extraction or in cells/tcell.sp, a port without
+#     a direction, a PININFO name that is no port, a pin with two
+#     directions, a port given twice
+#   - a capacitor of 0 is read (it adds nothing)
 # Prints one line per case and a last line "N passed, M failed".
 set -u
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
@@ -17,46 +29,114 @@ pass() { passed=$((passed + 1)); echo "PASS $1"; }
 fail() { failed=$((failed + 1)); echo "FAIL $1: $2"; }
 
 # A work folder laid out as the project's: cells/, build/lef/, build/extracted/.
+#   setup [NETLIST [EXTRACTION [CONFIG]]]   (file names in tests/cases/function_lib)
 setup() {
   rm -rf "$TMP/w" && mkdir -p "$TMP/w/cells" "$TMP/w/build/lef" "$TMP/w/build/extracted"
-  cp "$CASES/cell.sp" "$TMP/w/cells/tcell.sp"
+  cp "$CASES/${1:-cell.sp}" "$TMP/w/cells/tcell.sp"
   cp "$CASES/cell.lef" "$TMP/w/build/lef/tcell.lef"
-  cp "$CASES/cell.spice" "$TMP/w/build/extracted/tcell.spice"
+  cp "$CASES/${2:-cell.spice}" "$TMP/w/build/extracted/tcell.spice"
+  CONFIG=$CASES/${3:-config.toml}
 }
-run() { (cd "$TMP/w" && python3 "$ROOT/scripts/function_lib.py" --config "$CASES/config.toml" --out-dir out >"$TMP/out.txt" 2>&1); }
-value() { sed -n "/pin ($1)/,/}/p" "$TMP/w/out/bexlay_tt.lib" | sed -n 's/.*capacitance : \([0-9.]*\);/\1/p'; }
+run() { (cd "$TMP/w" && python3 "$ROOT/scripts/function_lib.py" --config "$CONFIG" --out-dir out >"$TMP/out.txt" 2>&1); }
+LIB=$TMP/w/out/bexlay_tt.lib
+value() { sed -n "/ pin ($1)/,/}/p" "$LIB" | sed -n 's/.*capacitance : \([0-9.]*\);/\1/p'; }
+direction() { sed -n "/ pin ($1)/,/}/p" "$LIB" | sed -n 's/.*direction : \([a-z]*\);/\1/p'; }
+pins() { sed -n 's/^ *\(pg_pin\|pin\) (\([^)]*\)).*/\2/p' "$LIB" | tr '\n' ' '; }
 
 setup
 if ! run; then
   fail "good cell" "$(head -c 300 "$TMP/out.txt")"
 else
-  lib=$TMP/w/out/bexlay_tt.lib
-  grep -q "area : 29.0304;" "$lib" && pass "area from SIZE" || fail "area from SIZE" "$(grep area "$lib")"
+  grep -q "area : 29.0304;" "$LIB" && pass "area from SIZE" || fail "area from SIZE" "$(grep area "$LIB")"
   [[ $(value A) == 0.003000 ]] && pass "capacitance of A (two capacitors)" || fail "capacitance of A" "got '$(value A)'"
   [[ $(value B) == 0.002000 ]] && pass "capacitance of B" || fail "capacitance of B" "got '$(value B)'"
   [[ -z $(value Y) ]] && pass "no capacitance on the output Y" || fail "output Y" "got '$(value Y)'"
-  grep -q "nom_voltage : 1.6;" "$lib" && pass "corner supply" || fail "corner supply" "no nom_voltage 1.6"
+  grep -q "nom_voltage : 1.6;" "$LIB" && pass "corner supply" || fail "corner supply" "no nom_voltage 1.6"
 fi
 
-expect_fail() {  # NAME FRAGMENT
-  if run; then
-    fail "$1" "exit status 0"
-  elif ! grep -qF -- "$2" "$TMP/out.txt"; then
-    fail "$1" "message lacks '$2': $(head -c 300 "$TMP/out.txt")"
-  elif [[ -e $TMP/w/out/bexlay_tt.lib ]]; then
-    fail "$1" "a Liberty was written"
+# Every pin of the cell, from every PININFO line inside its subcircuit.
+good_pins() {  # NAME
+  if ! run; then
+    fail "$1" "$(head -c 300 "$TMP/out.txt")"
+  elif [[ $(pins) != "VCC VEE A B Y " ]]; then
+    fail "$1" "pins '$(pins)', want 'VCC VEE A B Y '"
+  elif [[ $(value A) != 0.003000 || $(value B) != 0.002000 || $(direction Y) != output ]]; then
+    fail "$1" "A '$(value A)', B '$(value B)', Y '$(direction Y)'"
   else
     pass "$1"
   fi
 }
+setup split.sp; good_pins "pins split over two PININFO lines and a + line"
+setup other_first.sp; good_pins "another subcircuit's PININFO before the cell's"
+setup cell.sp lower_nets.spice; good_pins "upper-case pins, lower-case extraction nets"
+setup lower_pins.sp
+if ! run; then
+  fail "lower-case ports, upper-case extraction nets" "$(head -c 300 "$TMP/out.txt")"
+elif [[ $(pins) != "VCC VEE a b Y " || $(value a) != 0.003000 || $(value b) != 0.002000 ]]; then
+  fail "lower-case ports, upper-case extraction nets" "pins '$(pins)', a '$(value a)', b '$(value b)'"
+else
+  pass "lower-case ports, upper-case extraction nets"
+fi
+setup; echo "Cw9 A VEE 0" >>"$TMP/w/build/extracted/tcell.spice"
+if run && [[ $(value A) == 0.003000 ]]; then pass "a capacitor of 0 adds nothing"; else fail "a capacitor of 0" "$(head -c 300 "$TMP/out.txt") A '$(value A)'"; fi
+
+# The header of each corner file names the extraction it carries.
+setup cell.sp cell.spice corners.toml
+if ! run; then
+  fail "corner headers" "$(head -c 300 "$TMP/out.txt")"
+else
+  tt=$(sed -n '1,/\*\//p' "$TMP/w/out/bexlay_tt.lib" | tr '\n' ' ')
+  ss=$(sed -n '1,/\*\//p' "$TMP/w/out/bexlay_ss_hot.lib" | tr '\n' ' ')
+  [[ $tt == *"signoff extract"* && $tt == *"cap = \"typ\""* && $tt != *"not applied"* ]] \
+    && pass "tt header: typical extraction, matches cap typ" || fail "tt header" "$tt"
+  [[ $ss == *"signoff extract"* && $ss == *"cap = \"wcs\""* && $ss == *"not applied"* ]] \
+    && pass "ss_hot header: cap wcs not applied" || fail "ss_hot header" "$ss"
+fi
+
+expect_fail() {  # NAME FRAGMENT...
+  local name=$1; shift
+  if run; then
+    fail "$name" "exit status 0"
+    return
+  fi
+  for fragment in "$@"; do
+    if ! grep -qF -- "$fragment" "$TMP/out.txt"; then
+      fail "$name" "message lacks '$fragment': $(head -c 300 "$TMP/out.txt")"
+      return
+    fi
+  done
+  if [[ -e $TMP/w/out/bexlay_tt.lib ]]; then
+    fail "$name" "a Liberty was written"
+  else
+    pass "$name"
+  fi
+}
 setup; rm "$TMP/w/build/extracted/tcell.spice"
 expect_fail "missing extraction" "cannot read"
-setup; echo "Cw9 A" >>"$TMP/w/build/extracted/tcell.spice"
+setup; sed -i 's/^Cw2 .*/&\nCw9 A/' "$TMP/w/build/extracted/tcell.spice"
 expect_fail "garbled capacitor line" "capacitor line not understood"
-setup; echo "Cw9 A VEE 1f" >>"$TMP/w/build/extracted/tcell.spice"
+setup; sed -i 's/^Cw2 .*/&\nCw9 A VEE 1f/' "$TMP/w/build/extracted/tcell.spice"
 expect_fail "capacitor value with a SPICE suffix" "capacitor line not understood"
 setup; sed -i '/^Cw1/d' "$TMP/w/build/extracted/tcell.spice"
 expect_fail "input pin with no capacitor" "no capacitance on pin B"
+setup; sed -i 's/^Cw1 .*/Cw1 A B 0/' "$TMP/w/build/extracted/tcell.spice"
+expect_fail "input pin whose capacitors add up to 0" "no capacitance on pin B"
+for bad in nan inf -inf NaN -2e-15; do
+  setup; sed -i "s/^Cw2 .*/&\nCw9 B VEE $bad/" "$TMP/w/build/extracted/tcell.spice"
+  expect_fail "capacitor value $bad" "tcell.spice" "Cw9" "not a finite capacitance of 0 or more"
+done
+setup; sed -i 's/^\.subckt tcell/.subckt other/' "$TMP/w/build/extracted/tcell.spice"
+expect_fail "extraction without .subckt tcell" "tcell.spice" "no .subckt tcell"
+setup no_subckt.sp
+expect_fail "netlist without .subckt tcell" "cells/tcell.sp" "no .subckt tcell"
+setup no_direction.sp
+expect_fail "port without a direction" "cells/tcell.sp" "port B has no direction"
+setup not_a_port.sp
+expect_fail "PININFO name that is no port" "cells/tcell.sp" "C is not a port"
+setup two_directions.sp
+expect_fail "pin given two directions" "cells/tcell.sp" "pin A" "two directions"
+setup twice_port.sp
+expect_fail "port given twice (case-blind)" "cells/tcell.sp" "port a" "twice"
 
 echo "$passed passed, $failed failed"
 [[ $failed -eq 0 ]]
