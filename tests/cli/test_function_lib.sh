@@ -11,12 +11,14 @@
 #   - each corner file's header names the extraction; a corner whose cap is
 #     not typ says its cap setting is not applied to the pin capacitance
 #   - each of these fails with a message and writes no Liberty: a missing
-#     extraction, a garbled capacitor line, a SPICE suffix, an input pin with
+#     extraction, a garbled capacitor line, a SPICE suffix or a fifth word,
+#     no *.PININFO line in the subcircuit, an input pin with
 #     no capacitor or a total of 0, a nan, inf or negative capacitor, no
 #     .subckt tcell in the extraction or in cells/tcell.sp, a port without
 #     a direction, a PININFO name that is no port, a pin with two
 #     directions, a port given twice
-#   - a capacitor of 0 is read (it adds nothing)
+#   - a capacitor of 0 is read (it adds nothing); one with both ends on one
+#     net (B and b) is not counted
 # Prints one line per case and a last line "N passed, M failed".
 set -u
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
@@ -80,6 +82,9 @@ fi
 setup; echo "Cw9 A VEE 0" >>"$TMP/w/build/extracted/tcell.spice"
 if run && [[ $(value A) == 0.003000 ]]; then pass "a capacitor of 0 adds nothing"; else fail "a capacitor of 0" "$(head -c 300 "$TMP/out.txt") A '$(value A)'"; fi
 
+setup; sed -i 's/^Cw2 .*/&\nCw9 B b 5e-15/' "$TMP/w/build/extracted/tcell.spice"
+if run && [[ $(value B) == 0.002000 ]]; then pass "a capacitor with both ends on B loads nothing"; else fail "a capacitor on one net" "$(head -c 300 "$TMP/out.txt") B '$(value B)'"; fi
+
 # The header of each corner file names the extraction it carries.
 setup cell.sp cell.spice corners.toml
 if ! run; then
@@ -127,6 +132,10 @@ for bad in nan inf -inf NaN -2e-15; do
 done
 setup; sed -i 's/^\.subckt tcell/.subckt other/' "$TMP/w/build/extracted/tcell.spice"
 expect_fail "extraction without .subckt tcell" "tcell.spice" "no .subckt tcell"
+setup; sed -i 's/^Cw2 .*/&\nCw9 A VEE 1e-15 m=2/' "$TMP/w/build/extracted/tcell.spice"
+expect_fail "capacitor line with a fifth word" "capacitor line not understood"
+setup; sed -i '/PININFO/d' "$TMP/w/cells/tcell.sp"
+expect_fail "netlist without a PININFO line" "cells/tcell.sp" "no *.PININFO line"
 setup no_subckt.sp
 expect_fail "netlist without .subckt tcell" "cells/tcell.sp" "no .subckt tcell"
 setup no_direction.sp
