@@ -1,7 +1,7 @@
 # bexlay: build the tool and the cells into build/, check, refresh views.
 #   make                   the tool and the core cells (GDS, LEF, schematic netlists)
 #   make check CELLS=core  unit tests, own checks, signoff, then signoff/pending
-#   make views             copy built views onto the committed ones (lef/, rules/)
+#   make views             copy built views onto the committed ones (lef/, lib/, rules/)
 #   make bench-synth       time of bexlay synth for each built cell
 # The normal build writes to build/ only and never overwrites a committed file.
 
@@ -79,7 +79,7 @@ $(B)/extracted/.stamp: $(GDS) $(LEF) $(SCH) signoff/bexlay.toml
 	signoff extract signoff/bexlay.toml $(CELL_NAMES)
 	@touch $@
 
-# Function-only Liberty, one file per signoff corner.
+# Function-only Liberty, one file per signoff corner (docs/liberty.md).
 $(B)/lib/.stamp: $(B)/extracted/.stamp scripts/function_lib.py $(wildcard cells/*.sp)
 	python3 scripts/function_lib.py --config signoff/bexlay.toml --out-dir $(B)/lib
 	@touch $@
@@ -96,6 +96,8 @@ cli: tool cells
 	BEXLAY=$(BEXLAY) bash tests/cli/test_bad_netlists.sh
 	BEXLAY=$(BEXLAY) bash tests/cli/test_synth.sh
 	bash tests/cli/test_function_lib.sh
+	bash tests/cli/test_hand_pincap.sh
+	python3 scripts/hand_pincap.py --lef $(B)/lef/ringend.lef --lib $(B)/lib/bexlay_tt.lib
 
 own: cells
 
