@@ -102,8 +102,10 @@ cli: tool cells
 	BEXLAY=$(BEXLAY) bash tests/cli/test_refusals.sh
 	bash tests/cli/test_hand_pincap.sh
 	python3 scripts/hand_pincap.py --lef $(B)/lef/ringend.lef --lib $(B)/lib/bexlay_tt.lib
+	bash tests/cli/test_crosscheck.sh
 
-own: cells
+# The project's own checks: the plain-ngspice cross-checks of the docs' figures.
+own: cells crosscheck
 
 signoff: cells
 	signoff run signoff/bexlay.toml
@@ -124,7 +126,7 @@ bench-synth: $(GDS)
 # plain ngspice (benches/crosscheck/figures.txt lists each with its tolerance).
 # Runs the decks one at a time in $(B)/crosscheck with the kit's .spiceinit;
 # fails on a figure out of tolerance, a missing or garbled output line or an
-# ngspice error. Not part of check.
+# ngspice error. Part of check (through own).
 crosscheck: $(B)/xschem/bias.spice
 	PDK=ihp-sg13g2 python3 benches/crosscheck/crosscheck.py --run $(B)/crosscheck
 
