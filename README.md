@@ -42,8 +42,8 @@ library SG13_dev) into build/pcells; `make` does this, and synth names the
 command when a variant is missing. `make bench-synth` prints the time of
 `bexlay synth` for each built cell (budget 10 s a core cell).
 `make crosscheck` re-makes, in plain ngspice, the figures that docs/bias.md
-and docs/corners_case.md compare (benches/crosscheck, about 5 s; not part of
-`make check`); `make crosscheck-test` tests its comparison.
+and docs/corners_case.md compare (benches/crosscheck, about 5 s); `make
+check` runs it, and tests/cli/test_crosscheck.sh tests its comparison.
 
 ## Sign-off
 
@@ -58,7 +58,7 @@ is never edited here.
 
 | path | what |
 |---|---|
-| src/ | the tool, by floor (each folder uses only those below it; tests/cli/test_layers.sh): geom, rules, netlist, frame; gds; layout (the cell under construction); device, route, lef; place; synth |
+| src/ | the tool, by floor (each folder uses only those below it; tests/cli/test_layers.sh): geom, netlist, frame, io; gds, rules; layout (the cell under construction); device, route, lef; place; synth |
 | cells/NAME.sp | synthesis input netlists |
 | xschem/NAME.sch, .sym | schematics; their netlist is the LVS reference |
 | frames/tall.json | the row frame |
