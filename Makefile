@@ -49,10 +49,11 @@ $(B)/rules/sg13g2.json: $(BEXLAY)
 	@mkdir -p $(@D)
 	$(BEXLAY) rules --from $(KIT) --out $@
 
-# PCell variants that the cell netlists use, one GDS each.
-$(B)/pcells/.stamp: $(wildcard cells/*.sp) scripts/export_pcells.py
+# PCell variants that the cell netlists use, one GDS each. KLayout runs
+# through scripts/klayout_run.sh, with its own TMPDIR in build/pcells.
+$(B)/pcells/.stamp: $(wildcard cells/*.sp) scripts/export_pcells.py scripts/klayout_run.sh
 	@mkdir -p $(@D)
-	$(KLAYOUT) -zz -r scripts/export_pcells.py -rd out=$(B)/pcells -rd netlists="$(wildcard cells/*.sp)" >$(B)/pcells/export.log 2>&1 || { cat $(B)/pcells/export.log; exit 1; }
+	KLAYOUT=$(KLAYOUT) bash scripts/klayout_run.sh $(B)/pcells -zz -r scripts/export_pcells.py -rd out=$(B)/pcells -rd netlists="$(wildcard cells/*.sp)" >$(B)/pcells/export.log 2>&1 || { cat $(B)/pcells/export.log; exit 1; }
 	@touch $@
 pcells: $(B)/pcells/.stamp
 
@@ -95,6 +96,7 @@ unit: tool
 cli: tool cells
 	BEXLAY=$(BEXLAY) bash tests/cli/test_bad_netlists.sh
 	BEXLAY=$(BEXLAY) bash tests/cli/test_synth.sh
+	bash tests/cli/test_klayout_parallel.sh
 	bash tests/cli/test_function_lib.sh
 
 own: cells

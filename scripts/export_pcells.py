@@ -1,8 +1,12 @@
 # Export the kit PCell variants that the synthesis netlists use, one GDS each.
 #
-#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
-#   klayout -zz -r scripts/export_pcells.py -rd out=build/pcells -rd variants="npn13G2:Nx=1 rppd:w=0.5u,l=2u,b=0"
+#   bash scripts/klayout_run.sh build/pcells \
+#     -zz -r scripts/export_pcells.py -rd out=build/pcells -rd variants="npn13G2:Nx=1 rppd:w=0.5u,l=2u,b=0"
 #
+# scripts/klayout_run.sh sets KLAYOUT_PATH to the kit's klayout folder and
+# gives KLayout its own TMPDIR in the run folder: the kit's PCell library
+# writes fixed-name files into the temporary folder, so KLayout runs sharing
+# one collide.
 # or -rd netlists="cells/a.sp cells/b.sp": every npn13G2, rppd, rsil and cap_cmim
 # line of those netlists is read for its parameters.
 #

@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # bexlay synth and abstract from the command line:
 #   - the PCell variant of cells/bias.sp, exported here by scripts/export_pcells.py
+#     (through scripts/klayout_run.sh, KLayout's own TMPDIR)
 #   - determinism: two runs on bias and on ringend give the same GDS bytes
 #   - a missing PCell variant: the error names export_pcells.py and the file
 #   - a failed run deletes an older output at --out
@@ -57,7 +58,8 @@ name="export the bias PCell variant ($VARIANT.gds)"
 if ! command -v klayout >/dev/null 2>&1; then
   fail "$name" "klayout not on PATH"
 else
-  KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/export_pcells.py \
+  # scripts/klayout_run.sh gives KLayout its own TMPDIR in $TMP/pcells.
+  PDK_ROOT=$PDK_ROOT bash scripts/klayout_run.sh "$TMP/pcells" -zz -r scripts/export_pcells.py \
     -rd out="$TMP/pcells" -rd netlists="cells/bias.sp" >"$TMP/export.log" 2>&1
   rc=$?
   if [[ $rc -ne 0 ]]; then

@@ -512,13 +512,20 @@ const KlayoutExport& klayout_export() {
     if (run("command -v klayout >/dev/null 2>&1") != 0) { e.why = "klayout is not on PATH"; return e; }
     e.dir = temp_dir("pcell");
     std::string log = (e.dir / "klayout.log").string();
-    std::string cmd = "cd " + quote(e.dir.string()) + " && KLAYOUT_PATH=" +
-                      quote(std::string(pdk) + "/ihp-sg13g2/libs.tech/klayout") + " klayout -zz -r " +
+    // scripts/klayout_run.sh gives KLayout its own TMPDIR inside e.dir and
+    // sets KLAYOUT_PATH from PDK_ROOT: the kit's PCell library writes
+    // fixed-name files into the temporary folder, which parallel runs share.
+    std::string cmd = "cd " + quote(e.dir.string()) + " && PDK_ROOT=" + quote(pdk) + " bash " +
+                      quote(std::string(BEXLAY_SOURCE_DIR) + "/scripts/klayout_run.sh") + " " +
+                      quote(e.dir.string()) + " -zz -r " +
                       quote(std::string(BEXLAY_SOURCE_DIR) + "/scripts/export_pcells.py") + " -rd out=" +
                       quote(e.dir.string()) + " -rd variants=\"npn13G2:Nx=1\" >" + quote(log) + " 2>&1";
     if (run(cmd) != 0) { e.why = "klayout export failed: " + cmd + "\n" + slurp_text(log); return e; }
     e.gds = e.dir / "npn13G2_Nx=1.gds";
     if (!fs::exists(e.gds)) { e.why = "klayout export wrote no " + e.gds.string(); return e; }
+    // The klayout Python module reads the GDS only and loads no kit library
+    // (strace of this script: no file opened under the kit, none written to
+    // the temporary folder), so it runs without its own TMPDIR.
     fs::path script = e.dir / "areas.py";
     std::ofstream(script) << "import sys\n"
                              "import klayout.db as db\n"
@@ -578,9 +585,13 @@ TEST_CASE("gds: reads the npn13G2 PCell GDS that KLayout writes", "[gds][klayout
 
 // A listed miss (signoff/pending, tests:gds_flatten_45deg): the npn13G2 PCell
 // has 45-degree corners on Activ.mask (1/20) and nSD.block (7/21), which the
-// rectangle-based flatten refuses. Kept failing, as [!mayfail], until flatten
-// holds such polygons; the rectilinear layers are compared in the next case.
-TEST_CASE("gds: flattened npn13G2 areas match KLayout's", "[gds][klayout][!mayfail]") {
+// rectangle-based flatten refuses. Tagged [!shouldfail]: ctest counts it as
+// passed while it fails inside, and as failed once it passes, so a flatten
+// that holds such polygons shows here (then drop the tag and the pending row).
+// A failed KLayout export also counts as passed here; it fails the two
+// neighbouring [klayout] cases, which share the export.
+// The rectilinear layers are compared in the next case.
+TEST_CASE("gds: flattened npn13G2 areas match KLayout's", "[gds][klayout][!shouldfail]") {
   const KlayoutExport& e = klayout_export();
   if (!e.ok) FAIL(e.why);
   gds::Library lib = gds::read(e.gds.string());

@@ -36,7 +36,11 @@ onto the committed lef/ and rules/sg13g2.json; signoff's `[[rebuilt]]`
 compares the two. `bexlay synth` reads the committed rule table. PCell
 variants are exported from the kit by `scripts/export_pcells.py` (KLayout,
 library SG13_dev) into build/pcells; `make` does this, and synth names the
-command when a variant is missing. `make bench-synth` prints the time of
+command when a variant is missing. Every KLayout run the project starts goes
+through `scripts/klayout_run.sh RUN_DIR ...`, which sets KLAYOUT_PATH and a
+fresh TMPDIR inside RUN_DIR: the kit's PCell library writes fixed-name files
+into the temporary folder, so runs that share one collide
+(tests/cli/test_klayout_parallel.sh). `make bench-synth` prints the time of
 `bexlay synth` for each built cell (budget 10 s a core cell).
 
 ## Sign-off
