@@ -39,7 +39,11 @@ every corner, as signoff extracts with no corner setting (docs/liberty.md,
 with a hand calculation of one pin). `bexlay synth` reads the committed
 rule table. PCell variants are exported from the kit by `scripts/export_pcells.py` (KLayout,
 library SG13_dev) into build/pcells; `make` does this, and synth names the
-command when a variant is missing. `make bench-synth` prints the time of
+command when a variant is missing. Every KLayout run the project starts goes
+through `scripts/klayout_run.sh RUN_DIR ...`, which sets KLAYOUT_PATH and a
+fresh TMPDIR inside RUN_DIR: the kit's PCell library writes fixed-name files
+into the temporary folder, so runs that share one collide
+(tests/cli/test_klayout_parallel.sh). `make bench-synth` prints the time of
 `bexlay synth` for each built cell (budget 10 s a core cell).
 `make crosscheck` re-makes, in plain ngspice, the figures that docs/bias.md
 and docs/corners_case.md compare (benches/crosscheck, about 5 s); `make
