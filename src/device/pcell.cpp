@@ -52,8 +52,8 @@ PCellUse load_pcell(const netlist::Device& dev, const std::string& dir, const st
   u.file = (std::filesystem::path(dir) / (u.variant + ".gds")).string();
   if (!std::filesystem::exists(u.file))
     throw std::runtime_error(at + ": PCell variant " + u.variant + " not exported (" + u.file +
-                             " missing); run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r "
-                             "scripts/export_pcells.py -rd out=" + dir + " -rd netlists=\"" + netlist_file + "\"");
+                             " missing); run: bash scripts/klayout_run.sh " + dir + " -zz -r scripts/export_pcells.py -rd out=" + dir +
+                             " -rd netlists=\"" + netlist_file + "\"");
   u.lib = gds::read(u.file);
   if (!u.lib.find(u.cell))
     throw std::runtime_error(at + ": " + u.file + " holds no cell " + u.cell);
