@@ -1,5 +1,6 @@
 #include "synth/checks.hpp"
 
+#include <algorithm>
 #include <map>
 
 namespace bx::synth {
@@ -17,22 +18,52 @@ void append(std::vector<geom::Finding>& out, std::vector<geom::Finding> more, co
 
 std::vector<geom::Finding> own_checks(const Drawing& d, const rules::Table& t) {
   std::vector<geom::Finding> out;
-  // Grid: every drawn coordinate.
+  // Grid: every drawn coordinate, on the table's grid (5 nm).
   for (const auto& [layer, shapes] : d.layers()) {
     geom::Region reg;
     for (const auto& s : shapes) reg.add(s.r);
-    append(out, geom::check_grid(reg), layer);
+    append(out, geom::check_grid(reg, t.grid_nm), layer);
   }
-  // Shorts: two nets touching on one conducting layer.
+  // Shorts: on each conducting layer, shapes that touch or overlap form
+  // connected groups, through unnamed shapes (net "") too; a group that
+  // holds two or more nets is a short. The nets are named in the order of
+  // their first shape; the finding's box is the group's bounding box.
+  // Shapes that meet only at a corner point are not connected (as in
+  // geom::Region::pieces).
   for (const char* layer : {"Activ", "GatPoly", "Metal1", "Metal2", "Metal3"}) {
     const auto& shapes = d.on(layer);
+    std::vector<size_t> parent(shapes.size());
+    for (size_t i = 0; i < parent.size(); ++i) parent[i] = i;
+    auto root = [&parent](size_t i) {
+      while (parent[i] != i) i = parent[i] = parent[parent[i]];
+      return i;
+    };
     for (size_t i = 0; i < shapes.size(); ++i)
-      for (size_t j = i + 1; j < shapes.size(); ++j) {
-        const auto &a = shapes[i], &b = shapes[j];
-        if (a.net.empty() || b.net.empty() || a.net == b.net) continue;
-        if (a.r.touches(b.r) || a.r.overlaps(b.r))
-          out.push_back({std::string(layer) + " short " + a.net + "/" + b.net, 0, a.r});
-      }
+      for (size_t j = i + 1; j < shapes.size(); ++j)
+        if (shapes[i].r.touches(shapes[j].r) || shapes[i].r.overlaps(shapes[j].r)) {
+          const size_t a = root(i), b = root(j);
+          if (a != b) parent[std::max(a, b)] = std::min(a, b);
+        }
+    struct Group {
+      std::vector<std::string> nets;  // distinct, in order of first shape
+      geom::Rect box;
+    };
+    std::map<size_t, Group> groups;  // by root, the group's first shape
+    for (size_t i = 0; i < shapes.size(); ++i) {
+      auto [it, fresh] = groups.try_emplace(root(i));
+      Group& g = it->second;
+      const auto& r = shapes[i].r;
+      g.box = fresh ? r : geom::Rect{std::min(g.box.x0, r.x0), std::min(g.box.y0, r.y0),
+                                     std::max(g.box.x1, r.x1), std::max(g.box.y1, r.y1)};
+      const auto& n = shapes[i].net;
+      if (!n.empty() && std::find(g.nets.begin(), g.nets.end(), n) == g.nets.end()) g.nets.push_back(n);
+    }
+    for (const auto& [first, g] : groups) {
+      if (g.nets.size() < 2) continue;
+      std::string names;
+      for (const auto& n : g.nets) names += (names.empty() ? "" : "/") + n;
+      out.push_back({std::string(layer) + " short " + names, 0, g.box});
+    }
   }
   struct Limit {
     const char* layer;
@@ -45,7 +76,7 @@ std::vector<geom::Finding> own_checks(const Drawing& d, const rules::Table& t) {
       {"Cont", nullptr, "Cnt_b", nullptr},   {"Metal1", "M1_a", "M1_b", "M1_d"},
       {"Via1", nullptr, "V1_b", nullptr},    {"Metal2", "Mn_a", "Mn_b", "Mn_d"},
       {"Via2", nullptr, "Vn_b", nullptr},    {"Metal3", "Mn_a", "Mn_b", "Mn_d"},
-      {"pSD", "pSD_a", "pSD_b", nullptr},
+      {"pSD", "pSD_a", "pSD_b", "pSD_k"},
   };
   for (const auto& l : limits) {
     geom::Region reg = d.region(l.layer);
@@ -61,13 +92,15 @@ std::vector<geom::Finding> own_checks(const Drawing& d, const rules::Table& t) {
     }
   }
   // Inside the cell: the frame alone draws past the boundary (rails centred
-  // on the edges, pSD past the sides); routing and vias stay inside it.
-  // (A cell's drawing has one boundary, which draw_frame gives it; a drawing
-  // with none is a fragment, as in the unit tests, and has no inside.)
+  // on the edges, pSD past the sides); routing and vias stay inside it. A
+  // drawing has exactly one boundary, which draw_frame gives it; with none
+  // there is no inside to check against, and that is a finding, not a skip.
   const auto& boundary = d.on("prBoundary.boundary");
-  if (boundary.size() > 1) {
+  if (boundary.empty()) {
+    out.push_back({"no prBoundary.boundary: the inside of the cell cannot be checked", 0, {}});
+  } else if (boundary.size() > 1) {
     out.push_back({"prBoundary.boundary: more than one rectangle", 0, boundary[1].r});
-  } else if (boundary.size() == 1) {
+  } else {
     for (const char* layer : {"Metal2", "Via1", "Via2"})
       for (const auto& s : d.on(layer))
         if (!boundary.front().r.contains(s.r)) out.push_back({std::string(layer) + " outside the cell", 0, s.r});
@@ -75,11 +108,12 @@ std::vector<geom::Finding> own_checks(const Drawing& d, const rules::Table& t) {
   // Enclosures.
   geom::Region activ = d.region("Activ"), poly = d.region("GatPoly"), m1 = d.region("Metal1"),
                m2 = d.region("Metal2"), m3 = d.region("Metal3");
-  const auto cnt_c = t.nm("Cnt_c"), cnt_d = t.nm("Cnt_d");
+  const auto cnt_c = t.nm("Cnt_c"), cnt_d = t.nm("Cnt_d"), m1_c = t.nm("M1_c");
   for (const auto& s : d.on("Cont")) {
     bool ok = activ.covers(s.r.bloated(cnt_c)) || poly.covers(s.r.bloated(cnt_d));
     if (!ok) out.push_back({"Cont enclosure by Activ (Cnt_c) or GatPoly (Cnt_d)", cnt_c, s.r});
-    if (!m1.covers(s.r)) out.push_back({"Cont not covered by Metal1", 0, s.r});
+    // M1_c is 0 nm in the kit: Metal1 covers the Cont.
+    if (!m1.covers(s.r.bloated(m1_c))) out.push_back({"Cont not covered by Metal1", m1_c, s.r});
   }
   append(out, geom::check_enclosure(d.region("Via1"), m1, t.nm("V1_c")), "Via1 in Metal1");
   append(out, geom::check_enclosure(d.region("Via1"), m2, t.nm("Mn_c")), "Via1 in Metal2");

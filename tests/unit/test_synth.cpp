@@ -44,6 +44,23 @@ std::string all_text(const Drawing& d) {
 
 using Names = std::vector<std::string>;
 
+// own_checks wants the cell's one prBoundary.boundary (a drawing without one
+// is a finding). The fragments here get a boundary of 60 um x 60 um around
+// all they draw, so that only the check a case is about can report.
+const Rect kFragmentBoundary{-20000, -20000, 40000, 40000};
+
+Drawing cell() {
+  Drawing d;
+  d.add("prBoundary.boundary", kFragmentBoundary);
+  return d;
+}
+
+// A copy of d with that boundary, for drawings made by draw_mos.
+Drawing in_cell(Drawing d) {
+  d.add("prBoundary.boundary", kFragmentBoundary);
+  return d;
+}
+
 }  // namespace
 
 TEST_CASE("synth: the committed rule table holds the values these tests assume", "[synth]") {
@@ -63,25 +80,25 @@ TEST_CASE("synth: the committed rule table holds the values these tests assume",
 
 TEST_CASE("synth: own_checks, shorts between nets", "[synth]") {
   SECTION("two nets touching by an edge on Metal1: a short") {
-    Drawing d;
+    Drawing d = cell();
     d.add("Metal1", {0, 0, 300, 300}, "A");
     d.add("Metal1", {300, 0, 600, 300}, "B");
     CHECK(checks(d) == Names{"Metal1 short A/B"});
   }
   SECTION("the same, added in the other order") {
-    Drawing d;
+    Drawing d = cell();
     d.add("Metal1", {300, 0, 600, 300}, "B");
     d.add("Metal1", {0, 0, 300, 300}, "A");
     CHECK(checks(d) == Names{"Metal1 short B/A"});
   }
   SECTION("two nets overlapping on Metal1: a short") {
-    Drawing d;
+    Drawing d = cell();
     d.add("Metal1", {0, 0, 300, 300}, "A");
     d.add("Metal1", {200, 100, 500, 400}, "B");
     CHECK(checks(d) == Names{"Metal1 short A/B"});
   }
   SECTION("one net touching: one piece, no finding") {
-    Drawing d;
+    Drawing d = cell();
     d.add("Metal1", {0, 0, 300, 300}, "A");
     d.add("Metal1", {300, 0, 600, 300}, "A");
     CHECK(checks(d).empty());
@@ -89,7 +106,7 @@ TEST_CASE("synth: own_checks, shorts between nets", "[synth]") {
 }
 
 TEST_CASE("synth: own_checks, Metal1 space M1_b = 180 nm", "[synth]") {
-  Drawing x_ok, x_bad, y_ok, y_bad, diag_ok, diag_bad;
+  Drawing x_ok = cell(), x_bad = cell(), y_ok = cell(), y_bad = cell(), diag_ok = cell(), diag_bad = cell();
   x_ok.add("Metal1", {0, 0, 300, 300}, "A");
   x_ok.add("Metal1", {480, 0, 780, 300}, "B");  // 180 nm in x
   x_bad.add("Metal1", {0, 0, 300, 300}, "A");
@@ -113,7 +130,7 @@ TEST_CASE("synth: own_checks, Metal1 space M1_b = 180 nm", "[synth]") {
   SECTION("the finding lies at the closest pair, whichever comes first") {
     // Piece A is two rects; B sits 175 nm from one of them and 400 nm from the other.
     for (bool near_first : {true, false}) {
-      Drawing d;
+      Drawing d = cell();
       Rect near_r{0, 0, 300, 300}, far_r{-600, 0, 0, 300};
       if (near_first) {
         d.add("Metal1", near_r, "A");
@@ -133,7 +150,7 @@ TEST_CASE("synth: own_checks, Metal1 space M1_b = 180 nm", "[synth]") {
 }
 
 TEST_CASE("synth: own_checks, Metal1 width M1_a = 160 nm", "[synth]") {
-  Drawing x_ok, x_bad, y_ok, y_bad;
+  Drawing x_ok = cell(), x_bad = cell(), y_ok = cell(), y_bad = cell();
   x_ok.add("Metal1", {0, 0, 160, 1000}, "A");
   x_bad.add("Metal1", {0, 0, 155, 1000}, "A");
   y_ok.add("Metal1", {0, 0, 1000, 160}, "A");
@@ -143,7 +160,7 @@ TEST_CASE("synth: own_checks, Metal1 width M1_a = 160 nm", "[synth]") {
   CHECK(checks(y_ok).empty());
   CHECK(checks(y_bad) == Names{"Metal1 width"});
   // A 155 nm neck between two wide parts of one piece.
-  Drawing neck;
+  Drawing neck = cell();
   neck.add("Metal1", {0, 0, 400, 400}, "A");
   neck.add("Metal1", {400, 100, 800, 255}, "A");
   neck.add("Metal1", {800, 0, 1200, 400}, "A");
@@ -154,7 +171,7 @@ TEST_CASE("synth: own_checks, Metal1 width M1_a = 160 nm", "[synth]") {
 }
 
 TEST_CASE("synth: own_checks, Metal1 area M1_d = 90000 nm2", "[synth]") {
-  Drawing at, under_x, under_y, two_pieces;
+  Drawing at = cell(), under_x = cell(), under_y = cell(), two_pieces = cell();
   at.add("Metal1", {0, 0, 300, 300}, "A");        // 90000 nm2
   under_x.add("Metal1", {0, 0, 295, 300}, "A");   // 88500 nm2
   under_y.add("Metal1", {0, 0, 300, 295}, "A");   // 88500 nm2
@@ -175,7 +192,7 @@ TEST_CASE("synth: own_checks, Via1 enclosed by Metal1 by V1_c = 10 nm", "[synth]
   // Via1 190 nm square at the origin; Metal2 400 nm square around it
   // (Mn_c 5 nm, Mn_a 200 nm, Mn_d 144000 nm2 met).
   auto via = [](Rect m1) {
-    Drawing d;
+    Drawing d = cell();
     d.add("Via1", {0, 0, 190, 190}, "A");
     d.add("Metal1", m1, "A");
     d.add("Metal2", {-105, -105, 295, 295}, "A");
@@ -190,7 +207,7 @@ TEST_CASE("synth: own_checks, Via1 enclosed by Metal1 by V1_c = 10 nm", "[synth]
   CHECK(checks(via({-5, -200, 200, 390})) == Names{"Via1 in Metal1 enclosure"});
   CHECK(checks(via({-10, -200, 195, 390})) == Names{"Via1 in Metal1 enclosure"});
   // No Metal2 at all: the Metal2 enclosure is reported.
-  Drawing no_m2;
+  Drawing no_m2 = cell();
   no_m2.add("Via1", {0, 0, 190, 190}, "A");
   no_m2.add("Metal1", {-10, -200, 200, 390}, "A");
   CHECK(checks(no_m2) == Names{"Via1 in Metal2 enclosure"});
@@ -200,7 +217,7 @@ TEST_CASE("synth: own_checks, Cont in Activ by Cnt_c = 70 nm and under Metal1", 
   // Cont 160 nm square at the origin. Activ and Metal1 long in the other
   // direction, for Act_d (122000 nm2) and M1_d (90000 nm2).
   auto cont = [](Rect activ, bool metal) {
-    Drawing d;
+    Drawing d = cell();
     d.add("Cont", {0, 0, 160, 160}, "A");
     d.add("Activ", activ, "A");
     if (metal) d.add("Metal1", {-20, -200, 180, 360}, "A");
@@ -219,7 +236,7 @@ TEST_CASE("synth: own_checks, Cont in Activ by Cnt_c = 70 nm and under Metal1", 
   part.add("Metal1", {-20, -200, 155, 360}, "A");
   CHECK(checks(part) == Names{"Cont not covered by Metal1"});
   // In GatPoly by Cnt_d = 70 nm instead of Activ.
-  Drawing poly;
+  Drawing poly = cell();
   poly.add("Cont", {0, 0, 160, 160}, "G");
   poly.add("GatPoly", {-70, -70, 230, 230}, "G");  // 90000 nm2, Gat_e met
   poly.add("Metal1", {-20, -200, 180, 360}, "G");
@@ -227,13 +244,13 @@ TEST_CASE("synth: own_checks, Cont in Activ by Cnt_c = 70 nm and under Metal1", 
 }
 
 TEST_CASE("synth: own_checks, off-grid coordinates", "[synth]") {
-  Drawing d;
+  Drawing d = cell();
   d.add("Metal1", {1, 0, 301, 300}, "A");  // x off the 5 nm grid
   CHECK(checks(d) == Names{"Metal1 grid"});
-  Drawing e;
+  Drawing e = cell();
   e.add("Metal2", {0, 0, 400, 402}, "A");  // y1 off the grid
   CHECK(checks(e) == Names{"Metal2 grid"});
-  Drawing ok;
+  Drawing ok = cell();
   ok.add("Metal1", {-5, -10, 295, 300}, "A");
   CHECK(checks(ok).empty());
 }
@@ -289,8 +306,8 @@ TEST_CASE("synth: draw_mos, w=16u l=1u ng=8 and w=0.5u l=0.13u ng=1", "[synth]")
     Drawn dr = draw(m);
     const auto& lay = dr.lay;
 
-    INFO(all_text(dr.d));
-    CHECK(checks(dr.d).empty());
+    INFO(all_text(in_cell(dr.d)));
+    CHECK(checks(in_cell(dr.d)).empty());
 
     REQUIRE(lay.columns.size() == static_cast<size_t>(ng + 1));
     auto f = fingers(dr.d, l);
@@ -328,8 +345,8 @@ TEST_CASE("synth: draw_mos as in cells/bias.sp, gate and drain on one net", "[sy
   m.g = "BIAS";
   m.s = "VEE";
   Drawn dr = draw(m, 160, 1440);
-  INFO(all_text(dr.d));
-  CHECK(checks(dr.d).empty());
+  INFO(all_text(in_cell(dr.d)));
+  CHECK(checks(in_cell(dr.d)).empty());
   CHECK(dr.lay.columns.front().net == "VEE");
   CHECK(dr.lay.columns.back().net == "VEE");  // 9 columns: both ends are sources
 }
