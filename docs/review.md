@@ -28,6 +28,13 @@ not exist yet; listed in signoff/pending).
 | B3 | rule probe cost | one generated probe GDS, one run_drc.py | not built yet (plan:check:probe) |
 | B4 | second configuration | one signoff run per configuration | not built yet (plan:cell:cmux2_stk) |
 | B5 | raw file size | benches .save only what they measure | covered for the tail bench (operating point only, no raw file) |
+| F1 | the frame breaks npnG2.c once an HBT is in a cell | the frame's pSD past the sides, judged by the kit's DRC on an HBT cell | not built yet (plan:cell:cmux2_x1) |
+| F2 | the load row starts too low | EXTBlock at y 11.22 or higher in frames/tall.json | not built yet (plan:cell:cmux2_x1) |
+| F3 | N+ Activ too close to TRANS | N+ Activ ends at y 3.49 or lower | not built yet (plan:cell:cmux2_x1) |
+| F4 | the ring's inset from the cell side is undefined | the outermost ring side's Activ reaches the cell side | not built yet (plan:cell:cmux2_x1) |
+| N1 | the paper's clamp return makes the clock-mode supply peak | the quiet bench on cmux2_x1 | not built yet (bexlay:spec:quiet_clock) |
+| N2 | the level plan sits on the base-collector limit | the headroom study's levels; the headroom rows | not built yet (plan:study:headroom, bexlay:spec:vbc_forward) |
+| R1 | parallel KLayout runs collide | every KLayout run goes through scripts/klayout_run.sh (its own TMPDIR in its run folder): make's PCell export, the unit test's export, the CLI tests; tests/cli/test_klayout_parallel.sh starts four exports at once, five rounds | covered: tests/cli/test_klayout_parallel.sh in `make check` |
 
 ## Second review of the plan
 
