@@ -23,6 +23,7 @@
 #include "layout/drawing.hpp"
 #include "rules/rules.hpp"
 #include "synth/checks.hpp"
+#include "own_checks_support.hpp"
 
 using bx::geom::Coord;
 using bx::geom::Rect;
@@ -32,23 +33,9 @@ namespace {
 
 using Names = std::vector<std::string>;
 
-const bx::rules::Table& kit() {
-  static const bx::rules::Table t = bx::rules::read_json(BEXLAY_SOURCE_DIR "/rules/sg13g2.json");
-  return t;
-}
-
-Names checks(const Drawing& d) {
-  Names out;
-  for (const auto& f : bx::synth::own_checks(d, kit())) out.push_back(f.check);
-  std::sort(out.begin(), out.end());
-  return out;
-}
-
-std::string all_text(const Drawing& d) {
-  std::string s;
-  for (const auto& f : bx::synth::own_checks(d, kit())) s += f.text() + "\n";
-  return s;
-}
+using own_checks_support::all_text;
+using own_checks_support::checks;
+using own_checks_support::kit;
 
 constexpr Coord kHalf = 10000;  // the boundary's half side
 const Rect kBoundary{-kHalf, -kHalf, kHalf, kHalf};

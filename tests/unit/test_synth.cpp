@@ -15,6 +15,7 @@
 #include "netlist/netlist.hpp"
 #include "rules/rules.hpp"
 #include "synth/checks.hpp"
+#include "own_checks_support.hpp"
 #include "layout/drawing.hpp"
 
 using bx::geom::Coord;
@@ -23,24 +24,9 @@ using bx::layout::Drawing;
 
 namespace {
 
-const bx::rules::Table& kit() {
-  static const bx::rules::Table t = bx::rules::read_json(BEXLAY_SOURCE_DIR "/rules/sg13g2.json");
-  return t;
-}
-
-// The check names of the findings, sorted, e.g. {"Metal1 space"}.
-std::vector<std::string> checks(const Drawing& d) {
-  std::vector<std::string> out;
-  for (const auto& f : bx::synth::own_checks(d, kit())) out.push_back(f.check);
-  std::sort(out.begin(), out.end());
-  return out;
-}
-
-std::string all_text(const Drawing& d) {
-  std::string s;
-  for (const auto& f : bx::synth::own_checks(d, kit())) s += f.text() + "\n";
-  return s;
-}
+using own_checks_support::all_text;
+using own_checks_support::checks;
+using own_checks_support::kit;
 
 using Names = std::vector<std::string>;
 
