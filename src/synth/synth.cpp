@@ -196,7 +196,7 @@ Built build(const netlist::Subckt& sc, const rules::Table& rules, const frame::F
   located(sc.file, where(sc.line) + ".subckt " + sc.name + " (frame " + o.frame + ")",
           [&] { plan = place::plan_rows(mos, mr, loads, f, pr, end_width); });
   const Coord W = plan.width;
-  located(sc.file, where(sc.line) + ".subckt " + sc.name + " in frame " + o.frame, [&] {
+  located(sc.file, where(sc.line) + ".subckt " + sc.name + " (frame " + o.frame + ")", [&] {
     draw_frame(d, f, W, rules.nm("pSD_c1"));
     if (sc.devices.empty()) draw_ring_end(d, f, f.site.width / 2);
   });
