@@ -30,6 +30,11 @@ CI runs `.ci/run`, which calls the second command.
     bexlay abstract build/gds/bias.gds --lef build/lef/bias.lef
     make check CELLS=core
 
+In a synthesis netlist net names fold case, as ngspice folds them (`bias`
+is the port `BIAS`); lengths run from 1 nm to 1 mm and counts (ng, m, b)
+to 1000, Nx to 10, and a value past a range is refused with its file and
+line. No bexlay command writes over a file it reads.
+
 The binary is build/cmake/bexlay. `make` writes to build/ only and never
 overwrites a committed file. `make views` copies the built LEF, Liberty and
 rule table onto the committed lef/, lib/ and rules/sg13g2.json; signoff's
