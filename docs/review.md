@@ -22,7 +22,7 @@ not exist yet; listed in signoff/pending).
 | L4 | cmux2_stk at its own supply | its own configuration, signoff/bexlay_stk.toml | not built yet (plan:cell:cmux2_stk) |
 | L5 | no high corner | ff_cold in the configuration | open: added with the headroom study (plan:corners:ff_cold); ff_wcs_cold (+10 %, -40 C) runs now |
 | L6 | one select per row | four select tracks and BIAS in the frame (frames/tall.json); strips placed by script | frame covered (docs/frame.md, every cell carries the five tracks, signoff abutment); placement not built yet (plan:block:strip) |
-| L7 | the spacing fault depends on a drawn limit | the loosened-spacing patch names an entry drawn at its limit | not built yet (plan:fault:loosen_spacing) |
+| L7 | the spacing fault depends on a drawn limit | the loosened-spacing patch names an entry drawn at its limit: Cnt_f (the kit's Cnt.f, Cont on Activ to GatPoly, 110 nm), which draw_mos draws exactly at its limit beside every gate finger (96 pairs at 110 nm in bias); signoff's [[fault]] loosen_spacing lowers it to 105 nm and re-synthesises | covered: `signoff run signoff/bexlay.toml --only faults` passes, caught by drc:bias/Cnt.f (96 errors); the clean copy's drc passes |
 | B1 | CI time | the budget table; 3 x 3 Liberty grids | open: CI time measured on each run (.ci/run prints it) |
 | B2 | order of work | every cell lands with function-only Liberty and Verilog: bias and ringend do (lib/, verilog/) | covered for bias and ringend |
 | B3 | rule probe cost | one generated probe GDS, one run_drc.py | not built yet (plan:check:probe) |
