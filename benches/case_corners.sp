@@ -21,8 +21,8 @@
 *   ss_hot       ss   wcs  1.44 V  125 C
 *   ss_cold      ss   wcs  1.44 V  -40 C
 *   ff_cold      ff   bcs  1.76 V  -40 C
-*   ff_wcs_cold  ff   wcs  1.76 V  -40 C   (not a signoff corner)
-*   ss_bcs_hot   ss   bcs  1.44 V  125 C   (not a signoff corner)
+*   ff_wcs_cold  ff   wcs  1.76 V  -40 C   (a signoff corner since case 4)
+*   ss_bcs_hot   ss   bcs  1.44 V  125 C   (a signoff corner since case 4)
 *
 * Run (ngspice 45; .spiceinit is read from the working directory, so copy
 * the kit's one there; one process, one thread, about 0.2 s), from the

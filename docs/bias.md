@@ -1,9 +1,10 @@
 # bias: sizing of the tail mirror reference
 
-**Provisional.** This sizing is for the provisional 1.6 V supply and a
-300 uA tail. The headroom study (docs/headroom.md, architecture section 3)
-fixes the supply and the tail current and re-sizes bias from them. The
-figures below are schematic figures, not extracted ones.
+This sizing is for a 1.6 V supply and a 300 uA tail. The headroom study
+(docs/headroom.md) chose both, so the sizes below stand as first derived:
+the study re-ran the tail bench at all six signoff corners (section
+"Figures") and changed the bench, not the cell. The figures below are
+schematic figures, not extracted ones.
 
 ## Circuit
 
@@ -70,8 +71,39 @@ has almost no systematic error (300.0 uA tail against 301.0 uA reference).
 
 Bench benches/tail.sp, run as
 `signoff sim signoff/bexlay.toml tail --corner C --schematic` on
-build/xschem/bias.spice. The replica tail's drain is held at
-{vdd} - 1.03 V; a second replica sits 0.2 V higher for sat_ratio.
+build/xschem/bias.spice, at each of the six corners of
+signoff/bexlay.toml (this session's runs, 2026-12-19). Since the headroom
+study, the bench puts its replica tails where the strip's tails sit: the
+lowest drain at selbuf's emitter node (an npn13G2 emitter whose base is at
+the Type II common mode, VCC - 0.325 V), so VBE is the model's at each
+corner; a second replica 0.2 V above it for sat_ratio; the highest drain at
+a clamped pair's emitter node (an npn13G2 emitter with its base at VCC),
+which gives tail_vds.
+
+| corner | itail_ua | iref_ua | vbias = tail_vgs | tail_vds_min | tail_vds (highest) | sat_ratio |
+|---|---|---|---|---|---|---|
+| tt (1.60 V, 27 C) | 292.10 | 301.01 | 0.5872 | 0.4517 | 0.7734 | 0.9585 |
+| ss_hot (1.44 V, 125 C) | 211.34 | 222.89 | 0.6049 | 0.3839 | 0.7050 | 0.9520 |
+| ss_cold (1.44 V, -40 C) | 207.60 | 232.62 | 0.5881 | 0.2361 | 0.5573 | 0.9290 |
+| ff_cold (1.76 V, -40 C) | 394.63 | 395.50 | 0.5643 | 0.5540 | 0.8760 | 0.9628 |
+| ff_wcs_cold (1.76 V, -40 C) | 334.89 | 333.42 | 0.5390 | 0.5584 | 0.8807 | 0.9610 |
+| ss_bcs_hot (1.44 V, 125 C) | 244.48 | 260.23 | 0.6362 | 0.3775 | 0.6984 | 0.9495 |
+
+Every row of the bias cell holds at every corner: tail current 207.6 uA
+to 394.6 uA (band 200 to 450 uA), sat_ratio at least 0.929 (at least
+0.90), tail VGS at most 0.6362 V and tail VDS at most 0.8807 V (each at
+most 1.5 V). The bench holds the base of the lowest replica at the nominal
+common mode, 0.325 V below VCC, at every corner; the strip's real common
+mode follows the tail current (docs/headroom.md, section "Corners"), so
+the bench is pessimistic at the ss corners (ss_cold: 0.236 V here against
+0.303 V in the study) and optimistic at the ff corners (ff_cold: 0.554 V
+against 0.478 V), where VDS is not short.
+
+### The first bench's figures (drain held at {vdd} - 1.03 V)
+
+Before the headroom study the bench held one replica's drain at
+{vdd} - 1.03 V (VCC - 0.2 V - 0.83 V, a fixed VBE). Its figures, which
+benches/crosscheck/final_*.sp re-make in plain ngspice:
 
 | figure | tt (1.6 V, 27 C) | ss_hot (1.44 V, 125 C) | tt at 1.44 V | tt at 1.76 V |
 |---|---|---|---|---|
@@ -82,15 +114,16 @@ build/xschem/bias.spice. The replica tail's drain is held at
 | sat_ratio (I at VDS / I at VDS + 0.2 V) | 0.9645 | 0.9554 | 0.9541 | 0.9713 |
 | I at VDS + 0.2 V (from sat_ratio) | 311.0 uA | 223.1 uA | 263.0 uA | 359.6 uA |
 
-The last two columns come from `--corner tt --at vdd=1.44,1.76`. The
+The last two columns came from `--corner tt --at vdd=1.44,1.76`. The
 whole table is re-made in plain ngspice, with the kit's .lib sections loaded
 directly, by benches/crosscheck/final_tt.sp, final_ss_hot.sp,
 final_tt_1v44.sp and final_tt_1v76.sp (`make crosscheck`), to the printed
 digits.
 
-The bench holds the tail drain at {vdd} - 1.03 V at every corner. At 125 C,
-VBE is 0.735 V, so the real drain is 1.44 - 0.2 - 0.735 = 0.505 V, not
-0.41 V: the bench is pessimistic there.
+The first bench held the tail drain at {vdd} - 1.03 V at every corner. At
+125 C, VBE is 0.735 V, so a Type II pair's drain is 1.44 - 0.2 - 0.735 =
+0.505 V, not 0.41 V: that bench was pessimistic there, and optimistic at
+-40 C. The HBT in today's bench removes that error.
 
 Cross-check with the chosen sizes in plain ngspice (decks
 benches/crosscheck/final_<corner>.sp with the kit's .lib sections loaded
@@ -112,12 +145,13 @@ ss_cold's sat_ratio read 0.9435 here before the re-made run; the run gives
 l, ng table's 0.944 for the chosen row agrees). The VBE values (0.83,
 0.735, 0.892 V, and 0.876 V for ff_cold) are taken as stated, not re-made:
 no HBT is simulated in these decks.
-ss_cold and ff_cold are not in signoff/bexlay.toml yet; these are their
-only figures. At ss_hot with the bench's drain, 0.2 V less VDS (0.21 V)
+These rows were written before ss_cold and ff_cold were signoff corners;
+today's tail bench at those corners is in the table above. At ss_hot with the bench's drain, 0.2 V less VDS (0.21 V)
 costs 17 % of the current: the tail is saturated at 0.41 V, but not by much.
 
-lv device rating: the kit's cornerMOSlv.lib gives 1.5 V maximum VDS. Here
-VGS is 0.56 V to 0.61 V and tail VDS 0.35 V to 0.73 V, far below it.
+lv device rating: the kit's cornerMOSlv.lib gives 1.5 V maximum VDS. In
+the tail bench at the six corners VGS is 0.539 V to 0.636 V and tail VDS
+0.236 V to 0.881 V, far below it.
 
 ## Hand calculation: R1 and Iref
 
@@ -149,18 +183,22 @@ A separate deck (benches/crosscheck/rcheck.sp, rppd alone, 1 V, res_typ,
 `make crosscheck`) gives 3186.97 Ohm at l = 6 um against
 140 + 260 x 6 / 0.512 = 3186.9 Ohm.
 
-## What the figures say for the headroom study
+## What the figures say, and what the headroom study did with them
 
 - The tail current follows (VCC - VGS) / R1: -29 % at ss_hot, +16 % for
   +10 % supply at tt, +35 % at ff_cold. A resistor-fed mirror does not hold
   the tail current against supply; what holds is the swing if the load
-  resistors are rppd too (swing tracks RL / R1). The study decides whether
-  that is enough (design review L5).
+  resistors are rppd too (swing tracks RL / R1). The headroom study found
+  that this spread, not the supply, sets the level plan: with the paper's
+  0.4 V swing the base-collector forward bias reaches 0.49 V at ff_cold, so
+  the study chose a 0.25 V swing (docs/headroom.md, section "Chosen supply
+  and levels").
 - In saturation the tail still loses 3 % to 6 % of its current per
   0.2 V less VDS (output conductance); more headroom does not cut that, a
   longer L does (l = 2 um: 2.7 % at tt).
 - Re-sizing for another supply or tail current: R1 = (VCC - VGS) / Iref,
-  l = (R1 - 140) x 0.512 / 260 um; l at most 10 um.
+  l = (R1 - 140) x 0.512 / 260 um; l at most 10 um. The study kept 1.6 V
+  and 300 uA, so R1, M1 and k = 1 stay.
 
 ## What was run and what was not
 
@@ -174,9 +212,14 @@ digit, or with the hand figure within a stated tolerance
 (benches/crosscheck/figures.txt); it exits non-zero on a miss, a missing
 or garbled output line or an ngspice error, and takes about 4 s for both
 documents (18 decks, 154 figures, all within tolerance when this was
-written);
-`scripts/xschem_netlist.sh bias build/xschem`; the tail bench under
+written; 24 decks and 190 figures since the tail bench's six corners were
+added, about 6 s);
+`scripts/xschem_netlist.sh bias build/xschem`; the first tail bench under
 `signoff sim ... --schematic` at tt, ss_hot and tt with
-`--at vdd=1.44,1.76`. Not run: layout, extraction, mismatch (samples),
-transient or start-up, signoff's full `run`, and the corners ss_cold and
-ff_cold, which are not in signoff/bexlay.toml yet.
+`--at vdd=1.44,1.76`; today's tail bench under `signoff sim ...
+--schematic` at the six corners of signoff/bexlay.toml, and the same deck
+in plain ngspice by benches/crosscheck/tail_<corner>.sp (`make
+crosscheck`), which gives the same figures to the printed digits. Not run
+here: layout, extraction, mismatch (samples), transient or start-up of the
+bias cell; signoff's full `run` runs the tail bench on the extracted cell at
+every corner (`make check`).

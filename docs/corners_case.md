@@ -30,8 +30,8 @@ within half a unit of the table's last digit of case_corners.sp's figure).
 | ss_hot | ss, wcs, 1.44 V, 125 C | 213.16 uA | 0.6049 V | 3746.8 Ohm | 1466.6 Ohm | 0.3914 | 312.6 mV | 440.0 mV |
 | ss_cold | ss, wcs, 1.44 V, -40 C | 221.73 uA | 0.5881 V | 3662.0 Ohm | 1449.0 Ohm | 0.3957 | 321.3 mV | 434.7 mV |
 | ff_cold | ff, bcs, 1.76 V, -40 C | 408.20 uA | 0.5643 V | 3023.3 Ohm | 1212.6 Ohm | 0.4011 | 495.0 mV | 363.8 mV |
-| ff_wcs_cold (not in signoff) | ff, wcs, 1.76 V, -40 C | 346.70 uA | 0.5390 V | 3662.1 Ohm | 1449.0 Ohm | 0.3957 | **502.4 mV** | 434.7 mV |
-| ss_bcs_hot (not in signoff) | ss, bcs, 1.44 V, 125 C | 247.43 uA | 0.6362 V | 3088.7 Ohm | 1223.0 Ohm | 0.3960 | **302.6 mV** | 366.9 mV |
+| ff_wcs_cold (a signoff corner since case 4) | ff, wcs, 1.76 V, -40 C | 346.70 uA | 0.5390 V | 3662.1 Ohm | 1449.0 Ohm | 0.3957 | **502.4 mV** | 434.7 mV |
+| ss_bcs_hot (a signoff corner since case 4) | ss, bcs, 1.44 V, 125 C | 247.43 uA | 0.6362 V | 3088.7 Ohm | 1223.0 Ohm | 0.3960 | **302.6 mV** | 366.9 mV |
 
 The drop across the load that carries the simulated Itail agrees with
 Itail x RL(1 uA) within 0.02 mV at every corner (largest 0.019 mV, at
