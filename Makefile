@@ -105,6 +105,7 @@ cli: tool cells
 	bash tests/cli/test_hand_pincap.sh
 	python3 scripts/hand_pincap.py --lef $(B)/lef/ringend.lef --lib $(B)/lib/bexlay_tt.lib
 	bash tests/cli/test_crosscheck.sh
+	bash tests/cli/test_headroom_post.sh
 
 # The project's own checks: the plain-ngspice cross-checks of the docs' figures.
 own: cells crosscheck

@@ -1,0 +1,59 @@
+* bexlay headroom: base-collector forward bias and VCE of every npn13G2 of the strip cells (operating point)
+*
+* Select levels, in volts below VCC. Type I on S0/S0_N: high = VCC, low =
+* VCC - 0.4 V. Provisional: the headroom study may change them. S1/S1_N
+* (the second select level, for cmux4_x1 with selbuf_s1) are held at the
+* same levels until a cell that uses them is built.
+.param s0_high_drop = 0
+.param s0_low_drop = 0.4
+.param s1_high_drop = 0
+.param s1_low_drop = 0.4
+*
+* Every built strip cell ([library] cells of signoff/bexlay.toml: bias,
+* ringend) stands once in each of two strips, one for each select state:
+* strip A with S0 and S1 high, strip B with S0_N and S1_N high. Each strip
+* has its own bias cell on its own BIAS track, as a real strip does. A cell
+* built later is added to both strips here; scripts/headroom_post.py fails
+* when a cell of [library] cells has no instance in this deck. signoff
+* supplies the models, temperature and the cells (extracted, or the
+* schematic netlists with --schematic); VCC is {vdd}, VEE is 0 V.
+*
+* The run writes, in its own folder ($SIGNOFF_DIR):
+*   headroom_op.raw    the operating point, every node (ASCII raw file)
+*   headroom_list.txt  ngspice's expanded listing of the circuit (listing e):
+*                      every npn13G2 appears there as the kit's inner VBIC
+*                      device q.<path>.qnpn13g2 on its c, b, e nodes
+* scripts/headroom_post.py reads both and prints vbc_fwd_max and vce_max (V),
+* the largest V(b) - V(c) and V(c) - V(e) of any npn13G2, and one line per
+* device. It fails when the circuit holds no npn13G2 (today: neither bias
+* nor ringend has one). ngspice cuts listing lines at 4096 characters (the
+* kit's PSP .model cards) and says so in run.log, "Warning: output of
+* command 'listing' will be truncated", once a line (96 times with bias
+* extracted); device cards are short and stay whole.
+
+VCC VCC 0 {vdd}
+
+* Strip A: S0 and S1 high.
+VS0A S0A 0 {vdd - s0_high_drop}
+VS0NA S0NA 0 {vdd - s0_low_drop}
+VS1A S1A 0 {vdd - s1_high_drop}
+VS1NA S1NA 0 {vdd - s1_low_drop}
+XbiasA VCC 0 BIASA S0A S0NA S1A S1NA bias
+XringendA VCC 0 BIASA S0A S0NA S1A S1NA ringend
+
+* Strip B: S0_N and S1_N high.
+VS0B S0B 0 {vdd - s0_low_drop}
+VS0NB S0NB 0 {vdd - s0_high_drop}
+VS1B S1B 0 {vdd - s1_low_drop}
+VS1NB S1NB 0 {vdd - s1_high_drop}
+XbiasB VCC 0 BIASB S0B S0NB S1B S1NB bias
+XringendB VCC 0 BIASB S0B S0NB S1B S1NB ringend
+
+.control
+op
+set filetype=ascii
+write headroom_op.raw all
+listing e > headroom_list.txt
+.endc
+
+.end

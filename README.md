@@ -53,6 +53,11 @@ into the temporary folder, so runs that share one collide
 `make crosscheck` re-makes, in plain ngspice, the figures that docs/bias.md
 and docs/corners_case.md compare (benches/crosscheck, about 5 s); `make
 check` runs it, and tests/cli/test_crosscheck.sh tests its comparison.
+signoff's bench headroom (benches/headroom.sp) runs every built strip cell at
+its operating point; its post, scripts/headroom_post.py, finds each npn13G2
+in ngspice's expanded listing of the run and prints the largest V(b) - V(c)
+and V(c) - V(e), and fails while no built cell has one
+(tests/cli/test_headroom_post.sh, in `make cli`).
 
 ## Sign-off
 
