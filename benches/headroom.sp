@@ -1,7 +1,8 @@
 * bexlay headroom: base-collector forward bias and VCE of every npn13G2 of the strip cells (operating point)
 *
 * Select levels, in volts below VCC. Type I on S0/S0_N: high = VCC, low =
-* VCC - 0.4 V. Provisional: the headroom study may change them. S1/S1_N
+* VCC - 0.4 V, the level plan of the headroom study (docs/headroom.md,
+* section "Chosen supply and levels"). S1/S1_N
 * (the second select level, for cmux4_x1 with selbuf_s1) are held at the
 * same levels until a cell that uses them is built.
 .param s0_high_drop = 0
