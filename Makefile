@@ -30,7 +30,7 @@ GDS := $(CELL_NAMES:%=$(B)/gds/%.gds)
 LEF := $(CELL_NAMES:%=$(B)/lef/%.lef) $(B)/lef/bexlay_tall_site.lef
 SCH := $(CELL_NAMES:%=$(B)/xschem/%.spice)
 
-.PHONY: all tool cells pcells views check unit cli own signoff pending bench-synth crosscheck crosscheck-test clean
+.PHONY: all tool cells pcells views check unit cli own signoff pending bench-synth crosscheck crosscheck-test headroom clean
 .DELETE_ON_ERROR:
 
 all: tool cells
@@ -113,9 +113,11 @@ cli: tool cells
 	python3 scripts/hand_pincap.py --lef $(B)/lef/ringend.lef --lib $(B)/lib/bexlay_tt.lib
 	bash tests/cli/test_crosscheck.sh
 	bash tests/cli/test_headroom_post.sh
+	bash tests/cli/test_hand_vbe.sh
+	bash tests/cli/test_run_headroom_decks.sh
 
 # The project's own checks: the plain-ngspice cross-checks of the docs' figures.
-own: cells crosscheck
+own: cells crosscheck headroom
 
 signoff: cells
 	signoff run signoff/bexlay.toml
@@ -142,6 +144,14 @@ crosscheck: $(B)/xschem/bias.spice
 
 crosscheck-test:
 	bash tests/cli/test_crosscheck.sh
+
+# The headroom study (docs/headroom.md): the VBE and tail-edge decks with the
+# hand calculation of VBE (scripts/run_headroom_decks.sh), then every figure
+# of the page re-made and compared (benches/headroom_figures.txt). One deck
+# at a time, one thread each. Part of check (through own).
+headroom: $(B)/xschem/bias.spice
+	bash scripts/run_headroom_decks.sh $(B)/headroom/decks
+	PDK=ihp-sg13g2 python3 benches/crosscheck/crosscheck.py --figures benches/headroom_figures.txt --run $(B)/headroom/figures
 
 clean:
 	rm -rf $(B)
