@@ -5,6 +5,7 @@
 #   make bench-synth       time of bexlay synth for each built cell
 #   make crosscheck        plain-ngspice cross-checks of docs/bias.md, docs/corners_case.md
 #   make crosscheck-test   tests of the cross-check's comparison (tests/cli/test_crosscheck.sh)
+#   make probe             the rule probe of rules/sg13g2.json against the kit's DRC (docs/probe.md)
 # The normal build writes to build/ only and never overwrites a committed file.
 
 SHELL := /bin/bash
@@ -30,7 +31,7 @@ GDS := $(CELL_NAMES:%=$(B)/gds/%.gds)
 LEF := $(CELL_NAMES:%=$(B)/lef/%.lef) $(B)/lef/bexlay_tall_site.lef
 SCH := $(CELL_NAMES:%=$(B)/xschem/%.spice)
 
-.PHONY: all tool cells pcells views check unit cli own signoff pending bench-synth crosscheck crosscheck-test clean
+.PHONY: all tool cells pcells views check unit cli own signoff pending bench-synth crosscheck crosscheck-test probe clean
 .DELETE_ON_ERROR:
 
 all: tool cells
@@ -105,9 +106,11 @@ cli: tool cells
 	bash tests/cli/test_hand_pincap.sh
 	python3 scripts/hand_pincap.py --lef $(B)/lef/ringend.lef --lib $(B)/lib/bexlay_tt.lib
 	bash tests/cli/test_crosscheck.sh
+	bash tests/cli/test_rule_probe.sh
 
-# The project's own checks: the plain-ngspice cross-checks of the docs' figures.
-own: cells crosscheck
+# The project's own checks: the plain-ngspice cross-checks of the docs'
+# figures and the rule probe.
+own: cells crosscheck probe
 
 signoff: cells
 	signoff run signoff/bexlay.toml
@@ -134,6 +137,17 @@ crosscheck: $(B)/xschem/bias.spice
 
 crosscheck-test:
 	bash tests/cli/test_crosscheck.sh
+
+# The rule probe (docs/probe.md): for each drawable entry of the rule table,
+# one cell at the table's value and one a grid step past it, in one generated
+# GDS (build/probe/probe.gds, not committed), judged by one run of the kit's
+# run_drc.py (no density, flat, one process, 2 KLayout threads, its own
+# TMPDIR in build/probe). Writes build/probe/probe_report.txt and prints the
+# run time. Each miss is a row probe:KEY of signoff/pending; a miss without
+# its row, a row without its miss, a crash, a missing report or a marker that
+# cannot be parsed fails. Part of check (through own).
+probe:
+	python3 scripts/rule_probe.py run --rules $(RULES) --out $(B)/probe --pending signoff/pending
 
 clean:
 	rm -rf $(B)

@@ -18,14 +18,14 @@ not exist yet; listed in signoff/pending).
 | O5 | kpex netlist names | kpex used as `extracted` only if it matches ports and names | not built yet (plan:measure) |
 | L1 | supply derived from one cell; lv NMOS ratings | bias's tail bench rows tail_vgs and tail_vds (at most 1.5 V, the maximum drain-source voltage that the kit's cornerMOSlv.lib states for the lv device); the headroom study over every cell on the strip's rails | open: rows met at today's corners (signoff spec); the study is plan:study:headroom |
 | L2 | the rule reader rejects the kit's own table | unit tests of `bexlay rules` on the kit: Cnt_c_sram (6 nm, off grid, kept), Act_d (122000 nm2), Mn_d (144000 nm2, an area), LBE_h (text, not applicable) | covered: tests/unit/test_rules.cpp |
-| L3 | the rule probe is one-sided and misses most of the table | maximal-deck rules read with their deck lines (NW_a, Gat_c, pSD_c, M1_c1, V1_c1 unit tests; M2.c1 and M3.c1 kept with their inline values); the two-sided probe | reader covered (tests/unit/test_rules.cpp); probe not built yet (plan:check:probe) |
+| L3 | the rule probe is one-sided and misses most of the table | maximal-deck rules read with their deck lines (NW_a, Gat_c, pSD_c, M1_c1, V1_c1 unit tests; M2.c1 and M3.c1 kept with their inline values); the two-sided probe, `make probe` (docs/probe.md), tests/cli/test_rule_probe.sh | reader covered (tests/unit/test_rules.cpp); probe covered: 55 of the 57 drawable entries pass both ways; open: the 2 misses, both in the kit's maximal deck (probe:Cnt_b1, probe:CntB_g1) |
 | L4 | cmux2_stk at its own supply | its own configuration, signoff/bexlay_stk.toml | not built yet (plan:cell:cmux2_stk) |
 | L5 | no high corner | ff_cold in the configuration | open: added with the headroom study (plan:corners:ff_cold); ff_wcs_cold (+10 %, -40 C) runs now |
 | L6 | one select per row | four select tracks and BIAS in the frame (frames/tall.json); strips placed by script | frame covered (docs/frame.md, every cell carries the five tracks, signoff abutment); placement not built yet (plan:block:strip) |
 | L7 | the spacing fault depends on a drawn limit | the loosened-spacing patch names an entry drawn at its limit | not built yet (plan:fault:loosen_spacing) |
 | B1 | CI time | the budget table; 3 x 3 Liberty grids | open: CI time measured on each run (.ci/run prints it) |
 | B2 | order of work | every cell lands with function-only Liberty and Verilog: bias and ringend do (lib/, verilog/) | covered for bias and ringend |
-| B3 | rule probe cost | one generated probe GDS, one run_drc.py | not built yet (plan:check:probe) |
+| B3 | rule probe cost | one generated probe GDS, one run_drc.py (flat, one process, 2 KLayout threads) | covered: `make probe` prints the run's time, 26.5 s (docs/probe.md) |
 | B4 | second configuration | one signoff run per configuration | not built yet (plan:cell:cmux2_stk) |
 | B5 | raw file size | benches .save only what they measure | covered for the tail bench (operating point only, no raw file) |
 | F1 | the frame breaks npnG2.c once an HBT is in a cell | the frame's pSD past the sides, judged by the kit's DRC on an HBT cell | not built yet (plan:cell:cmux2_x1) |
