@@ -1132,8 +1132,9 @@ def main(argv=None):
             dbs, seconds = run_deck(a.out, a.threads, a.timeout, a.run_mode)
             status, text, summary = judge(os.path.join(a.out, "probe_cells.json"), dbs, None, a.pending)
             print(text, end="")
+            cores = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count()
             print(f"rule_probe: run_drc.py {seconds:.1f} s with {a.threads} KLayout threads on "
-                  f"{os.cpu_count()} cores; whole probe {time.monotonic() - t0:.1f} s")
+                  f"{cores} cores; whole probe {time.monotonic() - t0:.1f} s")
             return status
     except Garbled as e:
         print(f"rule_probe: {e}", file=sys.stderr)
