@@ -53,6 +53,10 @@ into the temporary folder, so runs that share one collide
 `make crosscheck` re-makes, in plain ngspice, the figures that docs/bias.md
 and docs/corners_case.md compare (benches/crosscheck, about 5 s); `make
 check` runs it, and tests/cli/test_crosscheck.sh tests its comparison.
+`make probe` draws each drawable entry of rules/sg13g2.json at its value and
+one grid step past it and judges both with one run of the kit's run_drc.py
+(docs/probe.md, about 30 s); `make check` runs it, and its misses stand in
+signoff/pending as probe:KEY.
 
 ## Sign-off
 
