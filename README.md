@@ -58,6 +58,10 @@ its operating point; its post, scripts/headroom_post.py, finds each npn13G2
 in ngspice's expanded listing of the run and prints the largest V(b) - V(c)
 and V(c) - V(e), and fails while no built cell has one
 (tests/cli/test_headroom_post.sh, in `make cli`).
+`make probe` draws each drawable entry of rules/sg13g2.json at its value and
+one grid step past it and judges both with one run of the kit's run_drc.py
+(docs/probe.md, about 30 s); `make check` runs it, and its misses stand in
+signoff/pending as probe:KEY.
 
 ## Sign-off
 
