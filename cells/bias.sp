@@ -1,7 +1,7 @@
 * bias: the strip's tail-current reference. R1 feeds the diode-connected
 * NMOS M1 from VCC; its gate-drain node drives the BIAS track, and every
-* cell's tail NMOS mirrors M1. Sizes: docs/bias.md (provisional at 1.6 V; the
-* headroom study re-sizes them). Synthesis input; the LVS reference is
+* cell's tail NMOS mirrors M1. Sizes: docs/bias.md (1.6 V, 300 uA; the
+* headroom study, docs/headroom.md, kept them). Synthesis input; the LVS reference is
 * xschem/bias.sch, written apart.
 .subckt bias VCC VEE BIAS S0 S0_N S1 S1_N
 *.PININFO VCC:B VEE:B BIAS:O S0:I S0_N:I S1:I S1_N:I

@@ -58,6 +58,13 @@ its operating point; its post, scripts/headroom_post.py, finds each npn13G2
 in ngspice's expanded listing of the run and prints the largest V(b) - V(c)
 and V(c) - V(e), and fails while no built cell has one
 (tests/cli/test_headroom_post.sh, in `make cli`).
+The supply (1.6 V nominal, corners at +-10 %), the CML levels (Type II
+high 0.20 V below VCC, swing 0.25 V; Type I swing 0.40 V), Rsh and the
+300 uA tail come from the headroom study, docs/headroom.md; `make headroom`
+re-runs its plain-ngspice decks (benches/headroom_*.sp), compares every
+figure of the page (benches/headroom_figures.txt) and checks VBE against a
+hand calculation from the kit's model (scripts/hand_vbe.py), in about
+2 minutes; `make check` runs it.
 `make probe` draws each drawable entry of rules/sg13g2.json at its value and
 one grid step past it and judges both with one run of the kit's run_drc.py
 (docs/probe.md, about 30 s); `make check` runs it, and its misses stand in

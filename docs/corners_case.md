@@ -4,7 +4,7 @@ A reviewer's case (from reading only): ff_cold takes bcs (low) resistors, so
 high RL never meets fast MOS and +10 % supply, and the largest swing
 (Itail x RL) and the smallest are missed. Suggested fix: two more corners,
 ff_wcs_cold and ss_bcs_hot. This note tests the case on the bias cell of
-docs/bias.md (schematic netlist, provisional 1.6 V, k = 1 tail).
+docs/bias.md (schematic netlist, 1.6 V, k = 1 tail).
 
 ## Setup
 

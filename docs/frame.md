@@ -51,12 +51,13 @@ side) and l + 1.22 along it, with 0.46 by 0.30 Metal1 terminals.
 - The frame names the device rows (MOS, HBT, load) so that the synthesiser
   places by row.
 
-## Supply (provisional)
+## Supply
 
-The headroom study (next issue) fixes the supply. Until then signoff runs at
-1.6 V: at ss_cold a Type II-driven pair needs 0.2 V (Type II depth) +
-0.892 V (VBE at 300 uA, hbt_wcs, -40 C, architecture section 3) + about
-0.35 V across the tail = 1.44 V, which is 0.9 x 1.6 V.
+The headroom study (docs/headroom.md) chose 1.6 V nominal, run at 1.44 V
+and 1.76 V in the corners (+-10 %): its window is 1.54 V to 1.73 V
+nominal, bounded below by the tail current at the ss corners and above by
+the base-collector forward bias and VCE at ff_cold. The frame holds no
+level, so the study changed no number of it.
 
 The bias cell is sized for this supply and a 300 uA tail per pair by the
 hand calculation and the runs in docs/bias.md (R1 = 140 + 260 x 6.35 / 0.512

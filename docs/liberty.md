@@ -28,7 +28,7 @@ zero is a figure, not a fault. Tests: tests/cli/test_function_lib.sh.
 
 ## Pin capacitance and the corners
 
-All four corner files carry the same, typical, pin capacitance. What was
+All six corner files carry the same, typical, pin capacitance. What was
 looked at (this branch, signoff as installed):
 
 - `signoff extract --help`: its options are `-D`, `-j`, `--out` and `--to`;
@@ -45,9 +45,9 @@ looked at (this branch, signoff as installed):
   capacitor devices, not the extracted wiring.
 
 So signoff cannot extract at a corner's parasitics. The header of each file
-says which extraction it carries; in ss_hot and ss_bcs_hot (cap wcs) and
-ff_wcs_cold (cap bcs) it says that the corner's cap setting is not applied
-to the pin capacitance. The kit's Magic tech file does hold corner styles,
+says which extraction it carries; in ss_hot, ss_cold and ss_bcs_hot (cap
+wcs) and ff_cold and ff_wcs_cold (cap bcs) it says that the corner's cap
+setting is not applied to the pin capacitance. The kit's Magic tech file does hold corner styles,
 variants (hrhc),(lrhc) "maximum corner capacitances" and (hrlc),(lrlc)
 "minimum corner capacitances" (Metal3 sidewall 41.742 and 32.701 aF/um
 against 37.679). With them the hand band of ringend's S0 below moves from

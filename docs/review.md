@@ -11,29 +11,29 @@ not exist yet; listed in signoff/pending).
 
 | finding | what | covered by | state |
 |---|---|---|---|
-| O1 | selbuf's emitter follower cannot make Type I | selbuf's logic at ss_cold and the strip's; the headroom sweep | not built yet (plan:cell:selbuf) |
+| O1 | selbuf's emitter follower cannot make Type I | the headroom study's selbuf in Fig. 8's arrangement (followers into common-base transistors, Rsh = 0) makes Type I at every corner: S0 high 0.0045 V and low 0.306 V below VCC at ss_cold, clamp margins 0.159 V and 0.142 V (docs/headroom.md section 6, benches/headroom_dc_ss_cold.sp, `make headroom`); selbuf's logic at ss_cold and the strip's | study covered on schematics (ideal common-mode recovery); the cell not built yet (plan:cell:selbuf) |
 | O2 | trid_x1's disabled state is not a float | trid_x1 under `signoff sim` and `--only logic` before layout; the two-driver bus bench | not built yet (plan:cell:trid_x1, plan:bench:bus) |
 | O3 | energy of a constant-current cell | Liberty energy by signoff's own definition on the same netlist | not built yet: today's Liberty is function-only (plan:liberty:tables) |
 | O4 | rebuilt views written onto their committed paths | the Makefile writes build/ only; `make views` copies; signoff `[[rebuilt]]` compares lef/, lib/ and rules/sg13g2.json with build/ | covered: signoff's rebuilt check in `make check` |
 | O5 | kpex netlist names | kpex used as `extracted` only if it matches ports and names | not built yet (plan:measure) |
-| L1 | supply derived from one cell; lv NMOS ratings | bias's tail bench rows tail_vgs and tail_vds (at most 1.5 V, the maximum drain-source voltage that the kit's cornerMOSlv.lib states for the lv device); the headroom study over every cell on the strip's rails | open: rows met at today's corners (signoff spec); the study is plan:study:headroom |
-| L2 | the rule reader rejects the kit's own table | unit tests of `bexlay rules` on the kit: Cnt_c_sram (6 nm, off grid, kept), Act_d (122000 nm2), Mn_d (144000 nm2, an area), LBE_h (text, not applicable) | covered: tests/unit/test_rules.cpp |
+| L1 | supply derived from one cell; lv NMOS ratings | the headroom study derives the supply over cmux2, trid, selbuf and bias (docs/headroom.md sections 3 and 5: selbuf binds; window 1.54 V to 1.73 V nominal, 1.6 V chosen); tail VDS 0.264 V to 0.892 V and VGS 0.539 V to 0.637 V at the six corners against the lv rating of 1.5 V; bias's tail bench rows tail_vgs and tail_vds (at most 1.5 V, the kit's cornerMOSlv.lib) at six corners | covered on schematics (`make headroom`, 366 figures; signoff spec on the extracted bias cell); cells with HBTs not built yet (bexlay:spec:vbc_forward) |
+| L2 | the rule reader rejects the kit's own table | unit tests of `bexlay rules` on the kit: Cnt_c_sram (6 nm, off grid, kept), Act_d (122000 nm2), Mn_d (144000 nm2, an area), LBE_h (text, not applicable); the rule probe draws every drawable entry from the table the reader wrote | covered: tests/unit/test_rules.cpp, `make probe` |
 | L3 | the rule probe is one-sided and misses most of the table | maximal-deck rules read with their deck lines (NW_a, Gat_c, pSD_c, M1_c1, V1_c1 unit tests; M2.c1 and M3.c1 kept with their inline values); the two-sided probe, `make probe` (docs/probe.md), tests/cli/test_rule_probe.sh | reader covered (tests/unit/test_rules.cpp); probe covered: 55 of the 57 drawable entries pass both ways; open: the 2 misses, both in the kit's maximal deck (probe:Cnt_b1, probe:CntB_g1) |
 | L4 | cmux2_stk at its own supply | its own configuration, signoff/bexlay_stk.toml | not built yet (plan:cell:cmux2_stk) |
-| L5 | no high corner | ff_cold in the configuration | open: added with the headroom study (plan:corners:ff_cold); ff_wcs_cold (+10 %, -40 C) runs now |
+| L5 | no high corner | ff_cold (ff, bcs, 1.76 V, -40 C) and ss_cold (ss, wcs, 1.44 V, -40 C) in signoff/bexlay.toml beside tt, ss_hot and the two case-4 corners; the tail bench's rows hold at all six (394.6 uA and sat_ratio 0.963 at ff_cold, docs/bias.md); the headroom study at ff_cold: swing 0.307 V, base-collector forward bias 0.315 V DC and 0.351 V transient | covered: signoff spec at six corners (`make check`), `make headroom` |
 | L6 | one select per row | four select tracks and BIAS in the frame (frames/tall.json); strips placed by script | frame covered (docs/frame.md, every cell carries the five tracks, signoff abutment); placement not built yet (plan:block:strip) |
 | L7 | the spacing fault depends on a drawn limit | the loosened-spacing patch names an entry drawn at its limit: Cnt_f (the kit's Cnt.f, Cont on Activ to GatPoly, 110 nm), which draw_mos draws exactly at its limit beside every gate finger (96 pairs at 110 nm in bias); signoff's [[fault]] loosen_spacing lowers it to 105 nm and re-synthesises | covered: `signoff run signoff/bexlay.toml --only faults` passes, caught by drc:bias/Cnt.f (96 errors); the clean copy's drc passes |
 | B1 | CI time | the budget table; 3 x 3 Liberty grids | open: CI time measured on each run (.ci/run prints it) |
 | B2 | order of work | every cell lands with function-only Liberty and Verilog: bias and ringend do (lib/, verilog/) | covered for bias and ringend |
 | B3 | rule probe cost | one generated probe GDS, one run_drc.py (flat, one process, 2 KLayout threads) | covered: `make probe` prints the run's time, 26.5 s (docs/probe.md) |
 | B4 | second configuration | one signoff run per configuration | not built yet (plan:cell:cmux2_stk) |
-| B5 | raw file size | benches .save only what they measure | covered for the tail bench (operating point only, no raw file) |
+| B5 | raw file size | benches .save only what they measure | covered for the tail bench (operating point only, no raw file) and the headroom decks (measured inside ngspice, no raw file written); the headroom bench writes one operating point (ASCII) |
 | F1 | the frame breaks npnG2.c once an HBT is in a cell | the frame's pSD past the sides, judged by the kit's DRC on an HBT cell | not built yet (plan:cell:cmux2_x1) |
 | F2 | the load row starts too low | EXTBlock at y 11.22 or higher in frames/tall.json | not built yet (plan:cell:cmux2_x1) |
 | F3 | N+ Activ too close to TRANS | N+ Activ ends at y 3.49 or lower | not built yet (plan:cell:cmux2_x1) |
 | F4 | the ring's inset from the cell side is undefined | the outermost ring side's Activ reaches the cell side | not built yet (plan:cell:cmux2_x1) |
 | N1 | the paper's clamp return makes the clock-mode supply peak | the quiet bench on cmux2_x1 | not built yet (bexlay:spec:quiet_clock) |
-| N2 | the level plan sits on the base-collector limit | the headroom study's levels; the headroom rows | not built yet (plan:study:headroom, bexlay:spec:vbc_forward) |
+| N2 | the level plan sits on the base-collector limit | the headroom study's levels: swing 0.25 V, so VBC = swing = 0.315 V DC and 0.351 V with overshoot at ff_cold (the paper's 0.4 V gives 0.494 V and 0.550 V there; docs/headroom.md section 6); the headroom rows on built cells | study covered (`make headroom`); rows not met yet: no built cell has an HBT (bexlay:spec:vbc_forward) |
 | R1 | parallel KLayout runs collide | every KLayout run goes through scripts/klayout_run.sh (its own TMPDIR in its run folder): make's PCell export, the unit test's export, the CLI tests; tests/cli/test_klayout_parallel.sh starts four exports at once, five rounds | covered: tests/cli/test_klayout_parallel.sh in `make check` |
 
 ## Second review of the plan
