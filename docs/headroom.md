@@ -337,11 +337,12 @@ over the analysis's points (device by device, then the largest or least).
 
 Run, this session: the 25 decks named above in plain ngspice 45 (6 DC and
 6 transient at the chosen plan, 4 at the paper's levels, 3 supply sweeps,
-3 VBE, 3 tail-edge), each in its own folder run with the kit's .spiceinit
-and PDK=ihp-sg13g2; scripts/hand_vbe.py against the 27 VBE rows; the tail
+3 VBE, 3 tail-edge), one at a time in a run folder under build/ that
+holds the kit's .spiceinit, with PDK=ihp-sg13g2; scripts/hand_vbe.py against the 27 VBE rows; the tail
 bench under `signoff sim --schematic` at six corners (docs/bias.md).
 `make headroom` re-runs every deck and compares every figure of sections 1
-to 6 (366 figures; 98 s in all, one deck at a time, on this 8-core machine while other runs shared it).
+to 6 (366 figures; the comparison's decks took 99.3 s in `make check` on 8
+cores and 98.9 s in .ci/run on 2 cores, one deck at a time).
 
 Not run: any layout or extraction (no built cell has an HBT yet; the
 headroom bench fails until one has, and its rows stand in signoff/pending);
