@@ -232,7 +232,9 @@ Frame parse(const std::string& text, const std::string& src) {
     Obj h = top.sub("hbt");
     f.hbt.pcell_origin_y = h.length("pcell_origin_y", false);
     f.hbt.pitch = h.length("pitch", true);
+    f.hbt.n_activ_top = h.length("n_activ_top", true);
     h.done();
+    if (f.hbt.n_activ_top > f.regions.mos.hi) h.fail("hbt.n_activ_top lies above the MOS row");
   }
   top.done();
   return f;

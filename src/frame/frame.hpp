@@ -69,6 +69,7 @@ struct Regions {
 
 struct Hbt {
   Coord pcell_origin_y = 0, pitch = 0;
+  Coord n_activ_top = 0;  // N+ Activ (the MOS row's) ends at or below this y (npnG2.d.N_Activ)
 };
 
 struct Frame {

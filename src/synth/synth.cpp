@@ -17,6 +17,7 @@
 #include "io/paths.hpp"
 #include "netlist/netlist.hpp"
 #include "place/place.hpp"
+#include "route/maze.hpp"
 #include "route/route.hpp"
 #include "rules/rules.hpp"
 #include "synth/checks.hpp"
@@ -34,6 +35,10 @@ using layout::floor_to;
 namespace {
 
 [[noreturn]] void fail(const std::string& m) { throw std::runtime_error(m); }
+
+struct ViaRulesLite {
+  Coord v1_a, v1_c;
+};
 
 std::string lower(std::string s) {
   for (char& c : s) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
@@ -62,9 +67,14 @@ Coord to_nm(double meters, const std::string& what) {
 
 // Rails, the VEE substrate tie, the guard-ring rows, the tracks and the
 // boundary: the frame's parts that every row cell carries edge to edge.
-// psd_out: how far the full-width pSD runs past each cell side, so that it
-// encloses the tie and ring Activ, which stop at the sides (pSD.c1).
-void draw_frame(Drawing& d, const frame::Frame& f, Coord W, Coord psd_out) {
+// tie_psd_out: how far the tie's pSD runs past each cell side, so that it
+// encloses the tie Activ, which stops at the sides (pSD.c1). The ring rows'
+// pSD runs the ring's psd_overhang (0.20 um) past each side: once an HBT
+// is in the strip, the rows' Activ is part of the npn13G2 substrate tie and
+// npnG2.c wants 0.20 um of pSD around it. ring_x0: where the rows' Activ
+// (and their contacts) start; 0 but in the end cap, whose rows start at its
+// vertical ring side so that the strip's outer side has no ring Activ.
+void draw_frame(Drawing& d, const frame::Frame& f, Coord W, Coord tie_psd_out, Coord ring_x0, Coord cnt_c) {
   d.add("prBoundary.boundary", {0, 0, W, f.site.height});
   for (const auto& r : f.rails) {
     Rect m{0, r.y0(), W, r.y1()};
@@ -74,19 +84,21 @@ void draw_frame(Drawing& d, const frame::Frame& f, Coord W, Coord psd_out) {
   }
   const auto& t = f.rail_tie;
   d.add("Activ", {0, t.y_center - t.activ_height / 2, W, t.y_center + t.activ_height / 2}, t.net);
-  d.add("pSD", {-psd_out, t.y_center - t.psd_height / 2, W + psd_out, t.y_center + t.psd_height / 2});
+  d.add("pSD", {-tie_psd_out, t.y_center - t.psd_height / 2, W + tie_psd_out, t.y_center + t.psd_height / 2});
   for (Coord x = t.cont_x_offset; x + t.cont_size <= W; x += t.cont_pitch)
     d.add("Cont", {x, t.y_center - t.cont_size / 2, x + t.cont_size, t.y_center + t.cont_size / 2}, t.net);
   const auto& g = f.ring;
   for (Coord y : g.rows) {
-    d.add("Activ", {0, y - g.activ_width / 2, W, y + g.activ_width / 2}, g.net);
-    d.add("pSD", {-psd_out, y - g.activ_width / 2 - g.psd_overhang, W + psd_out, y + g.activ_width / 2 + g.psd_overhang});
+    d.add("Activ", {ring_x0, y - g.activ_width / 2, W, y + g.activ_width / 2}, g.net);
+    d.add("pSD", {ring_x0 - g.psd_overhang, y - g.activ_width / 2 - g.psd_overhang, W + g.psd_overhang,
+                  y + g.activ_width / 2 + g.psd_overhang});
     Rect m{0, y - g.metal1_width / 2, W, y + g.metal1_width / 2};
     d.add("Metal1", m, g.net);
     d.add("Metal1.pin", m, g.net);
     d.label("Metal1", g.net, {W / 2, y});
     for (Coord x = g.cont_x_offset; x + g.cont_size <= W; x += g.cont_pitch)
-      d.add("Cont", {x, y - g.cont_size / 2, x + g.cont_size, y + g.cont_size / 2}, g.net);
+      if (x >= ring_x0 + cnt_c)
+        d.add("Cont", {x, y - g.cont_size / 2, x + g.cont_size, y + g.cont_size / 2}, g.net);
   }
   for (const auto& tr : f.tracks) {
     Rect m{0, tr.y0(), W, tr.y1()};
@@ -104,8 +116,7 @@ void draw_ring_end(Drawing& d, const frame::Frame& f, Coord x0) {
   const Coord lo = g.rows.front() - g.activ_width / 2, hi = g.rows.back() + g.activ_width / 2;
   const Coord w = g.activ_width;
   d.add("Activ", {x0, lo, x0 + w, hi}, g.net);
-  d.add("pSD", {std::max<Coord>(0, x0 - g.psd_overhang), lo - g.psd_overhang, x0 + w + g.psd_overhang,
-                hi + g.psd_overhang});
+  d.add("pSD", {x0 - g.psd_overhang, lo - g.psd_overhang, x0 + w + g.psd_overhang, hi + g.psd_overhang});
   const Coord mx0 = x0 + (w - g.metal1_width) / 2;
   const auto* vee = f.rail(g.net);
   if (!vee) fail("frame " + f.name + ": no rail for the ring's net " + g.net);
@@ -118,6 +129,114 @@ void draw_ring_end(Drawing& d, const frame::Frame& f, Coord x0) {
     d.add("Cont", {cx, y - g.cont_size / 2, cx + g.cont_size, y + g.cont_size / 2}, g.net);
 }
 
+// The ptap1 guard ring of an HBT row: over each PCell's vertical ring side
+// (its left side, shared with the HBT before it, and the last one's right
+// side) Activ, Metal1 and a column of Cont; the frame's ring rows are its
+// horizontal sides. The last side's Activ, Metal1 and pSD run to the cell's
+// right side (and the pSD psd_overhang past it), so that an abutted
+// neighbour's ring side meets it without a sliver; the first PCell's ring
+// starts at x = 0, its own pSD 0.20 um past the left side.
+void draw_hbt_ring(Drawing& d, const frame::Frame& f, const place::RowPlan& p, Coord W) {
+  const auto& g = f.ring;
+  const Coord aw = g.activ_width, lo = g.rows.front() - aw / 2, hi = g.rows.back() + aw / 2;
+  std::vector<std::pair<Coord, Coord>> sides;
+  for (const auto& r : p.hbt_ring) sides.push_back({r.x0, r.x0 + aw});
+  sides.push_back({p.hbt_right - aw, W});
+  for (auto [x0, x1] : sides) {
+    d.add("Activ", {x0, lo, x1, hi}, g.net);
+    const Coord mx0 = x0 + (aw - g.metal1_width) / 2, mx1 = std::max(x1 - (aw - g.metal1_width) / 2, mx0 + g.metal1_width);
+    d.add("Metal1", {mx0, lo + (aw - g.metal1_width) / 2, mx1, hi - (aw - g.metal1_width) / 2}, g.net);
+    const Coord cx = x0 + (aw - g.cont_size) / 2;
+    for (Coord y = g.rows.front() + g.cont_pitch; y + g.cont_size / 2 <= g.rows.back() - g.cont_pitch + g.cont_size / 2;
+         y += g.cont_pitch)
+      d.add("Cont", {cx, y - g.cont_size / 2, cx + g.cont_size, y + g.cont_size / 2}, g.net);
+  }
+  if (W > p.hbt_right)
+    d.add("pSD", {p.hbt_right - aw - g.psd_overhang, lo - g.psd_overhang, W + g.psd_overhang, hi + g.psd_overhang});
+}
+
+struct Hbt {
+  device::PCellUse u;
+  Rect ring;             // the PCell's ring Activ box, PCell coordinates
+  std::vector<Rect> m2;  // Metal2 pieces (the emitter), PCell coordinates
+};
+
+// A device terminal that the router lands on.
+struct Term {
+  std::string net;
+  Rect metal;        // the device's metal there, cell coordinates
+  bool on_metal2 = false;  // Metal2 (the emitter); else a Metal1 pad reached by a Via1
+  geom::Point prefer;      // where on it a Via1 is preferred
+  std::string what;        // "XM1 drain", for messages
+};
+
+// Joins a terminal to the routing grid: a Metal2 area gives the grid nodes
+// inside it; a Metal1 pad gets a Via1 inside it (side enclosure V1_c all
+// round; the landing draws the endcap) and, where the via is off the grid,
+// a straight Metal2 stub to the nearest grid node. Candidates: via on a node
+// (no stub), via on a grid column with a stub along y, via on a grid row
+// with a stub along x; the shortest stub first, then the one nearest the
+// preferred point; the first whose shapes are free is drawn.
+std::string access(route::Maze& maze, const ViaRulesLite& vl, const Term& t, std::vector<route::Node>& nodes) {
+  const auto& g = maze.grid();
+  if (t.on_metal2) {
+    for (int i = 0; i < g.nx; ++i)
+      for (int j = 0; j < g.ny; ++j)
+        if (t.metal.contains(maze.wire_rect(1, g.x(i), g.y(j), g.x(i), g.y(j)))) nodes.push_back({1, i, j});
+    if (nodes.empty()) return "no routing grid node lies inside " + t.what + "'s Metal2";
+    return "";
+  }
+  const Coord e = vl.v1_a / 2 + vl.v1_c;
+  const Coord xlo = layout::ceil_to(t.metal.x0 + e, geom::kGrid), xhi = layout::floor_to(t.metal.x1 - e, geom::kGrid);
+  const Coord ylo = layout::ceil_to(t.metal.y0 + e, geom::kGrid), yhi = layout::floor_to(t.metal.y1 - e, geom::kGrid);
+  if (xlo > xhi || ylo > yhi) return t.what + ": its Metal1 is too small for a Via1";
+  const Coord px = std::clamp(layout::floor_to(t.prefer.x, geom::kGrid), xlo, xhi);
+  const Coord py = std::clamp(layout::floor_to(t.prefer.y, geom::kGrid), ylo, yhi);
+  struct Cand {
+    Coord stub, dist, vx, vy;
+    route::Node n;
+  };
+  std::vector<Cand> cs;
+  auto add = [&](Coord vx, Coord vy, int i, int j) {
+    if (i < 0 || i >= g.nx || j < 0 || j >= g.ny) return;
+    Coord stub = std::llabs(g.x(i) - vx) + std::llabs(g.y(j) - vy);
+    Coord dist = std::llabs(vx - t.prefer.x) + std::llabs(vy - t.prefer.y);
+    cs.push_back({stub, dist, vx, vy, {1, i, j}});
+  };
+  for (int i = 0; i < g.nx; ++i) {
+    const Coord x = g.x(i);
+    if (x < xlo || x > xhi) continue;
+    for (int j = 0; j < g.ny; ++j) {
+      const Coord y = g.y(j);
+      if (y >= ylo && y <= yhi) add(x, y, i, j);
+    }
+    const int j0 = static_cast<int>((py - g.y0) / g.py);
+    add(x, py, i, j0);
+    add(x, py, i, j0 + 1);
+  }
+  for (int j = 0; j < g.ny; ++j) {
+    const Coord y = g.y(j);
+    if (y < ylo || y > yhi) continue;
+    const int i0 = static_cast<int>((px - g.x0) / g.px) - (px < g.x0 ? 1 : 0);
+    add(px, y, i0, j);
+    add(px, y, i0 + 1, j);
+  }
+  std::stable_sort(cs.begin(), cs.end(), [](const Cand& a, const Cand& b) {
+    return a.stub != b.stub ? a.stub < b.stub : a.dist < b.dist;
+  });
+  for (const auto& c : cs) {
+    if (!maze.via_free(0, c.vx, c.vy, t.net)) continue;
+    const Coord nx = g.x(c.n.ix), ny = g.y(c.n.iy);
+    const Rect stub = maze.wire_rect(1, c.vx, c.vy, nx, ny);
+    if (c.stub && !maze.free("Metal2", stub, t.net)) continue;
+    maze.draw_via(0, c.vx, c.vy, t.net);
+    if (c.stub) maze.add("Metal2", stub, t.net);
+    nodes.push_back(c.n);
+    return "";
+  }
+  return "no Via1 with a free stub to the routing grid on " + t.what + " (net " + t.net + ")";
+}
+
 bool is_mos(const netlist::Device& dev) { return dev.model == "sg13_lv_nmos" || dev.model == "sg13_lv_pmos"; }
 bool is_res(const netlist::Device& dev) { return dev.model == "rppd" || dev.model == "rsil"; }
 
@@ -126,11 +245,12 @@ struct Built {
   std::vector<gds::Library> pcells;
 };
 
-Built build(const netlist::Subckt& sc, const rules::Table& rules, const frame::Frame& f, const Options& o) {
-  Built b;
+// Fills b; on an error b holds the drawing as it stood (--debug-gds).
+void build(Built& b, const netlist::Subckt& sc, const rules::Table& rules, const frame::Frame& f, const Options& o) {
   Drawing& d = b.drawing;
   const auto mr = device::MosRules::from(rules);
   const auto vr = route::ViaRules::from(rules);
+  const ViaRulesLite vl{rules.nm("V1_a"), rules.nm("V1_c")};
   const std::string vee = f.ring.net;
   std::set<std::string> rail_nets, track_nets;
   for (const auto& r : f.rails) rail_nets.insert(r.net);
@@ -152,7 +272,10 @@ Built build(const netlist::Subckt& sc, const rules::Table& rules, const frame::F
 
   std::vector<device::MosSpec> mos;
   std::vector<device::PCellUse> loads;
+  std::vector<Hbt> hbts;
   const auto m1key = rules.layer("Metal1");
+  const auto m2key = rules.layer("Metal2");
+  const auto activ_key = rules.layer("Activ");
   for (const auto& dev : sc.devices) {
     const std::string at = where(dev.line) + dev.name;
     if (is_mos(dev)) {
@@ -182,7 +305,24 @@ Built build(const netlist::Subckt& sc, const rules::Table& rules, const frame::F
         if (dev.nets[k] == vee) fail(at + ": a load on " + vee + " is not drawn");
       loads.push_back(std::move(u));
     } else if (dev.model == "npn13G2") {
-      fail(at + ": npn13G2 in the ring row is not built yet (it comes with cmux2_x1)");
+      // Nets: collector, base, emitter, substrate.
+      if (dev.nets.size() != 4) fail(at + ": npn13G2 needs 4 nets (C B E substrate)");
+      if (dev.nets[3] != vee) fail(at + ": substrate on " + dev.nets[3] + "; it is tied to " + vee + " by the guard ring");
+      for (int k = 0; k < 3; ++k)
+        if (rail_nets.count(dev.nets[k]))
+          fail(at + ": " + std::string(k == 0 ? "collector" : k == 1 ? "base" : "emitter") + " on rail " + dev.nets[k] +
+               " is not drawn yet");
+      if (dev.count("m", 1) != 1) fail(at + ": m other than 1 is not drawn; use Nx");
+      Hbt h;
+      h.u = device::load_pcell(dev, o.pcells, sc.file, at, {m1key.first, m1key.second});
+      auto layers = h.u.lib.flatten(h.u.cell, {{activ_key.first, activ_key.second}, {m2key.first, m2key.second}});
+      const auto& act = layers[{activ_key.first, activ_key.second}];
+      if (act.empty()) fail(at + ": PCell " + h.u.variant + " has no Activ ring");
+      h.ring = act.bbox();
+      for (const auto& piece : layers[{m2key.first, m2key.second}].pieces()) h.m2.push_back(geom::Region(piece).bbox());
+      if (h.m2.size() != 1) fail(at + ": PCell " + h.u.variant + " has " + std::to_string(h.m2.size()) + " Metal2 pieces, not one emitter");
+      if (h.u.metal1.size() < 3) fail(at + ": PCell " + h.u.variant + " has " + std::to_string(h.u.metal1.size()) + " Metal1 pieces, not base, emitter and collector");
+      hbts.push_back(std::move(h));
     } else {
       fail(at + ": " + dev.model + " has no row in frame " + f.name);
     }
@@ -190,23 +330,29 @@ Built build(const netlist::Subckt& sc, const rules::Table& rules, const frame::F
 
   // Devices keep one site (0.48 um) from the cell's sides and from each
   // other: abutted neighbours' devices are then 0.96 um apart at least.
-  place::Rules pr{f.site.width, f.site.width, rules.nm("pSD_j")};
+  const Coord pitch = f.pins.x_pitch;
+  place::Rules pr{f.site.width, f.site.width, rules.nm("pSD_j"), pitch};
   const Coord end_width = sc.devices.empty() ? 2 * f.site.width : 0;
   place::RowPlan plan;
+  std::vector<device::PCellUse> hbt_uses;
+  std::vector<Rect> hbt_rings;
+  for (const auto& h : hbts) {
+    hbt_uses.push_back(h.u);
+    hbt_rings.push_back(h.ring);
+  }
   located(sc.file, where(sc.line) + ".subckt " + sc.name + " (frame " + o.frame + ")",
-          [&] { plan = place::plan_rows(mos, mr, loads, f, pr, end_width); });
+          [&] { plan = place::plan_rows(mos, mr, loads, hbt_uses, hbt_rings, f, pr, end_width); });
   const Coord W = plan.width;
   located(sc.file, where(sc.line) + ".subckt " + sc.name + " (frame " + o.frame + ")", [&] {
-    draw_frame(d, f, W, rules.nm("pSD_c1"));
+    draw_frame(d, f, W, rules.nm("pSD_c1"), sc.devices.empty() ? f.site.width / 2 : 0, rules.nm("Cnt_c"));
     if (sc.devices.empty()) draw_ring_end(d, f, f.site.width / 2);
+    if (!hbts.empty()) draw_hbt_ring(d, f, plan, W);
   });
 
-  std::map<std::string, route::NetRoute> nets;
-  auto reach = [&](const std::string& net, route::Access a) {
-    auto& n = nets[net];
-    n.net = net;
-    n.points.push_back(a);
-  };
+  // Terminals of the routed nets, in the order met: each device's metal
+  // where the router may land (a Metal1 pad, reached by a Via1, or a Metal2
+  // area, the emitter), with its net and a point it prefers.
+  std::vector<Term> terms;
   const auto* vee_rail = f.rail(vee);
 
   for (size_t i = 0; i < mos.size(); ++i) {
@@ -221,16 +367,11 @@ Built build(const netlist::Subckt& sc, const rules::Table& rules, const frame::F
           continue;
         }
         d.add("Metal1", strip, c.net);
-        // Drains land a Via1 near the strip's top, sources near its bottom, so
-        // that a device with both on signal nets keeps their Metal2 apart; on a
-        // short strip both land at its middle.
-        const Coord mid = (strip.y0 + strip.y1) / 2;
-        Coord y = c.source ? std::min(strip.y0 + 300, mid) : std::max(strip.y1 - 300, mid);
-        reach(c.net, {c.x, floor_to(y, geom::kGrid), true, m.name + (c.source ? " source" : " drain")});
+        // Drains prefer a Via1 near the strip's top, sources near its bottom.
+        terms.push_back({c.net, strip, false, {c.x, c.source ? strip.y0 : strip.y1}, m.name + (c.source ? " source" : " drain")});
       }
-      Coord gy = (lay.strap_metal.y0 + lay.strap_metal.y1) / 2;
-      Coord gx = floor_to((lay.strap_metal.x0 + lay.strap_metal.x1) / 2, geom::kGrid);
-      reach(m.g, {gx, floor_to(gy, geom::kGrid), true, m.name + " gate"});
+      const auto& st = lay.strap_metal;
+      terms.push_back({m.g, st, false, {(st.x0 + st.x1) / 2, (st.y0 + st.y1) / 2}, m.name + " gate"});
     });
   }
 
@@ -248,85 +389,157 @@ Built build(const netlist::Subckt& sc, const rules::Table& rules, const frame::F
         const auto& pad = pads[k];
         const std::string& net = u.nets[k];
         // The PCell's own terminal, copied into the drawing so that the own
-        // checks see the Metal1 that lands on it as one piece with it.
+        // checks and the router see it.
         d.add("Metal1", pad, net);
-        Coord cx = floor_to((pad.x0 + pad.x1) / 2, geom::kGrid), cy = floor_to((pad.y0 + pad.y1) / 2, geom::kGrid);
         if (rail_nets.count(net)) {
           const auto* rail = f.rail(net);
-          if (rail->y_center < cy) fail("a load tied to the lower rail is not drawn");
+          if (rail->y_center < pad.y0) fail("a load tied to the lower rail is not drawn");
           d.add("Metal1", {pad.x0, pad.y0, pad.x1, rail->y_center}, net);
         } else {
-          reach(net, {cx, cy, true, u.device + " pin " + std::to_string(k + 1)});
+          terms.push_back({net, pad, false, {(pad.x0 + pad.x1) / 2, (pad.y0 + pad.y1) / 2}, u.device + " pin " + std::to_string(k + 1)});
         }
       }
     });
   }
 
-  // One trunk per routed net, on the pin grid. Nets with more points go
-  // first; each takes the free position nearest to its points whose trunk,
-  // jogs and vias keep their spacing to everything of other nets drawn so
-  // far (route::clashes).
-  const auto& pins = f.pins;
-  const std::map<std::string, Coord> space = {{"Metal1", rules.nm("M1_b")}, {"Metal2", rules.nm("Mn_b")},
-                                               {"Metal3", rules.nm("Mn_b")}, {"Via1", rules.nm("V1_b")},
-                                               {"Via2", rules.nm("Vn_b")}};
-  std::vector<route::NetRoute*> order;
-  for (auto& [name, n] : nets)
-    if (!rail_nets.count(name)) order.push_back(&n);
-  // Every access point's Via1 is fixed by its device: draw them all first,
-  // so that no trunk is chosen over another net's via.
-  for (auto* np : order)
-    for (auto& p : np->points)
-      if (p.on_metal1) {
-        route::draw_via1(d, vr, p.x, p.y, np->net);
-        p.on_metal1 = false;
-      }
-  std::stable_sort(order.begin(), order.end(),
-                   [](const route::NetRoute* a, const route::NetRoute* b) { return a->points.size() > b->points.size(); });
-  for (auto* np : order) {
-    auto& n = *np;
-    const std::string& name = n.net;
-    if (const auto* tr = f.track(name)) n.via2_at_y.push_back(tr->y_center);
-    const bool pin = !f.track(name) && ports.count(name);
-    if (pin) n.reach.push_back({pins.y_min, pins.y_max});
-    std::vector<std::pair<Coord, Coord>> candidates;  // (cost, x)
-    for (Coord x = pins.x_offset; x + pins.width / 2 <= W; x += pins.x_pitch) {
-      Coord cost = 0;
-      for (const auto& p : n.points) cost += std::llabs(p.x - x);
-      candidates.push_back({cost, x});
+  for (size_t i = 0; i < hbts.size(); ++i) {
+    const auto& h = hbts[i];
+    const auto& t = plan.hbt_t[i];
+    d.place({h.u.cell, t, h.u.device});
+    b.pcells.push_back(h.u.lib);
+    // The PCell's terminals, cell coordinates: the lowest Metal1 piece is
+    // the base strip, the highest the collector strip, the ones between the
+    // emitter's; the Metal2 piece is the emitter's.
+    std::vector<Rect> m1;
+    for (const auto& p : h.u.metal1) m1.push_back(t.apply(p));
+    std::sort(m1.begin(), m1.end(), [](const Rect& x, const Rect& y) { return x.y0 < y.y0; });
+    const std::string &nc = h.u.nets[0], &nb = h.u.nets[1], &ne = h.u.nets[2];
+    for (size_t k = 0; k < m1.size(); ++k) d.add("Metal1", m1[k], k == 0 ? nb : k + 1 == m1.size() ? nc : ne);
+    const Rect em = t.apply(h.m2.front());
+    d.add("Metal2", em, ne);
+    const Rect& base = m1.front();
+    const Rect& coll = m1.back();
+    terms.push_back({nb, base, false, {(base.x0 + base.x1) / 2, (base.y0 + base.y1) / 2}, h.u.device + " base"});
+    terms.push_back({nc, coll, false, {(coll.x0 + coll.x1) / 2, (coll.y0 + coll.y1) / 2}, h.u.device + " collector"});
+    terms.push_back({ne, em, true, {(em.x0 + em.x1) / 2, (em.y0 + em.y1) / 2}, h.u.device + " emitter"});
+  }
+
+  // The routing grid: x on the frame's pin grid, y on the same pitch (the
+  // tracks' centres lie on it).
+  route::MazeGrid g;
+  g.x0 = f.pins.x_offset;
+  g.px = pitch;
+  g.nx = static_cast<int>((W - f.pins.x_offset + pitch - 1) / pitch);
+  g.y0 = 0;
+  g.py = pitch;
+  g.ny = static_cast<int>(f.site.height / pitch) + 1;
+  std::vector<route::MazeLayer> ml(3);
+  const Coord wire = std::max(rules.nm("Mn_a"), rules.nm("M1_a"));
+  ml[0] = {"Metal1", wire, rules.nm("M1_b"), true, true, std::vector<bool>(g.ny, true), 12};
+  ml[1] = {"Metal2", rules.nm("Mn_a"), rules.nm("Mn_b"), true, true, std::vector<bool>(g.ny, true), 10};
+  // Metal3 along x only, between the lowest and the highest track, on rows
+  // that keep Mn_b from every track: the block router keeps off that band.
+  ml[2] = {"Metal3", rules.nm("Mn_a"), rules.nm("Mn_b"), true, false, std::vector<bool>(g.ny, false), 15};
+  {
+    Coord tlo = f.tracks.front().y_center, thi = tlo;
+    for (const auto& tr : f.tracks) {
+      tlo = std::min(tlo, tr.y_center);
+      thi = std::max(thi, tr.y_center);
     }
-    std::sort(candidates.begin(), candidates.end());
-    bool routed = false;
-    std::string last;
-    for (const auto& [cost, x] : candidates) {
-      n.trunk_x = x;
-      Drawing mine;
-      route::route_net(mine, vr, n);  // the trunk covers the pin span (n.reach)
-      auto clash = route::clashes(mine, d, space);
-      if (!clash.empty()) {
-        last = clash;
-        continue;
-      }
-      route::route_net(d, vr, n);
-      if (pin) {
-        d.add(pins.layer + ".pin", {x - pins.width / 2, pins.y_min, x + pins.width / 2, pins.y_max}, name);
-        d.label(pins.layer, name, {x, (pins.y_min + pins.y_max) / 2});
-      }
-      routed = true;
-      break;
-    }
-    if (!routed) {
-      std::string who;
-      for (const auto& p : n.points) who += (who.empty() ? "" : ", ") + p.what;
-      fail(where(sc.line) + ".subckt " + sc.name + ": no Metal2 trunk position for net " + name + " (" + who +
-           ") keeps its spacing in frame " + o.frame + " (last: " + last + ")");
+    for (int j = 0; j < g.ny; ++j) {
+      const Coord y = g.y(j);
+      bool ok = y > tlo && y < thi;
+      for (const auto& tr : f.tracks)
+        if (std::llabs(y - tr.y_center) < tr.width / 2 + rules.nm("Mn_b") + rules.nm("Mn_a") / 2) ok = false;
+      ml[2].row_ok[j] = ok;
     }
   }
+  route::PinSpec ps;
+  ps.layer = f.pins.layer;
+  ps.width = f.pins.width;
+  ps.nodes = 3;
+  ps.row_lo = static_cast<int>((f.pins.y_min + f.pins.width / 2 + pitch - 1) / pitch);
+  ps.row_hi = static_cast<int>((f.pins.y_max - f.pins.width / 2) / pitch);
+  const std::map<std::string, Coord> cuts = {{"Via1", rules.nm("V1_b")}, {"Via2", rules.nm("Vn_b")}};
+
+  // Nets to route, in order of first terminal.
+  std::vector<std::string> net_order;
+  for (const auto& t : terms)
+    if (std::find(net_order.begin(), net_order.end(), t.net) == net_order.end()) net_order.push_back(t.net);
+
+  // Snapshot before routing: a failed attempt starts again from here.
+  const Drawing before = d;
+  std::string last;
+  std::vector<std::string> order = net_order;
+  // Tracks first, then nets without a pin, then pin nets; fewer terminals first.
+  auto klass = [&](const std::string& n) { return f.track(n) ? 0 : ports.count(n) ? 2 : 1; };
+  std::stable_sort(order.begin(), order.end(), [&](const std::string& x, const std::string& y) { return klass(x) < klass(y); });
+  bool routed = false;
+  const size_t attempts = order.size() + 1;
+  for (size_t attempt = 0; attempt < attempts && !routed; ++attempt) {
+    d = before;
+    route::Maze maze(d, vr, g, ml, cuts, ps);
+    std::map<std::string, route::MazeNet> mnets;
+    std::string failed;
+    // Access stubs, in the order the terminals were met.
+    for (const auto& t : terms) {
+      auto& mn = mnets[t.net];
+      mn.net = t.net;
+      route::MazeTerminal mt;
+      mt.what = t.what;
+      std::string err = access(maze, vl, t, mt.nodes);
+      if (!err.empty()) fail(where(sc.line) + ".subckt " + sc.name + ": " + err);
+      mn.terminals.push_back(mt);
+    }
+    for (auto& [name, mn] : mnets) {
+      if (const auto* tr = f.track(name)) {
+        if (tr->y_center % pitch) fail("frame " + f.name + ": track " + name + " off the routing grid");
+        route::MazeTerminal mt;
+        mt.kind = route::MazeTerminal::Track;
+        mt.track_row = static_cast<int>(tr->y_center / pitch);
+        mt.what = "track " + name;
+        mn.terminals.push_back(mt);
+      } else if (ports.count(name)) {
+        route::MazeTerminal mt;
+        mt.kind = route::MazeTerminal::Pin;
+        mt.what = "pin " + name;
+        mn.terminals.push_back(mt);
+      }
+    }
+    for (const auto& name : order) {
+      Rect pin;
+      bool has_pin = !f.track(name) && ports.count(name);
+      std::string err = maze.route(mnets[name], &pin);
+      if (!err.empty()) {
+        failed = name;
+        last = err;
+        break;
+      }
+      if (has_pin) {
+        d.add(f.pins.layer + ".pin", pin, name);
+        d.label(f.pins.layer, name, {(pin.x0 + pin.x1) / 2, (pin.y0 + pin.y1) / 2});
+      }
+    }
+    if (failed.empty()) {
+      maze.bridge();
+      maze.grow_small("Metal1", rules.area_nm2("M1_d"));
+      maze.grow_small("Metal2", rules.area_nm2("Mn_d"));
+      maze.grow_small("Metal3", rules.area_nm2("Mn_d"));
+      routed = true;
+    } else {
+      // The net that found no path goes first next time.
+      order.erase(std::find(order.begin(), order.end(), failed));
+      order.insert(order.begin(), failed);
+    }
+  }
+  if (!routed)
+    fail(where(sc.line) + ".subckt " + sc.name + ": the router joined no order of the nets in frame " + o.frame +
+         " (" + std::to_string(attempts) + " orders tried; last: " + last + ")");
   // A port that is a frame line needs no route; any other port must have been routed.
   for (const auto& p : sc.ports)
-    if (!rail_nets.count(p) && !track_nets.count(p) && !nets.count(p))
+    if (!rail_nets.count(p) && !track_nets.count(p) &&
+        std::find(net_order.begin(), net_order.end(), p) == net_order.end())
       fail(where(sc.line) + "port " + p + " reaches no device");
-  return b;
 }
 
 std::string arg_value(const std::vector<std::string>& a, size_t& i) {
@@ -338,7 +551,7 @@ std::string arg_value(const std::vector<std::string>& a, size_t& i) {
 
 void synthesise(const Options& o) {
   if (o.netlist.empty() || o.rules.empty() || o.frame.empty() || o.out.empty())
-    fail("usage: bexlay synth NETLIST.sp --rules RULES.json --frame FRAME.json --out OUT.gds [--pcells DIR] [--cell NAME]");
+    fail("usage: bexlay synth NETLIST.sp --rules RULES.json --frame FRAME.json --out OUT.gds [--pcells DIR] [--cell NAME] [--debug-gds PATH]");
   frame::Frame f = frame::read(o.frame);
   std::set<std::string> carried;
   for (const auto& l : f.rails) carried.insert(l.net);
@@ -348,8 +561,15 @@ void synthesise(const Options& o) {
   const netlist::Subckt* sc = o.cell.empty() ? &nl.subckts.back() : nl.find(o.cell);
   if (!sc) fail(o.netlist + ": no .subckt " + o.cell);
   rules::Table rules = rules::read_json(o.rules);
-  Built b = build(*sc, rules, f, o);
+  Built b;
+  try {
+    build(b, *sc, rules, f, o);
+  } catch (...) {
+    if (!o.debug_gds.empty()) gds::write(b.drawing.to_gds(sc->name, rules, b.pcells), o.debug_gds);
+    throw;
+  }
   auto findings = own_checks(b.drawing, rules);
+  if (!findings.empty() && !o.debug_gds.empty()) gds::write(b.drawing.to_gds(sc->name, rules, b.pcells), o.debug_gds);
   if (!findings.empty()) {
     std::string m = sc->name + ": " + std::to_string(findings.size()) + " own-check finding(s):";
     size_t shown = 0;
@@ -378,6 +598,7 @@ int cmd_synth(const std::vector<std::string>& args) {
       else if (a == "--out") o.out = arg_value(args, i);
       else if (a == "--pcells") o.pcells = arg_value(args, i);
       else if (a == "--cell") o.cell = arg_value(args, i);
+      else if (a == "--debug-gds") o.debug_gds = arg_value(args, i);
       else if (!a.empty() && a[0] == '-') fail("unknown option " + a);
       else if (o.netlist.empty()) o.netlist = a;
       else fail("one netlist only: " + a);

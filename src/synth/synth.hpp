@@ -9,6 +9,8 @@ struct Options {
   std::string netlist, rules, frame, out;
   std::string pcells = "build/pcells";
   std::string cell;  // default: the netlist's only (or last) .subckt
+  // Where a failed run writes the drawing as it stood, for a look (empty: nowhere).
+  std::string debug_gds;
 };
 
 // Synthesises and writes the GDS; throws std::runtime_error with a message

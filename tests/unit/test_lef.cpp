@@ -165,12 +165,14 @@ TEST_CASE("frame tall reads into its structs", "[lef][frame]") {
   CHECK(f.pins.y_min == 8880);
   CHECK(f.pins.y_max == 13920);
   CHECK(f.ring.net == "VEE");
-  CHECK(f.ring.metal1_width == 400);
+  CHECK(f.ring.metal1_width == 500);
   CHECK(f.ring.rows == std::vector<bx::frame::Coord>{4250, 10460});
   CHECK(f.regions.hbt.lo == 4500);
+  CHECK(f.regions.load.lo == 11220);
   CHECK(f.regions.load.hi == 14640);
   CHECK(f.hbt.pcell_origin_y == 7130);
   CHECK(f.hbt.pitch == 5800);
+  CHECK(f.hbt.n_activ_top == 3490);
   CHECK(bx::frame::resolve("tall", "/r") == "/r/frames/tall.json");
   CHECK(bx::frame::resolve("x/tall.json", "/r") == "x/tall.json");
 }
@@ -225,6 +227,11 @@ TEST_CASE("frame: site.name must be a LEF name; the ring needs two rows", "[lef]
   CHECK(error(with(rows, "\"rows\": [4250, 4255]")).empty());
   CHECK_THAT(error(with(rows, "\"rows\": []")), Catch::Matchers::ContainsSubstring("ring.rows holds 0 row(s)"));
   CHECK_THAT(error(with(rows, "\"rows\": [4250]")), Catch::Matchers::ContainsSubstring("ring.rows holds 1 row(s)"));
+  // The N+ Activ limit lies inside the MOS row (at its top, at most).
+  const std::string nat = "\"n_activ_top\": 3490";
+  CHECK(error(with(nat, "\"n_activ_top\": 3800")).empty());
+  CHECK_THAT(error(with(nat, "\"n_activ_top\": 3805")), Catch::Matchers::ContainsSubstring("n_activ_top lies above the MOS row"));
+  CHECK_THAT(error(with(nat, "\"n_activ_top\": 3491")), Catch::Matchers::ContainsSubstring("off the 5 nm grid"));
 }
 
 TEST_CASE("a missing frame file fails", "[lef][frame]") {
