@@ -173,10 +173,11 @@ struct Term {
 // Joins a terminal to the routing grid: a Metal2 area gives the grid nodes
 // inside it; a Metal1 pad gets a Via1 inside it (side enclosure V1_c all
 // round; the landing draws the endcap) and, where the via is off the grid,
-// a straight Metal2 stub to the nearest grid node. Candidates: via on a node
-// (no stub), via on a grid column with a stub along y, via on a grid row
-// with a stub along x; the shortest stub first, then the one nearest the
-// preferred point; the first whose shapes are free is drawn.
+// a Metal2 stub to a grid node. Candidates: via on a node (no stub), via on
+// a grid column with a stub along y, via on a grid row with a stub along x,
+// via at the preferred point with an L-shaped stub to one of the four
+// nearest nodes; the shortest stub first, then the one nearest the preferred
+// point; the first whose shapes are free is drawn.
 std::string access(route::Maze& maze, const ViaRulesLite& vl, const Term& t, std::vector<route::Node>& nodes) {
   const auto& g = maze.grid();
   if (t.on_metal2) {
@@ -195,13 +196,14 @@ std::string access(route::Maze& maze, const ViaRulesLite& vl, const Term& t, std
   struct Cand {
     Coord stub, dist, vx, vy;
     route::Node n;
+    bool y_first;  // an L-shaped stub: along y first, then along x
   };
   std::vector<Cand> cs;
-  auto add = [&](Coord vx, Coord vy, int i, int j) {
+  auto add = [&](Coord vx, Coord vy, int i, int j, bool y_first = false) {
     if (i < 0 || i >= g.nx || j < 0 || j >= g.ny) return;
     Coord stub = std::llabs(g.x(i) - vx) + std::llabs(g.y(j) - vy);
     Coord dist = std::llabs(vx - t.prefer.x) + std::llabs(vy - t.prefer.y);
-    cs.push_back({stub, dist, vx, vy, {1, i, j}});
+    cs.push_back({stub, dist, vx, vy, {1, i, j}, y_first});
   };
   for (int i = 0; i < g.nx; ++i) {
     const Coord x = g.x(i);
@@ -221,16 +223,30 @@ std::string access(route::Maze& maze, const ViaRulesLite& vl, const Term& t, std
     add(px, y, i0, j);
     add(px, y, i0 + 1, j);
   }
+  // Last: the via at the preferred point, an L-shaped stub to one of the
+  // four nearest nodes, either way round.
+  {
+    const int i0 = static_cast<int>((px - g.x0) / g.px) - (px < g.x0 ? 1 : 0);
+    const int j0 = static_cast<int>((py - g.y0) / g.py);
+    for (int di = 0; di < 2; ++di)
+      for (int dj = 0; dj < 2; ++dj)
+        for (bool yf : {false, true}) add(px, py, i0 + di, j0 + dj, yf);
+  }
   std::stable_sort(cs.begin(), cs.end(), [](const Cand& a, const Cand& b) {
     return a.stub != b.stub ? a.stub < b.stub : a.dist < b.dist;
   });
   for (const auto& c : cs) {
     if (!maze.via_free(0, c.vx, c.vy, t.net)) continue;
     const Coord nx = g.x(c.n.ix), ny = g.y(c.n.iy);
-    const Rect stub = maze.wire_rect(1, c.vx, c.vy, nx, ny);
-    if (c.stub && !maze.free("Metal2", stub, t.net)) continue;
+    // The stub's corner: (nx, vy) along x first, (vx, ny) along y first.
+    const Coord kx = c.y_first ? c.vx : nx, ky = c.y_first ? ny : c.vy;
+    const Rect s1 = maze.wire_rect(1, c.vx, c.vy, kx, ky), s2 = maze.wire_rect(1, kx, ky, nx, ny);
+    if (c.stub && (!maze.free("Metal2", s1, t.net) || !maze.free("Metal2", s2, t.net))) continue;
     maze.draw_via(0, c.vx, c.vy, t.net);
-    if (c.stub) maze.add("Metal2", stub, t.net);
+    if (c.stub) {
+      maze.add("Metal2", s1, t.net);
+      if (!(kx == nx && ky == ny)) maze.add("Metal2", s2, t.net);
+    }
     nodes.push_back(c.n);
     return "";
   }

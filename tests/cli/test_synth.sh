@@ -62,7 +62,7 @@ if ! command -v klayout >/dev/null 2>&1; then
 else
   # scripts/klayout_run.sh gives KLayout its own TMPDIR in $TMP/pcells.
   PDK_ROOT=$PDK_ROOT bash scripts/klayout_run.sh "$TMP/pcells" -zz -r scripts/export_pcells.py \
-    -rd out="$TMP/pcells" -rd netlists="cells/bias.sp" >"$TMP/export.log" 2>&1
+    -rd out="$TMP/pcells" -rd netlists="cells/bias.sp $(echo tests/cases/synth_ok/*.sp)" >"$TMP/export.log" 2>&1
   rc=$?
   if [[ $rc -ne 0 ]]; then
     fail "$name" "export_pcells.py exit $rc: $(excerpt "$TMP/export.log")"
