@@ -6,6 +6,7 @@
 #   make crosscheck        plain-ngspice cross-checks of docs/bias.md, docs/corners_case.md
 #   make crosscheck-test   tests of the cross-check's comparison (tests/cli/test_crosscheck.sh)
 #   make probe             the rule probe of rules/sg13g2.json against the kit's DRC (docs/probe.md)
+#   make ring              the guard-ring check of every built cell (docs/ring.md)
 # The normal build writes to build/ only and never overwrites a committed file.
 
 SHELL := /bin/bash
@@ -31,7 +32,7 @@ GDS := $(CELL_NAMES:%=$(B)/gds/%.gds)
 LEF := $(CELL_NAMES:%=$(B)/lef/%.lef) $(B)/lef/bexlay_tall_site.lef
 SCH := $(CELL_NAMES:%=$(B)/xschem/%.spice)
 
-.PHONY: all tool cells pcells views check unit cli own signoff pending bench-synth crosscheck crosscheck-test headroom probe clean
+.PHONY: all tool cells pcells views check unit cli own signoff pending bench-synth crosscheck crosscheck-test headroom probe ring clean
 .DELETE_ON_ERROR:
 
 all: tool cells
@@ -117,10 +118,12 @@ cli: tool cells
 	bash tests/cli/test_hand_vbe.sh
 	bash tests/cli/test_run_headroom_decks.sh
 	bash tests/cli/test_rule_probe.sh
+	BEXLAY=$(BEXLAY) bash tests/cli/test_ring.sh
 
 # The project's own checks: the plain-ngspice cross-checks of the docs'
-# figures, the headroom study's figures and the rule probe.
-own: cells crosscheck headroom probe
+# figures, the headroom study's figures, the rule probe and the guard-ring
+# check.
+own: cells crosscheck headroom probe ring
 
 signoff: cells
 	signoff run signoff/bexlay.toml
@@ -166,6 +169,14 @@ headroom: $(B)/xschem/bias.spice
 # cannot be parsed fails. Part of check (through own).
 probe:
 	python3 scripts/rule_probe.py run --rules $(RULES) --out $(B)/probe --pending signoff/pending
+
+# The guard-ring check (docs/ring.md): bexlay ring on every built cell, each
+# against its netlist and the frame. Every cell is judged; any FAIL, or a
+# cell that cannot be judged, fails the target. Part of check (through own).
+ring: $(GDS) $(BEXLAY)
+	@status=0; for c in $(CELL_NAMES); do \
+	  $(BEXLAY) ring $(B)/gds/$$c.gds --frame $(FRAME) --netlist cells/$$c.sp || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf $(B)

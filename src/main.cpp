@@ -3,22 +3,25 @@
 //   bexlay synth cells/NAME.sp --rules rules/sg13g2.json --frame tall --out build/gds/NAME.gds
 //   bexlay abstract build/gds/NAME.gds --lef build/lef/NAME.lef
 //   bexlay site --frame tall --lef build/lef/bexlay_tall_site.lef
+//   bexlay ring build/gds/NAME.gds --frame frames/tall.json --netlist cells/NAME.sp
 #include <iostream>
 #include <string>
 #include <vector>
 
 #include "lef/lef.hpp"
+#include "ring/ring.hpp"
 #include "rules/rules.hpp"
 #include "synth/synth.hpp"
 
 namespace {
 
 int usage() {
-  std::cerr << "usage: bexlay rules|synth|abstract|site ...\n"
+  std::cerr << "usage: bexlay rules|synth|abstract|site|ring ...\n"
                "  rules    --from KIT_DIR --out RULES.json\n"
                "  synth    NETLIST.sp --rules RULES.json --frame tall --out OUT.gds [--pcells DIR] [--cell NAME]\n"
                "  abstract CELL.gds --lef OUT.lef [--frame tall] [--netlist cells/CELL.sp]\n"
-               "  site     --frame tall --lef OUT.lef\n";
+               "  site     --frame tall --lef OUT.lef\n"
+               "  ring     CELL.gds --frame tall|FILE --netlist cells/CELL.sp [--cell NAME]\n";
   return 2;
 }
 
@@ -32,6 +35,7 @@ int main(int argc, char** argv) {
   if (cmd == "synth") return bx::synth::cmd_synth(args);
   if (cmd == "abstract") return bx::lef::cmd_abstract(args);
   if (cmd == "site") return bx::lef::cmd_site(args);
+  if (cmd == "ring") return bx::ring::cmd_ring(args);
   if (cmd == "-h" || cmd == "--help" || cmd == "help") {
     usage();
     return 0;
