@@ -43,12 +43,14 @@ $(B)/cmake/Makefile: CMakeLists.txt
 # A copy of the project (signoff's faults copy it, build/ included) holds a
 # CMake cache that names the original folder; cmake --build there would
 # build the original's sources. Such a cache is dropped and made again.
+# TOOL_TARGET=bexlay builds the binary alone (not the unit tests), as the
+# ring_gap fault's build does in its copy.
 tool: $(B)/cmake/Makefile
 	@if ! grep -qxF 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)' $(B)/cmake/CMakeCache.txt; then \
 	  echo "tool: $(B)/cmake was configured for another folder; configuring it for $(CURDIR)"; \
 	  rm -rf $(B)/cmake && cmake -S . -B $(B)/cmake -DCMAKE_BUILD_TYPE=Release >/dev/null; \
 	fi
-	cmake --build $(B)/cmake -j $(JOBS)
+	cmake --build $(B)/cmake -j $(JOBS) $(if $(TOOL_TARGET),--target $(TOOL_TARGET))
 
 $(BEXLAY) $(UNIT): tool
 

@@ -28,10 +28,10 @@ not exist yet; listed in signoff/pending).
 | B3 | rule probe cost | one generated probe GDS, one run_drc.py (flat, one process, 2 KLayout threads) | covered: `make probe` prints the run's time, 26.5 s (docs/probe.md) |
 | B4 | second configuration | one signoff run per configuration | not built yet (plan:cell:cmux2_stk) |
 | B5 | raw file size | benches .save only what they measure | covered for the tail bench (operating point only, no raw file) and the headroom decks (measured inside ngspice, no raw file written); the headroom bench writes one operating point (ASCII) |
-| F1 | the frame breaks npnG2.c once an HBT is in a cell | the frame's pSD past the sides, judged by the kit's DRC on an HBT cell | not built yet (plan:cell:cmux2_x1) |
-| F2 | the load row starts too low | EXTBlock at y 11.22 or higher in frames/tall.json | not built yet (plan:cell:cmux2_x1) |
-| F3 | N+ Activ too close to TRANS | N+ Activ ends at y 3.49 or lower | not built yet (plan:cell:cmux2_x1) |
-| F4 | the ring's inset from the cell side is undefined | the outermost ring side's Activ reaches the cell side | not built yet (plan:cell:cmux2_x1) |
+| F1 | the frame breaks npnG2.c once an HBT is in a cell | the ring rows' pSD runs 0.20 past each cell side (frames/tall.json ring.psd_overhang, docs/frame.md); the end cap's rows start at its vertical ring side | covered: signoff drc of cmux2_x1 and abutment of every pair of built cells (`make check`) |
+| F2 | the load row starts too low | load row from y 11.22 (frames/tall.json regions.load); in cmux2_x1 the rppd EXTBlock spans y 12.26 to 13.66 (read from build/gds/cmux2_x1.gds with klayout.db) | covered: signoff drc of cmux2_x1 (pSD.b, EXTB.c, npnG2.d2, Sal.d clean) |
+| F3 | N+ Activ too close to TRANS | hbt.n_activ_top = 3.49 in frames/tall.json; synth refuses a MOS whose Activ reaches above it (src/place/place.cpp), though today the gate strap above the Activ (0.48 with Gat.c) and the MOS row's top (3.80) keep it at 3.32 or lower, so no netlist reaches that refusal; the frame reader refuses a limit above the MOS row (tests/unit/test_lef.cpp, 3.80 read, 3.805 refused); cmux2_x1's N+ Activ tops at 2.80 (klayout.db on its GDS) | covered: signoff drc of cmux2_x1 (npnG2.d.N_Activ clean) |
+| F4 | the ring's inset from the cell side is undefined | the first PCell's ring Activ starts at x = 0 and the last ring side runs to the cell's right side, pSD 0.20 past both (src/synth/synth.cpp draw_hbt_ring) | covered: signoff abutment (cmux2_x1 beside itself and the other cells, both flips) |
 | N1 | the paper's clamp return makes the clock-mode supply peak | the quiet bench on cmux2_x1 | not built yet (bexlay:spec:quiet_clock) |
 | N2 | the level plan sits on the base-collector limit | the headroom study's levels: swing 0.25 V, so VBC = swing = 0.315 V DC and 0.351 V with overshoot at ff_cold (the paper's 0.4 V gives 0.494 V and 0.550 V there; docs/headroom.md section 6); the headroom rows on built cells | study covered (`make headroom`); rows not met yet: no built cell has an HBT (bexlay:spec:vbc_forward) |
 | R1 | parallel KLayout runs collide | every KLayout run goes through scripts/klayout_run.sh (its own TMPDIR in its run folder): make's PCell export, the unit test's export, the CLI tests; tests/cli/test_klayout_parallel.sh starts four exports at once, five rounds | covered: tests/cli/test_klayout_parallel.sh in `make check` |
