@@ -19,6 +19,21 @@
 #     directions, a port given twice
 #   - a capacitor of 0 is read (it adds nothing); one with both ends on one
 #     net (B and b) is not counted
+#   - functions from the Verilog model the configuration names ([library]
+#     verilog, or the [[cell]]'s over it): A ? B : ~B is written
+#     "(A & B) | (!A & !B)"; ! ~ & | ^ and parentheses, a name in other case
+#     spelt as the netlist does; an output with no assign has no function;
+#     no verilog setting, no function
+#   - each of these fails with a message and writes no Liberty: a missing
+#     Verilog file, no module tcell, ports in another order, a port missing,
+#     a direction other than the netlist's, a port with no direction, a
+#     name in an expression that is no input (an output, or unknown), an
+#     expression cut short or with a token not read (a constant, a bit
+#     select), an assign to an input, an output assigned twice, a statement
+#     not read (wire)
+#   - --no-layout tcell: no area, no pin capacitance, with no LEF and no
+#     extraction, and the header names the cell; --no-layout of a cell that
+#     is not listed fails
 # Prints one line per case and a last line "N passed, M failed".
 set -u
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
@@ -31,18 +46,20 @@ pass() { passed=$((passed + 1)); echo "PASS $1"; }
 fail() { failed=$((failed + 1)); echo "FAIL $1: $2"; }
 
 # A work folder laid out as the project's: cells/, build/lef/, build/extracted/.
-#   setup [NETLIST [EXTRACTION [CONFIG]]]   (file names in tests/cases/function_lib)
+#   setup [NETLIST [EXTRACTION [CONFIG [VERILOG]]]]   (file names in tests/cases/function_lib)
 setup() {
-  rm -rf "$TMP/w" && mkdir -p "$TMP/w/cells" "$TMP/w/build/lef" "$TMP/w/build/extracted"
+  rm -rf "$TMP/w" && mkdir -p "$TMP/w/cells" "$TMP/w/build/lef" "$TMP/w/build/extracted" "$TMP/w/verilog"
   cp "$CASES/${1:-cell.sp}" "$TMP/w/cells/tcell.sp"
   cp "$CASES/cell.lef" "$TMP/w/build/lef/tcell.lef"
   cp "$CASES/${2:-cell.spice}" "$TMP/w/build/extracted/tcell.spice"
+  cp "$CASES/${4:-tcell.v}" "$TMP/w/verilog/tcell.v"
   CONFIG=$CASES/${3:-config.toml}
 }
-run() { (cd "$TMP/w" && python3 "$ROOT/scripts/function_lib.py" --config "$CONFIG" --out-dir out >"$TMP/out.txt" 2>&1); }
+run() { (cd "$TMP/w" && python3 "$ROOT/scripts/function_lib.py" --config "$CONFIG" --out-dir out "$@" >"$TMP/out.txt" 2>&1); }
 LIB=$TMP/w/out/bexlay_tt.lib
 value() { sed -n "/ pin ($1)/,/}/p" "$LIB" | sed -n 's/.*capacitance : \([0-9.]*\);/\1/p'; }
 direction() { sed -n "/ pin ($1)/,/}/p" "$LIB" | sed -n 's/.*direction : \([a-z]*\);/\1/p'; }
+function_of() { sed -n "/ pin ($1)/,/}/p" "$LIB" | sed -n 's/.*function : "\(.*\)";/\1/p'; }
 pins() { sed -n 's/^ *\(pg_pin\|pin\) (\([^)]*\)).*/\2/p' "$LIB" | tr '\n' ' '; }
 
 setup
@@ -98,6 +115,38 @@ else
     && pass "ss_hot header: cap wcs not applied" || fail "ss_hot header" "$ss"
 fi
 
+# Output functions from the Verilog model.
+good_function() {  # NAME WANT
+  if ! run; then
+    fail "$1" "$(head -c 300 "$TMP/out.txt")"
+  elif [[ $(function_of Y) != "$2" ]]; then
+    fail "$1" "function of Y '$(function_of Y)', want '$2'"
+  elif [[ -n $(function_of A) || $(value A) != 0.003000 ]]; then
+    fail "$1" "input A: function '$(function_of A)', capacitance '$(value A)'"
+  else
+    pass "$1"
+  fi
+}
+setup cell.sp cell.spice config_v.toml; good_function "ternary with a negation" "(A & B) | (!A & !B)"
+setup cell.sp cell.spice config_cellv.toml; good_function "the [[cell]] verilog over the [library] one" "(A & B) | (!A & !B)"
+setup cell.sp cell.spice config_v.toml tcell_ops.v; good_function "! ~ & | ^, parentheses, a name in other case" "!(A & B) | (A ^ !B)"
+setup cell.sp cell.spice config_v.toml tcell_noassign.v; good_function "an output with no assign has no function" ""
+setup cell.sp cell.spice config.toml; good_function "no verilog setting, no function" ""
+
+# --no-layout: no LEF, no extraction, no area, no capacitance.
+setup cell.sp cell.spice config_v.toml; rm "$TMP/w/build/lef/tcell.lef" "$TMP/w/build/extracted/tcell.spice"
+if ! run --no-layout tcell; then
+  fail "--no-layout tcell" "$(head -c 300 "$TMP/out.txt")"
+elif grep -q "area :" "$LIB" || grep -q "capacitance :" "$LIB"; then
+  fail "--no-layout tcell" "area or capacitance written: $(grep -E "area :|capacitance :" "$LIB" | head -2)"
+elif ! grep -q "No layout yet, so no area and no pin capacitance: tcell." "$LIB"; then
+  fail "--no-layout tcell" "the header does not name the cell"
+elif [[ $(function_of Y) != "(A & B) | (!A & !B)" || $(direction A) != input ]]; then
+  fail "--no-layout tcell" "Y '$(function_of Y)', A '$(direction A)'"
+else
+  pass "--no-layout tcell: no area, no capacitance, header says so"
+fi
+
 expect_fail() {  # NAME FRAGMENT...
   local name=$1; shift
   if run; then
@@ -146,6 +195,36 @@ setup two_directions.sp
 expect_fail "pin given two directions" "cells/tcell.sp" "pin A" "two directions"
 setup twice_port.sp
 expect_fail "port given twice (case-blind)" "cells/tcell.sp" "port a" "twice"
+
+# Verilog models that must fail; each a copy of tcell.v with one change.
+vsetup() {  # SED-SCRIPT: tcell.v changed by it
+  setup cell.sp cell.spice config_v.toml
+  sed -i "$1" "$TMP/w/verilog/tcell.v"
+  if cmp -s "$TMP/w/verilog/tcell.v" "$CASES/tcell.v"; then fail "vsetup" "'$1' changed nothing"; fi
+}
+setup cell.sp cell.spice config_v.toml; rm "$TMP/w/verilog/tcell.v"
+expect_fail "missing Verilog model" "cannot read" "verilog/tcell.v"
+vsetup 's/module tcell/module other/'; expect_fail "no module tcell" "verilog/tcell.v" "no module tcell"
+vsetup 's/(VCC, VEE, A, B, Y)/(VCC, VEE, B, A, Y)/'; expect_fail "Verilog ports in another order" "has the ports VCC VEE B A Y; the netlist has VCC VEE A B Y"
+vsetup 's/(VCC, VEE, A, B, Y)/(VCC, VEE, A, Y)/; /input B;/d'; expect_fail "a Verilog port missing" "has the ports VCC VEE A Y"
+vsetup 's/input B;/inout B;/'; expect_fail "a direction other than the netlist's" "port B is B here and I in the netlist"
+vsetup '/input B;/d'; expect_fail "a port with no direction" "port B has no direction"
+vsetup 's/A ? B : ~B/A ? Y : ~B/'; expect_fail "an output in an expression" "Y in the expression is no input"
+vsetup 's/A ? B : ~B/A ? C : ~B/'; expect_fail "an unknown name in an expression" "C in the expression is no input"
+vsetup 's/A ? B : ~B/A ? B :/'; expect_fail "an expression cut short" "expression not understood"
+vsetup "s/A ? B : ~B/A ? B : 1'b0/"; expect_fail "a constant in an expression" "expression not understood"
+vsetup 's/A ? B : ~B/A[0] \& B/'; expect_fail "a bit select in an expression" "expression not understood"
+vsetup 's/assign Y = /assign A = /'; expect_fail "an assign to an input" "assign to A, which is no output"
+vsetup 's/^\(  assign Y = .*\)$/\1\n  assign Y = A;/'; expect_fail "an output assigned twice" "Y assigned twice"
+vsetup 's/^  output Y;$/  output Y;\n  wire n1;/'; expect_fail "a statement not read" "statement not understood: wire n1"
+setup
+if (cd "$TMP/w" && python3 "$ROOT/scripts/function_lib.py" --config "$CONFIG" --out-dir out --no-layout other >"$TMP/out.txt" 2>&1); then
+  fail "--no-layout of a cell not listed" "exit status 0"
+elif ! grep -qF -- "--no-layout other: no such cell" "$TMP/out.txt"; then
+  fail "--no-layout of a cell not listed" "$(head -c 300 "$TMP/out.txt")"
+else
+  pass "--no-layout of a cell not listed fails"
+fi
 
 echo "$passed passed, $failed failed"
 [[ $failed -eq 0 ]]

@@ -3,8 +3,9 @@
 lib/bexlay_CORNER.lib holds one function-only Liberty file for each
 `[[corner]]` of signoff/bexlay.toml. scripts/function_lib.py writes them
 into build/lib (`make`); `make views` copies them onto lib/, and signoff's
-`[[rebuilt]]` compares the two. No timing, power or function yet
-(signoff/pending, `plan:liberty:tables`).
+`[[rebuilt]]` compares the two. No timing or power yet
+(signoff/pending, `plan:liberty:tables`); an output's function comes from
+its cell's Verilog model.
 
 ## What each file holds, and from where
 
@@ -14,17 +15,29 @@ into build/lib (`make`); `make views` copies them onto lib/, and signoff's
 | direction of each pin | every `*.PININFO` line inside that subcircuit (up to its `.ends`) |
 | area | `SIZE` of build/lef/CELL.lef |
 | capacitance of each input and inout pin | the sum of the capacitors with one end on the pin's net in `.subckt CELL` of build/extracted/CELL.spice (`signoff extract`, run by `make`) |
+| function of each output | `assign OUT = EXPR;` in module CELL of the Verilog model that the configuration names (`verilog = "verilog/{cell}.v"`), written in Liberty's operators: `~` as `!`, `c ? a : b` as `(c & a) \| (!c & b)`; cmux2_x1's Y is `(S0 & B) \| (!S0 & A)`, Y_N `!((S0 & B) \| (!S0 & A))`. An output with no assign (bias's analog BIAS) has none |
 
 Net names compare case-blind, as in SPICE (ngspice folds case): a pin `S0`
 takes the capacitors on `s0`. The generator stops with a message naming the
 file (exit 1, no Liberty written) on a missing file or subcircuit, a port
 without a direction, a `*.PININFO` name that is no port, a pin given two
 directions, a port given twice, a capacitor line it does not understand, a
-capacitor that is nan, inf or negative, and an input pin with no capacitance
-or a total of 0. A capacitor of 0 is read and adds nothing: Magic writes
+capacitor that is nan, inf or negative, an input pin with no capacitance
+or a total of 0, and a Verilog model that does not match: no module CELL,
+ports or directions other than the netlist's, a statement or expression it
+does not read (only input names, `~ ! & | ^ ( )` and `?:`), an assign to
+no output or to one output twice. A capacitor of 0 is read and adds nothing: Magic writes
 couplings below its print resolution as 0 (its `cap` of 0.92 aF between
 S1_N and VCC in ringend comes out as `C4 ... 0` in its own netlist), so a
 zero is a figure, not a fault. Tests: tests/cli/test_function_lib.sh.
+
+`--no-layout CELL` leaves out the area and pin capacitance of a cell with
+no layout yet, and the header names it. Only the scratch Liberty of
+`make schematic-logic` (build/schematic_logic/lib, cmux2_x1 before its
+layout; docs/cells/cmux2_x1.md) uses it; lib/ never does. cmux2_x1 joins
+lib/ with its layout, when it joins `[library] cells`: then its area comes
+from its LEF and its pin capacitance from its extraction, as for the other
+cells.
 
 ## Pin capacitance and the corners
 
