@@ -2,13 +2,18 @@
 *
 * Select levels, in volts below VCC. Type I on S0/S0_N: high = VCC, low =
 * VCC - 0.4 V, the level plan of the headroom study (docs/headroom.md,
-* section "Chosen supply and levels"). S1/S1_N
+* section 1 "The result"). S1/S1_N
 * (the second select level, for cmux4_x1 with selbuf_s1) are held at the
 * same levels until a cell that uses them is built.
 .param s0_high_drop = 0
 .param s0_low_drop = 0.4
 .param s1_high_drop = 0
 .param s1_low_drop = 0.4
+*
+* Data levels, in volts below VCC: Type II high = VCC - 0.20 V, low =
+* VCC - 0.45 V (swing 0.25 V), the same plan.
+.param t2_high_drop = 0.20
+.param t2_low_drop = 0.45
 *
 * Every built strip cell ([library] cells of signoff/bexlay.toml: bias,
 * ringend) stands once in each of two strips, one for each select state:
@@ -19,6 +24,18 @@
 * supplies the models, temperature and the cells (extracted, or the
 * schematic netlists with --schematic); VCC is {vdd}, VEE is 0 V.
 *
+* cmux2_x1 (not yet in [library] cells: no layout) stands twice in each
+* strip, so that its HBTs see the levels they see in a strip: the first
+* (XcmuxA1, XcmuxB1) driven by ideal Type II sources at the nominal plan,
+* A = 1 and B = 0; the second (XcmuxA2, XcmuxB2) driven by the first's
+* outputs, A = Y1 and B = Y1_N, so that its two pairs take a cell's real
+* levels at every corner and differ. Strip A selects B (S0 high), strip B
+* selects A. The post counts the HBTs of all four. Until cmux2_x1 is a
+* cell of signoff/bexlay.toml, signoff supplies its netlist only in the
+* scratch configuration of make schematic-logic (scripts/schematic_config.py):
+*   signoff sim build/schematic_logic/bexlay_schematic.toml headroom --corner tt --schematic
+* Run with signoff/bexlay.toml, ngspice stops on the unknown subcircuit.
+*
 * The run writes, in its own folder ($SIGNOFF_DIR):
 *   headroom_op.raw    the operating point, every node (ASCII raw file)
 *   headroom_list.txt  ngspice's expanded listing of the circuit (listing e):
@@ -26,8 +43,8 @@
 *                      device q.<path>.qnpn13g2 on its c, b, e nodes
 * scripts/headroom_post.py reads both and prints vbc_fwd_max and vce_max (V),
 * the largest V(b) - V(c) and V(c) - V(e) of any npn13G2, and one line per
-* device. It fails when the circuit holds no npn13G2 (today: neither bias
-* nor ringend has one). ngspice cuts listing lines at 4096 characters (the
+* device. It fails when the circuit holds no npn13G2 (bias and ringend
+* have none; cmux2_x1 has six). ngspice cuts listing lines at 4096 characters (the
 * kit's PSP .model cards) and says so in run.log, "Warning: output of
 * command 'listing' will be truncated", once a line (96 times with bias
 * extracted); device cards are short and stay whole.
@@ -41,6 +58,12 @@ VS1A S1A 0 {vdd - s1_high_drop}
 VS1NA S1NA 0 {vdd - s1_low_drop}
 XbiasA VCC 0 BIASA S0A S0NA S1A S1NA bias
 XringendA VCC 0 BIASA S0A S0NA S1A S1NA ringend
+VDA1 DA1 0 {vdd - t2_high_drop}
+VDAN1 DAN1 0 {vdd - t2_low_drop}
+VDB1 DB1 0 {vdd - t2_low_drop}
+VDBN1 DBN1 0 {vdd - t2_high_drop}
+XcmuxA1 VCC 0 BIASA S0A S0NA S1A S1NA DA1 DAN1 DB1 DBN1 YA1 YNA1 cmux2_x1
+XcmuxA2 VCC 0 BIASA S0A S0NA S1A S1NA YA1 YNA1 YNA1 YA1 YA2 YNA2 cmux2_x1
 
 * Strip B: S0_N and S1_N high.
 VS0B S0B 0 {vdd - s0_low_drop}
@@ -49,6 +72,8 @@ VS1B S1B 0 {vdd - s1_low_drop}
 VS1NB S1NB 0 {vdd - s1_high_drop}
 XbiasB VCC 0 BIASB S0B S0NB S1B S1NB bias
 XringendB VCC 0 BIASB S0B S0NB S1B S1NB ringend
+XcmuxB1 VCC 0 BIASB S0B S0NB S1B S1NB DA1 DAN1 DB1 DBN1 YB1 YNB1 cmux2_x1
+XcmuxB2 VCC 0 BIASB S0B S0NB S1B S1NB YB1 YNB1 YNB1 YB1 YB2 YNB2 cmux2_x1
 
 .control
 op
