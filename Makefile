@@ -6,6 +6,7 @@
 #   make crosscheck        plain-ngspice cross-checks of docs/bias.md, docs/corners_case.md
 #   make crosscheck-test   tests of the cross-check's comparison (tests/cli/test_crosscheck.sh)
 #   make probe             the rule probe of rules/sg13g2.json against the kit's DRC (docs/probe.md)
+#   make schematic-logic   signoff's logic on cmux2_x1's schematic, before its layout (docs/cells/cmux2_x1.md)
 # The normal build writes to build/ only and never overwrites a committed file.
 
 SHELL := /bin/bash
@@ -31,7 +32,7 @@ GDS := $(CELL_NAMES:%=$(B)/gds/%.gds)
 LEF := $(CELL_NAMES:%=$(B)/lef/%.lef) $(B)/lef/bexlay_tall_site.lef
 SCH := $(CELL_NAMES:%=$(B)/xschem/%.spice)
 
-.PHONY: all tool cells pcells views check unit cli own signoff pending bench-synth crosscheck crosscheck-test headroom probe clean
+.PHONY: all tool cells pcells views check unit cli own signoff pending bench-synth crosscheck crosscheck-test headroom probe schematic-logic clean
 .DELETE_ON_ERROR:
 
 all: tool cells
@@ -79,8 +80,9 @@ $(B)/lef/bexlay_tall_site.lef: $(FRAME) $(BEXLAY)
 	@mkdir -p $(@D)
 	$(BEXLAY) site --frame $(FRAME) --lef $@
 
-# The LVS reference: the netlist of the hand-drawn xschem schematic.
-$(B)/xschem/%.spice: xschem/%.sch xschem/%.sym scripts/xschem_netlist.sh
+# The LVS reference: the netlist of the hand-drawn xschem schematic; its
+# ports must equal those of .subckt % in cells/%.sp (scripts/xschem_netlist.sh).
+$(B)/xschem/%.spice: xschem/%.sch xschem/%.sym cells/%.sp scripts/xschem_netlist.sh
 	@mkdir -p $(@D)
 	bash scripts/xschem_netlist.sh $* $(B)/xschem
 
@@ -108,6 +110,8 @@ cli: tool cells
 	BEXLAY=$(BEXLAY) bash tests/cli/test_synth.sh
 	bash tests/cli/test_klayout_parallel.sh
 	bash tests/cli/test_function_lib.sh
+	bash tests/cli/test_xschem_netlist.sh
+	bash tests/cli/test_schematic_config.sh
 	bash tests/cli/test_layers.sh
 	BEXLAY=$(BEXLAY) bash tests/cli/test_refusals.sh
 	bash tests/cli/test_hand_pincap.sh
@@ -166,6 +170,19 @@ headroom: $(B)/xschem/bias.spice
 # cannot be parsed fails. Part of check (through own).
 probe:
 	python3 scripts/rule_probe.py run --rules $(RULES) --out $(B)/probe --pending signoff/pending
+
+# signoff's logic on the schematics of cells that have no layout yet
+# (docs/cells/cmux2_x1.md): scripts/schematic_config.py writes a scratch
+# configuration of kind models (which simulates schematics) from
+# signoff/bexlay.toml and the held-apart [[cell]] entries of
+# signoff/cmux2_x1.cell.toml, function_lib.py its Liberty (no area or pin
+# capacitance, as there is no layout), and signoff runs logic at all six
+# corners. Not part of check: the verdict is PARTIAL, a scratch run.
+SCHLOGIC := $(B)/schematic_logic
+schematic-logic: $(B)/xschem/cmux2_x1.spice $(B)/xschem/bias.spice
+	python3 scripts/schematic_config.py --config signoff/bexlay.toml --cells signoff/cmux2_x1.cell.toml --lib-dir $(SCHLOGIC)/lib --out $(SCHLOGIC)/bexlay_schematic.toml
+	python3 scripts/function_lib.py --config $(SCHLOGIC)/bexlay_schematic.toml --out-dir $(SCHLOGIC)/lib --no-layout cmux2_x1
+	signoff run $(SCHLOGIC)/bexlay_schematic.toml --only logic -j 2 -v --out $(SCHLOGIC)/signoff
 
 clean:
 	rm -rf $(B)

@@ -9,7 +9,7 @@ High-Speed Digital Bipolar Circuits, Fig. 3). Y = S0 ? B : A.
 Pair Q1-Q2 (A) on tail T1, pair Q3-Q4 (B) on tail T2; loads R1, R2 from NCM; Rsh from VCC to NCM.
 Clamp Q5 (base S0) takes T1 when S0 is high; clamp Q6 (base S0_N) takes T2 when S0_N is high.
 The clamp collectors return to NCM, so both tails pass Rsh: 333 Ohm x 600 uA = 0.20 V.
-Sizes: the headroom study, section "Chosen supply and levels". Every npn13G2 Nx=1 le=0.9u we=0.07u,
+Sizes: the headroom study, sections 1 "The result" and 4 "Sizing". Every npn13G2 Nx=1 le=0.9u we=0.07u,
 substrate on VEE; the kit symbol's SPICE format writes Nx only, so each instance writes le and we.
 Tails XM1, XM2: the bias cell's M1 (k = 1). S1, S1_N pass through. LVS reference.} -420 -860 0 0 0.3 0.3 {}
 N 440 -640 440 -590 {lab=VCC}

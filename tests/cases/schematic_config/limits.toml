@@ -1,0 +1,3 @@
+# The specification's part, for the case where the kit comes by include.
+kind = "cells"
+kit = "ihp-sg13g2"
