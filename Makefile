@@ -7,6 +7,7 @@
 #   make crosscheck-test   tests of the cross-check's comparison (tests/cli/test_crosscheck.sh)
 #   make probe             the rule probe of rules/sg13g2.json against the kit's DRC (docs/probe.md)
 #   make ring              the guard-ring check of every built cell (docs/ring.md)
+#   make schematic-logic CELL_TOML=F  signoff's logic on the schematic of a cell held apart in F, before its layout
 # The normal build writes to build/ only and never overwrites a committed file.
 
 SHELL := /bin/bash
@@ -18,7 +19,7 @@ KLAYOUT ?= klayout
 JOBS ?= $(shell nproc)
 
 CELLS ?= core
-CELLS_core := bias ringend
+CELLS_core := bias ringend cmux2_x1
 cell_list = $(if $(CELLS_$(CELLS)),$(CELLS_$(CELLS)),$(CELLS))
 CELL_NAMES := $(call cell_list)
 
@@ -32,7 +33,7 @@ GDS := $(CELL_NAMES:%=$(B)/gds/%.gds)
 LEF := $(CELL_NAMES:%=$(B)/lef/%.lef) $(B)/lef/bexlay_tall_site.lef
 SCH := $(CELL_NAMES:%=$(B)/xschem/%.spice)
 
-.PHONY: all tool cells pcells views check unit cli own signoff pending bench-synth crosscheck crosscheck-test headroom probe ring clean
+.PHONY: all tool cells pcells views check unit cli own signoff pending bench-synth crosscheck crosscheck-test headroom probe ring schematic-logic clean
 .DELETE_ON_ERROR:
 
 all: tool cells
@@ -82,8 +83,9 @@ $(B)/lef/bexlay_tall_site.lef: $(FRAME) $(BEXLAY)
 	@mkdir -p $(@D)
 	$(BEXLAY) site --frame $(FRAME) --lef $@
 
-# The LVS reference: the netlist of the hand-drawn xschem schematic.
-$(B)/xschem/%.spice: xschem/%.sch xschem/%.sym scripts/xschem_netlist.sh
+# The LVS reference: the netlist of the hand-drawn xschem schematic; its
+# ports must equal those of .subckt % in cells/%.sp (scripts/xschem_netlist.sh).
+$(B)/xschem/%.spice: xschem/%.sch xschem/%.sym cells/%.sp scripts/xschem_netlist.sh
 	@mkdir -p $(@D)
 	bash scripts/xschem_netlist.sh $* $(B)/xschem
 
@@ -111,6 +113,8 @@ cli: tool cells
 	BEXLAY=$(BEXLAY) bash tests/cli/test_synth.sh
 	bash tests/cli/test_klayout_parallel.sh
 	bash tests/cli/test_function_lib.sh
+	bash tests/cli/test_xschem_netlist.sh
+	bash tests/cli/test_schematic_config.sh
 	bash tests/cli/test_layers.sh
 	BEXLAY=$(BEXLAY) bash tests/cli/test_refusals.sh
 	bash tests/cli/test_hand_pincap.sh
@@ -179,6 +183,21 @@ ring: $(GDS) $(BEXLAY)
 	@status=0; for c in $(CELL_NAMES); do \
 	  $(BEXLAY) ring $(B)/gds/$$c.gds --frame $(FRAME) --netlist cells/$$c.sp || status=1; \
 	done; exit $$status
+
+# signoff's logic on the schematic of a cell that has no layout yet:
+# scripts/schematic_config.py writes a scratch configuration of kind models
+# (which simulates schematics) from signoff/bexlay.toml and the held-apart
+# [[cell]] entries of CELL_TOML (a file like the block of cmux2_x1 in
+# signoff/bexlay.toml), function_lib.py its Liberty (no area or pin
+# capacitance, as there is no layout), and signoff runs logic at all six
+# corners. cmux2_x1 was tried so before its layout (docs/cells/cmux2_x1.md).
+# Not part of check: the verdict is PARTIAL, a scratch run.
+SCHLOGIC := $(B)/schematic_logic
+schematic-logic: $(B)/xschem/bias.spice
+	@test -n "$(CELL_TOML)" || { echo "schematic-logic: set CELL_TOML=FILE (the [[cell]] entries held apart)"; exit 1; }
+	python3 scripts/schematic_config.py --config signoff/bexlay.toml --cells $(CELL_TOML) --lib-dir $(SCHLOGIC)/lib --out $(SCHLOGIC)/bexlay_schematic.toml
+	python3 scripts/function_lib.py --config $(SCHLOGIC)/bexlay_schematic.toml --out-dir $(SCHLOGIC)/lib --no-layout $$(sed -n 's/^name = "\(.*\)"/\1/p' $(CELL_TOML))
+	signoff run $(SCHLOGIC)/bexlay_schematic.toml --only logic -j 2 -v --out $(SCHLOGIC)/signoff
 
 clean:
 	rm -rf $(B)

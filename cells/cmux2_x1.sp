@@ -3,8 +3,8 @@
 * Pair Q1-Q2 (A) on tail T1, pair Q3-Q4 (B) on tail T2, one set of loads
 * R1, R2 on the loads' common node NCM, Rsh from VCC to NCM. Clamp Q5 (base
 * S0) steals T1 when S0 is high; clamp Q6 (base S0_N) steals T2 when S0_N
-* is high. Sizes, from the headroom study (docs/headroom.md, section
-* "Chosen supply and levels"):
+* is high. Sizes, from the headroom study (docs/headroom.md, sections 1
+* "The result" and 4 "Sizing"):
 *   tails XM1, XM2: k = 1 copies of the bias cell's M1 (w = 16u, l = 1u,
 *     ng = 8), 300 uA each at tt;
 *   R1, R2: 833 Ohm (rppd w = 0.5u, l = 1.365u), swing 0.25 V at 300 uA;
