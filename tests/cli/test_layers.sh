@@ -5,7 +5,8 @@
 #   floor 2: layout (the cell under construction: gds, geom, rules)
 #   floor 3: device (layout, gds, netlist, rules), route (layout, rules), lef (frame, gds, io)
 #   floor 4: place (device, frame, layout)
-#   floor 5: synth (all of the above but lef)
+#   floor 2: ring (frame, gds, geom, netlist, io: the guard-ring check reads a GDS)
+#   floor 5: synth (all of the above but lef and ring)
 # A folder of src/ that is not in the table fails, and so does an include of
 # a folder that is not below it. Prints one line per folder and a last line
 # "N passed, M failed".
@@ -20,6 +21,7 @@ declare -A ALLOWED=(
   [route]="layout geom rules"
   [lef]="frame gds geom io"
   [place]="device frame layout gds geom netlist rules"
+  [ring]="frame gds geom netlist io"
   [synth]="place device route layout frame gds geom netlist rules io"
 )
 passed=0
