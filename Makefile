@@ -6,6 +6,7 @@
 #   make crosscheck        plain-ngspice cross-checks of docs/bias.md, docs/corners_case.md
 #   make crosscheck-test   tests of the cross-check's comparison (tests/cli/test_crosscheck.sh)
 #   make probe             the rule probe of rules/sg13g2.json against the kit's DRC (docs/probe.md)
+#   make synth-drc         the kit's DRC on synth's test cases tests/cases/synth_ok/npn_pair_nx*.sp
 # The normal build writes to build/ only and never overwrites a committed file.
 
 SHELL := /bin/bash
@@ -31,7 +32,7 @@ GDS := $(CELL_NAMES:%=$(B)/gds/%.gds)
 LEF := $(CELL_NAMES:%=$(B)/lef/%.lef) $(B)/lef/bexlay_tall_site.lef
 SCH := $(CELL_NAMES:%=$(B)/xschem/%.spice)
 
-.PHONY: all tool cells pcells views check unit cli own signoff pending bench-synth crosscheck crosscheck-test headroom probe clean
+.PHONY: all tool cells pcells views check unit cli own signoff pending bench-synth crosscheck crosscheck-test headroom probe synth-drc clean
 .DELETE_ON_ERROR:
 
 all: tool cells
@@ -117,10 +118,12 @@ cli: tool cells
 	bash tests/cli/test_hand_vbe.sh
 	bash tests/cli/test_run_headroom_decks.sh
 	bash tests/cli/test_rule_probe.sh
+	BEXLAY=$(BEXLAY) bash tests/cli/test_synth_drc.sh
 
 # The project's own checks: the plain-ngspice cross-checks of the docs'
-# figures, the headroom study's figures and the rule probe.
-own: cells crosscheck headroom probe
+# figures, the headroom study's figures, the rule probe and the kit's DRC on
+# synth's test cases.
+own: cells crosscheck headroom probe synth-drc
 
 signoff: cells
 	signoff run signoff/bexlay.toml
@@ -166,6 +169,17 @@ headroom: $(B)/xschem/bias.spice
 # cannot be parsed fails. Part of check (through own).
 probe:
 	python3 scripts/rule_probe.py run --rules $(RULES) --out $(B)/probe --pending signoff/pending
+
+# The kit's DRC on synth's test cases (not cells of the library, so not
+# signoff's): one export of their PCell variants into $(B)/synth_drc/pcells,
+# then for each netlist bexlay synth and one run of the kit's run_drc.py (no
+# density, flat, one process, 2 KLayout threads, its own TMPDIR). Prints the
+# markers per rule and the run time of each deck run; fails on any marker, a
+# failed synth, a deck that crashed or did not reach its end, or a missing or
+# garbled report. Part of check (through own).
+SYNTH_DRC_CASES := $(wildcard tests/cases/synth_ok/npn_pair_nx*.sp)
+synth-drc: tool
+	python3 scripts/synth_drc.py --bexlay $(BEXLAY) --out $(B)/synth_drc $(SYNTH_DRC_CASES)
 
 clean:
 	rm -rf $(B)

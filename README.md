@@ -69,6 +69,11 @@ hand calculation from the kit's model (scripts/hand_vbe.py), in about
 one grid step past it and judges both with one run of the kit's run_drc.py
 (docs/probe.md, about 30 s); `make check` runs it, and its misses stand in
 signoff/pending as probe:KEY.
+`make synth-drc` runs the kit's run_drc.py on the GDS that bexlay synth
+gives for synth's test cases tests/cases/synth_ok/npn_pair_nx*.sp (a CML
+pair of npn13G2 at Nx=1 and Nx=2; not cells of the library, so not
+signoff's), through scripts/synth_drc.py: one deck run each, about 20 s on
+2 KLayout threads; any marker fails. `make check` runs it.
 
 ## Sign-off
 
