@@ -8,6 +8,7 @@
 #   make probe             the rule probe of rules/sg13g2.json against the kit's DRC (docs/probe.md)
 #   make ring              the guard-ring check of every built cell (docs/ring.md)
 #   make schematic-logic CELL_TOML=F  signoff's logic on the schematic of a cell held apart in F, before its layout
+#   make synth-drc         the kit's DRC on synth's test cases tests/cases/synth_ok/npn_pair_nx*.sp
 # The normal build writes to build/ only and never overwrites a committed file.
 
 SHELL := /bin/bash
@@ -33,7 +34,7 @@ GDS := $(CELL_NAMES:%=$(B)/gds/%.gds)
 LEF := $(CELL_NAMES:%=$(B)/lef/%.lef) $(B)/lef/bexlay_tall_site.lef
 SCH := $(CELL_NAMES:%=$(B)/xschem/%.spice)
 
-.PHONY: all tool cells pcells views check unit cli own signoff pending bench-synth crosscheck crosscheck-test headroom probe ring schematic-logic clean
+.PHONY: all tool cells pcells views check unit cli own signoff pending bench-synth crosscheck crosscheck-test headroom probe ring synth-drc schematic-logic clean
 .DELETE_ON_ERROR:
 
 all: tool cells
@@ -125,11 +126,12 @@ cli: tool cells
 	bash tests/cli/test_run_headroom_decks.sh
 	bash tests/cli/test_rule_probe.sh
 	BEXLAY=$(BEXLAY) bash tests/cli/test_ring.sh
+	BEXLAY=$(BEXLAY) bash tests/cli/test_synth_drc.sh
 
 # The project's own checks: the plain-ngspice cross-checks of the docs'
-# figures, the headroom study's figures, the rule probe and the guard-ring
-# check.
-own: cells crosscheck headroom probe ring
+# figures, the headroom study's figures, the rule probe, the guard-ring
+# check and the kit's DRC on synth's HBT test cases.
+own: cells crosscheck headroom probe ring synth-drc
 
 signoff: cells
 	signoff run signoff/bexlay.toml
@@ -198,6 +200,17 @@ schematic-logic: $(B)/xschem/bias.spice
 	python3 scripts/schematic_config.py --config signoff/bexlay.toml --cells $(CELL_TOML) --lib-dir $(SCHLOGIC)/lib --out $(SCHLOGIC)/bexlay_schematic.toml
 	python3 scripts/function_lib.py --config $(SCHLOGIC)/bexlay_schematic.toml --out-dir $(SCHLOGIC)/lib --no-layout $$(sed -n 's/^name = "\(.*\)"/\1/p' $(CELL_TOML))
 	signoff run $(SCHLOGIC)/bexlay_schematic.toml --only logic -j 2 -v --out $(SCHLOGIC)/signoff
+
+# The kit's DRC on synth's test cases (not cells of the library, so not
+# signoff's): one export of their PCell variants into $(B)/synth_drc/pcells,
+# then for each netlist bexlay synth and one run of the kit's run_drc.py (no
+# density, flat, one process, 2 KLayout threads, its own TMPDIR). Prints the
+# markers per rule and the run time of each deck run; fails on any marker, a
+# failed synth, a deck that crashed or did not reach its end, or a missing or
+# garbled report. Part of check (through own).
+SYNTH_DRC_CASES := $(wildcard tests/cases/synth_ok/npn_pair_nx*.sp)
+synth-drc: tool
+	python3 scripts/synth_drc.py --bexlay $(BEXLAY) --out $(B)/synth_drc $(SYNTH_DRC_CASES)
 
 clean:
 	rm -rf $(B)
