@@ -2,8 +2,8 @@
 # scripts/hand_pincap.py, the hand calculation of ringend's S0 pin
 # capacitance (docs/liberty.md), on the kit's Magic tech file, the committed
 # lef/ringend.lef and hand-written Liberty cases (tests/cases/hand_pincap):
-#   - the band on this kit is 110.12 .. 131.30 aF, as docs/liberty.md gives it
-#   - 119 aF passes; 111 and 131 aF (just inside) pass; 110 and 132 aF (just
+#   - the band on this kit is 110.12 .. 130.97 aF, as docs/liberty.md gives it
+#   - 119 aF passes; 111 and 130 aF (just inside) pass; 110 and 131 aF (just
 #     outside) fail, as do twice and half the figure; the same figure in ff
 #     passes
 #   - the nearest Metal3 neighbour is the one that counts, whichever order
@@ -57,16 +57,16 @@ if [[ ! -f $KIT_TECH ]]; then
 fi
 
 setup
-if run --print-only && grep -qF "band 110.12 .. 131.30 aF" "$TMP/out.txt"; then
-  pass "band on this kit 110.12 .. 131.30 aF"
+if run --print-only && grep -qF "band 110.12 .. 130.97 aF" "$TMP/out.txt"; then
+  pass "band on this kit 110.12 .. 130.97 aF"
 else
   fail "band on this kit" "$(excerpt)"
 fi
 setup; expect_pass "119 aF inside" --lib "$TMP/s0.lib"
 setup; with_value 0.000111; expect_pass "111 aF just inside the low end" --lib "$TMP/s0.lib"
-setup; with_value 0.000131; expect_pass "131 aF just inside the high end" --lib "$TMP/s0.lib"
+setup; with_value 0.000130; expect_pass "130 aF just inside the high end" --lib "$TMP/s0.lib"
 setup; with_value 0.000110; expect_fail "110 aF just below the band" "outside the band" --lib "$TMP/s0.lib"
-setup; with_value 0.000132; expect_fail "132 aF just above the band" "outside the band" --lib "$TMP/s0.lib"
+setup; with_value 0.000131; expect_fail "131 aF just above the band" "outside the band" --lib "$TMP/s0.lib"
 setup; with_value 0.000238; expect_fail "twice the figure, 238 aF" "outside the band" --lib "$TMP/s0.lib"
 setup; with_value 0.0000595; expect_fail "half the figure, 59.5 aF" "outside the band" --lib "$TMP/s0.lib"
 setup; with_value 0.119; sed -i 's/(1, pf)/(1, ff)/' "$TMP/s0.lib"; expect_pass "the same figure in ff" --lib "$TMP/s0.lib"

@@ -64,7 +64,7 @@ setting is not applied to the pin capacitance. The kit's Magic tech file does ho
 variants (hrhc),(lrhc) "maximum corner capacitances" and (hrlc),(lrlc)
 "minimum corner capacitances" (Metal3 sidewall 41.742 and 32.701 aF/um
 against 37.679). With them the hand band of ringend's S0 below moves from
-110.12 .. 131.30 aF to 122.48 .. 146.92 aF and 96.90 .. 114.51 aF
+110.12 .. 130.97 aF to 122.48 .. 146.53 aF and 96.90 .. 114.24 aF
 (`python3 scripts/hand_pincap.py --print-only --variant hrhc`, `lrlc`):
 the corner files' pin capacitance may be about 12 % off at the capacitance
 corners. Extracting per corner is left open; it needs signoff to run Magic
@@ -137,17 +137,21 @@ Metal1's fringe coefficient (high).
 | fringe into the 2.10 um gap | 31.352 x 0.96 x F(2.10) .. 37.009 x 0.96 x F(2.10) | 8.94 | 17.43 |
 | area | 11.994 .. 23.122 x 0.30 x 0.96 | 3.45 | 6.66 |
 | the two ends | 31.352 .. 37.009 x 2 x 0.30 | 18.81 | 22.21 |
-| Metal1 edges up onto S0 | 17.349 x L x (F(far) - F(near)), each edge | 0 | 1.88 |
-| **S0 in all** | | **110.12** | **131.30** |
+| Metal1 edges up onto S0 | 17.349 x L x (F(far) - F(near)), each edge | 0 | 1.56 |
+| **S0 in all** | | **110.12** | **130.97** |
 
-The band is 120.7 aF +- 9 %. A factor of 2 either way (about 60 or 240 aF)
+The band is 120.5 aF +- 9 %. A factor of 2 either way (about 60 or 240 aF)
 lies far outside it; so would a missed coupling to S0_N (-58 aF). The
-script's tests put 110 and 132 aF just outside, 111 and 131 aF just inside.
+script's tests put 110 and 131 aF just outside, 111 and 130 aF just inside.
+(The figures are those of ringend as drawn since cmux2_x1 landed: its
+vertical ring strap is 0.50 um of Metal1, was 0.40 um, which moved the
+high end from 131.30 aF.)
 
 **Built figure.** build/extracted/ringend.spice gives S0 58.34 aF to S0_N,
-17.56 aF to BIAS and 43.45 aF to VEE (substrate included): 119.35 aF, and
-build/lib/bexlay_tt.lib writes 0.000119 pF. The command above prints
-`PASS ... 119.00 aF, inside the band 110.12 .. 131.30 aF`. Magic's two
-couplings equal the sidewall formula with the offset cut to -0.040 um to
-0.01 aF; its 43.45 aF to VEE lies inside the 34.22 .. 54.88 aF that the
-band gives to S0-VEE, with the two ends' 18.81 aF in it.
+17.56 aF to BIAS and 44.76 aF to VEE (substrate included): 120.66 aF, and
+build/lib/bexlay_tt.lib writes 0.000121 pF. The command above prints
+`PASS ... 121.00 aF, inside the band 110.12 .. 130.97 aF` (`make check`,
+this issue's run). Magic's two couplings equal the sidewall formula with
+the offset cut to -0.040 um to 0.01 aF; its 44.76 aF to VEE lies inside
+the 34.22 .. 54.56 aF that the band gives to S0-VEE, with the two ends'
+18.81 aF in it.
