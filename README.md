@@ -28,7 +28,20 @@ CI runs `.ci/run`, which calls the second command.
     bexlay rules --from $PDK_ROOT/ihp-sg13g2 --out build/rules/sg13g2.json
     bexlay synth cells/bias.sp --rules rules/sg13g2.json --frame tall --out build/gds/bias.gds
     bexlay abstract build/gds/bias.gds --lef build/lef/bias.lef
+    bexlay ring build/gds/cmux2_x1.gds --frame frames/tall.json --netlist cells/cmux2_x1.sp
     make check CELLS=core
+
+`bexlay synth` places MOS tails in the frame's MOS row, npn13G2 PCells (any
+Nx from 1 to 10, exported by scripts/export_pcells.py) side by side in the
+HBT row with one shared ring side between neighbours, and rppd loads in the
+load row; it draws the ptap1 guard ring (Cont and Metal1 over each PCell's
+ring Activ, joined to the frame's ring rows, on VEE) and routes every net
+on a grid of the frame's pin pitch (src/route/maze.cpp: Metal1 and Metal2,
+Metal3 along x between the tracks only), then checks what it drew.
+`--debug-gds PATH` writes the drawing as it stood when a run fails.
+`bexlay ring` is the guard-ring check (docs/ring.md): every npn13G2 in a
+closed ptap ring of the frame's width, with contacts on four sides, on
+VEE; `make ring` runs it on every built cell.
 
 In a synthesis netlist net names fold case, as ngspice folds them (`bias`
 is the port `BIAS`); lengths run from 1 nm to 1 mm and counts (ng, m, b)
