@@ -11,7 +11,7 @@ not exist yet; listed in signoff/pending).
 
 | finding | what | covered by | state |
 |---|---|---|---|
-| O1 | selbuf's emitter follower cannot make Type I | the headroom study's selbuf in Fig. 8's arrangement (followers into common-base transistors, Rsh = 0) makes Type I at every corner: S0 high 0.0045 V and low 0.306 V below VCC at ss_cold, clamp margins 0.159 V and 0.142 V (docs/headroom.md section 6, benches/headroom_dc_ss_cold.sp, `make headroom`); selbuf's logic at ss_cold and the strip's | study covered on schematics (ideal common-mode recovery); the cell not built yet (plan:cell:selbuf) |
+| O1 | selbuf's emitter follower cannot make Type I | the headroom study's selbuf in Fig. 8's arrangement (followers into common-base transistors, Rsh = 0) makes Type I at every corner: S0 high 0.0045 V and low 0.306 V below VCC at ss_cold, clamp margins 0.159 V and 0.142 V (docs/headroom.md section 6, benches/headroom_dc_ss_cold.sp, `make headroom`); cmux2_x1's clamps switch with Type I selects and no follower: signoff logic of cmux2_x1 on its extraction with S0/S0_N at VCC and VCC - 0.40 V passes at all six corners, ss_cold and ss_hot included (26 of 26 items, `make check`); selbuf's logic at ss_cold and the strip's | study covered on schematics (ideal common-mode recovery); the clamp side covered on cmux2_x1; selbuf not built yet (plan:cell:selbuf) |
 | O2 | trid_x1's disabled state is not a float | trid_x1 under `signoff sim` and `--only logic` before layout; the two-driver bus bench | not built yet (plan:cell:trid_x1, plan:bench:bus); the route for logic before layout is `make schematic-logic` (a scratch configuration of kind models, which simulates schematics; kind cells needs a layout), tried on cmux2_x1 (docs/cells/cmux2_x1.md) |
 | O3 | energy of a constant-current cell | Liberty energy by signoff's own definition on the same netlist | not built yet: today's Liberty is function-only (plan:liberty:tables) |
 | O4 | rebuilt views written onto their committed paths | the Makefile writes build/ only; `make views` copies; signoff `[[rebuilt]]` compares lef/, lib/ and rules/sg13g2.json with build/ | covered: signoff's rebuilt check in `make check` |
@@ -22,7 +22,7 @@ not exist yet; listed in signoff/pending).
 | L4 | cmux2_stk at its own supply | its own configuration, signoff/bexlay_stk.toml | not built yet (plan:cell:cmux2_stk) |
 | L5 | no high corner | ff_cold (ff, bcs, 1.76 V, -40 C) and ss_cold (ss, wcs, 1.44 V, -40 C) in signoff/bexlay.toml beside tt, ss_hot and the two case-4 corners; the tail bench's rows hold at all six (394.6 uA and sat_ratio 0.963 at ff_cold, docs/bias.md); the headroom study at ff_cold: swing 0.307 V, base-collector forward bias 0.315 V DC and 0.351 V transient | covered: signoff spec at six corners (`make check`), `make headroom` |
 | L6 | one select per row | four select tracks and BIAS in the frame (frames/tall.json); strips placed by script | frame covered (docs/frame.md, every cell carries the five tracks, signoff abutment); placement not built yet (plan:block:strip) |
-| L7 | the spacing fault depends on a drawn limit | the loosened-spacing patch names an entry drawn at its limit: Cnt_f (the kit's Cnt.f, Cont on Activ to GatPoly, 110 nm), which draw_mos draws exactly at its limit beside every gate finger (96 pairs at 110 nm in bias); signoff's [[fault]] loosen_spacing lowers it to 105 nm and re-synthesises | covered: `signoff run signoff/bexlay.toml --only faults` passes, caught by drc:bias/Cnt.f (96 errors); the clean copy's drc passes |
+| L7 | the spacing fault depends on a drawn limit | the loosened-spacing patch names an entry drawn at its limit: Cnt_f (the kit's Cnt.f, Cont on Activ to GatPoly, 110 nm), which draw_mos draws exactly at its limit beside every gate finger (96 pairs at 110 nm in bias; the grid router that came with cmux2_x1 left draw_mos as it was); signoff's [[fault]] loosen_spacing lowers it to 105 nm and re-synthesises | covered: signoff's faults check in `make check` catches it by drc:bias/Cnt.f (96 errors) with cmux2_x1 in the library, beside swap_select, npn_nx and ring_gap (4 of 4, 137 s); the clean copy's drc passes |
 | B1 | CI time | the budget table; 3 x 3 Liberty grids | open: CI time measured on each run (.ci/run prints it) |
 | B2 | order of work | every cell lands with function-only Liberty and Verilog: bias and ringend do (lib/, verilog/) | covered for bias and ringend |
 | B3 | rule probe cost | one generated probe GDS, one run_drc.py (flat, one process, 2 KLayout threads) | covered: `make probe` prints the run's time, 26.5 s (docs/probe.md) |
@@ -32,6 +32,7 @@ not exist yet; listed in signoff/pending).
 | F2 | the load row starts too low | load row from y 11.22 (frames/tall.json regions.load); in cmux2_x1 the rppd EXTBlock spans y 12.26 to 13.66 (read from build/gds/cmux2_x1.gds with klayout.db) | covered: signoff drc of cmux2_x1 (pSD.b, EXTB.c, npnG2.d2, Sal.d clean) |
 | F3 | N+ Activ too close to TRANS | hbt.n_activ_top = 3.49 in frames/tall.json; synth refuses a MOS whose Activ reaches above it (src/place/place.cpp), though today the gate strap above the Activ (0.48 with Gat.c) and the MOS row's top (3.80) keep it at 3.32 or lower, so no netlist reaches that refusal; the frame reader refuses a limit above the MOS row (tests/unit/test_lef.cpp, 3.80 read, 3.805 refused); cmux2_x1's N+ Activ tops at 2.80 (klayout.db on its GDS) | covered: signoff drc of cmux2_x1 (npnG2.d.N_Activ clean) |
 | F4 | the ring's inset from the cell side is undefined | the first PCell's ring Activ starts at x = 0 and the last ring side runs to the cell's right side, pSD 0.20 past both (src/synth/synth.cpp draw_hbt_ring) | covered: signoff abutment (cmux2_x1 beside itself and the other cells, both flips) |
+| ring | every npn13G2 in a closed ptap ring (architecture section 7, own checks) | `bexlay ring` (src/ring, docs/ring.md): the loop of Activ AND pSD AND Metal1 at least the frame's ring width around each TRANS, Cont on four sides, on VEE, HBT count against the netlist; tests/unit/test_ring.cpp (at width, one grid step narrower, a one-step gap on each side, two HBTs sharing a side, missing and garbled GDS, another net) and tests/cli/test_ring.sh; `make ring` on every built cell; signoff [[fault]] ring_gap | covered: `make ring` passes on cmux2_x1 (6 HBTs) and finds none in bias and ringend; ring_gap caught (the command exits 2 and prints OPEN) |
 | N1 | the paper's clamp return makes the clock-mode supply peak | the quiet bench on cmux2_x1 | not built yet (bexlay:spec:quiet_clock) |
 | N2 | the level plan sits on the base-collector limit | the headroom study's levels: swing 0.25 V, so VBC = swing = 0.315 V DC and 0.351 V with overshoot at ff_cold (the paper's 0.4 V gives 0.494 V and 0.550 V there; docs/headroom.md section 6); the headroom rows on built cells | study covered (`make headroom`); rows not met yet: no built cell has an HBT (bexlay:spec:vbc_forward) |
 | R1 | parallel KLayout runs collide | every KLayout run goes through scripts/klayout_run.sh (its own TMPDIR in its run folder): make's PCell export, the unit test's export, the CLI tests; tests/cli/test_klayout_parallel.sh starts four exports at once, five rounds | covered: tests/cli/test_klayout_parallel.sh in `make check` |

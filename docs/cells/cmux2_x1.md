@@ -1,12 +1,14 @@
-# cmux2_x1: clamp-controlled 2:1 CML mux (stub)
+# cmux2_x1: clamp-controlled 2:1 CML mux
 
 Y = S0 ? B : A. The mux of *Design Techniques for Low-Voltage High-Speed
 Digital Bipolar Circuits*, Fig. 3: two differential pairs on one set of
 loads, each pair switched off by a clamp transistor on its tail, so that
 every path from VCC to VEE crosses one base-emitter junction (Section II).
-This page is a stub: the cell has a schematic, a Verilog model and a
-function-only Liberty view, and no layout yet. Every figure below is from
-the schematic netlist (build/xschem/cmux2_x1.spice), and names its run.
+The cell has a synthesised layout, a hand-drawn schematic (the LVS
+reference), a Verilog model and a function-only Liberty view. Each figure
+below names its run; those of section "Logic on the schematic" come from
+the schematic netlist before the layout existed, the others from the
+layout and signoff's extraction.
 
 ## Circuit
 
@@ -28,8 +30,77 @@ switch stays behind RSH: the quieter return of the architecture, section 7,
 "What the noise figure depends on".
 
 Views: cells/cmux2_x1.sp (synthesis input), xschem/cmux2_x1.sch and .sym
-(drawn apart; its netlist is the LVS reference), verilog/cmux2_x1.v, the
-[[cell]] entry signoff/cmux2_x1.cell.toml.
+(drawn apart; its netlist is the LVS reference), verilog/cmux2_x1.v,
+lef/cmux2_x1.lef, lib/bexlay_<corner>.lib (function only), its [[cell]]
+entry in signoff/bexlay.toml.
+
+## Decisions fixed before the quiet bench
+
+Architecture section 7, "What the noise figure depends on", gives the
+planning runs (schematic, tt): with the paper's clamp collectors on VCC the
+supply-current ratio to the kit's mux is 0.13 held and 0.54 with the select
+as a clock; with both clamp collectors on the loads' common node it is
+0.125 and 0.27; adding about 100 fF from that node to VEE gives 0.037 and
+0.061.
+
+- **Clamp collectors on NCM**, the loads' common node: the clamp that turns
+  on charges its tail through Rsh, so its charge no longer bypasses the
+  only filter. Rsh then carries both tails and is halved (333 Ohm).
+- **No capacitor on NCM yet.** NCM sits at a Type II high, VCC - 0.254 V
+  at ff_cold, that is 1.506 V above VEE at 1.76 V. The capacitor that fits
+  the frame's MOS row without taking Metal5 and TopMetal1 from the block
+  router is an lv MOS gate, and the project holds lv gates to 1.5 V (the
+  lv rating, docs/headroom.md section 2): 6 mV over at ff_cold. A gate to
+  VCC instead passes its current through the measured pin (architecture
+  section 7). A cap_cmim takes Metal5 and TopMetal1, which the frame
+  leaves to the block router. The next issue builds the quiet bench on
+  this cell and records each change of the circuit with its figures, so
+  the capacitor (its kind, value and place) is decided there, on
+  measurements of this layout, not here.
+
+## Layout
+
+`bexlay synth cells/cmux2_x1.sp` (src/synth/synth.cpp, the frame `tall`,
+docs/frame.md): 35.52 um x 15.12 um (74 sites), area 537.06 um2 (signoff
+lvs figure cmux2_x1.area_um2, this issue's `make check`); the kit's
+sg13g2_mux2_1 is 18.144 um2, so cmux2_x1 takes 29.6 times its area. The
+frame's rows set that: six npn13G2 with their rings side by side take
+35.30 um of width (6.30 + 5 x 5.80), and the frame's height is fixed for
+every strip cell.
+
+- HBT row: Q5 Q1 Q2 Q4 Q3 Q6, left to right, in the netlist's order, PCell
+  origins at x = 3.15 + k x 5.80 um, y = 7.13 um; neighbours share a ring
+  side. The ptap1 ring: Cont and Metal1 (0.50 um) over each vertical ring
+  side, the frame's two ring rows as its horizontal sides, the last side
+  run to the cell's right side. `bexlay ring` (docs/ring.md): 6 HBTs, each
+  closed, width >= 0.500 um, 10 contacts on each side, on VEE.
+- MOS row: XM1 at the left edge margin, XM2 at the right one (each
+  11.34 um of Activ); N+ Activ tops at y 2.80 um.
+- Load row: R1, R2 and RSH spread over the width, their terminals on the
+  routing grid's row at y 12.96 um; EXTBlock from y 12.26 um.
+- Routing: the grid router (src/route/maze.cpp) on Metal1 and Metal2, and
+  Metal3 along x between the tracks; the clamp bases reach S0 and S0_N by
+  Via2, the tails' gates BIAS; pins A, A_N, B, B_N, Y, Y_N are Metal2 runs
+  of 1.16 um inside the frame's pin span.
+- `make bench-synth`: synth cmux2_x1 0.102 s (budget 10 s), this session,
+  8 cores.
+
+signoff (this issue's `make check`, signoff 1.6c): drc, lvs, pex, lef,
+abutment (every pair of bias, ringend and cmux2_x1 in both flips),
+original, logic (26 of 26 items, all six corners, on the extraction),
+rebuilt pass for cmux2_x1. liberty and arcs stand open in signoff/pending:
+the function-only Liberty has no timing arc.
+
+## Faults that guard it
+
+signoff's faults check plants each patch in a copy (`make check`, 4 of 4
+caught in 137 s):
+
+| fault | patch | caught by |
+|---|---|---|
+| swap_select | S0 and S0_N swapped on XQ5 and XQ6, in cells/cmux2_x1.sp and xschem/cmux2_x1.sch | logic:cmux2_x1/tt/liberty/Y: 15 of 31 steps differ |
+| npn_nx | XQ1 Nx = 2 in cells/cmux2_x1.sp only | lvs:cmux2_x1: XQ1 emitters 1 in the schematic, 2 in the layout |
+| ring_gap | the first ring side's Metal1 and Cont stop 1.20 um below the upper ring row (src/synth/synth.cpp) | the ring check (make ring) exits 2 and prints OPEN |
 
 ## Ports
 
@@ -63,12 +134,13 @@ signoff's logic needs a layout in a configuration of kind cells (it
 simulates the extraction). A configuration of kind models simulates the
 schematic, so `make schematic-logic` writes one in build/
 (scripts/schematic_config.py: the corners of signoff/bexlay.toml, the
-cells bias and ringend by name, cmux2_x1 from signoff/cmux2_x1.cell.toml),
+cells bias and ringend by name, cmux2_x1 from its [[cell]] entry, then
+held apart in a file of its own),
 its Liberty (scripts/function_lib.py --no-layout cmux2_x1), and runs
 
     signoff run build/schematic_logic/bexlay_schematic.toml --only logic -j 2 -v --out build/schematic_logic/signoff
 
-Levels (signoff/cmux2_x1.cell.toml): inputs at the plan above; S1 at
+Levels (its [[cell]] entry, now in signoff/bexlay.toml): inputs at the plan above; S1 at
 VCC, S1_N at VCC - 0.40 V; BIAS from the bias cell as a fixture, so the
 tail current follows the bias cell over corner and supply; Y and Y_N
 judged 0 at VCC - 0.33 V or lower and 1 at VCC - 0.27 V or higher, a
@@ -83,8 +155,8 @@ ff_wcs_cold and ss_bcs_hot (the slow corners run hbt = "wcs"). The
 verdict line is `SIGNOFF PARTIAL` (only logic ran). The same run on a
 copy of the schematic netlist with S0 and S0_N swapped on Q5 and Q6
 (build/schematic_logic_swap, by hand, not kept) gave `FAIL logic 0 of
-24 items passed`: the planted fault plan:fault:swap_select will be caught
-once it can be planted in a layout.
+24 items passed`. On the layout, the planted fault swap_select is caught
+(section "Faults that guard it").
 
 Output levels of the schematic driven at the plan (the first cmux2_x1 of
 the headroom bench's strip A, below; Y_N high and Y low, unloaded but for
@@ -108,7 +180,15 @@ to spare.
 benches/headroom.sp holds two cmux2_x1 in each strip (strip A selects B,
 strip B selects A): the first driven by ideal sources at the plan, the
 second by the first's outputs. scripts/headroom_post.py counts all 24
-HBTs. Runs, one corner each:
+HBTs.
+
+On the layout (signoff's bench headroom on its extraction, this issue's
+`make check`): vbc_forward 0.364 V at ff_cold (limit 0.40 V; six corners
+from 0.191 V to 0.364 V), vce_breakdown 0.919 V at ss_cold (limit 1.4 V;
+0.774 V to 0.919 V). Both rows are met; they match the schematic runs
+below to the millivolt.
+
+On the schematics, before the layout, one corner a run:
 
     signoff sim build/schematic_logic/bexlay_schematic.toml headroom --corner C --schematic -j 1 --out build/headroom_sim/C
 
@@ -134,14 +214,13 @@ ss_cold, where the tail node sits lowest.
 
 ## Not measured yet
 
-- Anything of a layout: DRC, LVS against xschem/cmux2_x1.sch, extraction,
-  area, pin capacitance (the scratch Liberty leaves them out).
-- The headroom rows in the real run: until cmux2_x1 is a cell of
-  signoff/bexlay.toml, signoff supplies no netlist for it there, and the
-  bench stops on the unknown subcircuit (signoff/pending).
-- Transients: overshoot of the base-collector forward bias (the study adds
-  about 36 mV at ff_cold), delay, maximum rate, supply-current
-  peak-to-peak (the quiet bench), and the noise rows.
-- Loaded outputs: the levels above are those of an unloaded cell driven at
-  the plan, not of a strip with selbuf's real S0/S0_N.
+- Timing: the Liberty is function-only, so signoff's liberty and arcs
+  stand open (signoff/pending); delay, maximum rate and pin capacitance
+  by charge over swing come with characterisation.
+- Transients of the headroom rows: the base-collector forward bias above
+  is the operating point; the study adds about 36 mV of overshoot at
+  ff_cold (docs/headroom.md).
+- Supply-current peak-to-peak (the quiet bench) and the noise rows: the
+  next issue.
+- Loaded outputs in a strip with selbuf's real S0/S0_N.
 - Mismatch (samples).
