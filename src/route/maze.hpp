@@ -91,7 +91,9 @@ class Maze {
   static std::optional<geom::Rect> bridge_of(const geom::Rect& a, const geom::Rect& b, Coord minw);
   // Adds a shape to the drawing and to the index.
   void add(const std::string& layer, const geom::Rect& r, const std::string& net);
-  // Via shapes at (x, y): cut and landings, as draw_via1/draw_via2 draw them.
+  // Via shapes at (x, y): the cut and its landings, each landing long along
+  // x (its endcap enclosure, V1.c1 / M2.c1 / M3.c1, along x and the side
+  // enclosure along y), except Via2's Metal2 landing, long along y.
   std::vector<std::pair<std::string, geom::Rect>> via_shapes(int lower, Coord x, Coord y) const;
   bool via_free(int lower, Coord x, Coord y, const std::string& net) const;
   void draw_via(int lower, Coord x, Coord y, const std::string& net);

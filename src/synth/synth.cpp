@@ -36,9 +36,6 @@ namespace {
 
 [[noreturn]] void fail(const std::string& m) { throw std::runtime_error(m); }
 
-struct ViaRulesLite {
-  Coord v1_a, v1_c;
-};
 
 std::string lower(std::string s) {
   for (char& c : s) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
@@ -178,7 +175,7 @@ struct Term {
 // via at the preferred point with an L-shaped stub to one of the four
 // nearest nodes; the shortest stub first, then the one nearest the preferred
 // point; the first whose shapes are free is drawn.
-std::string access(route::Maze& maze, const ViaRulesLite& vl, const Term& t, std::vector<route::Node>& nodes) {
+std::string access(route::Maze& maze, const route::ViaRules& vl, const Term& t, std::vector<route::Node>& nodes) {
   const auto& g = maze.grid();
   if (t.on_metal2) {
     for (int i = 0; i < g.nx; ++i)
@@ -266,7 +263,6 @@ void build(Built& b, const netlist::Subckt& sc, const rules::Table& rules, const
   Drawing& d = b.drawing;
   const auto mr = device::MosRules::from(rules);
   const auto vr = route::ViaRules::from(rules);
-  const ViaRulesLite vl{rules.nm("V1_a"), rules.nm("V1_c")};
   const std::string vee = f.ring.net;
   std::set<std::string> rail_nets, track_nets;
   for (const auto& r : f.rails) rail_nets.insert(r.net);
@@ -503,7 +499,7 @@ void build(Built& b, const netlist::Subckt& sc, const rules::Table& rules, const
       mn.net = t.net;
       route::MazeTerminal mt;
       mt.what = t.what;
-      std::string err = access(maze, vl, t, mt.nodes);
+      std::string err = access(maze, vr, t, mt.nodes);
       if (!err.empty()) fail(where(sc.line) + ".subckt " + sc.name + ": " + err);
       mn.terminals.push_back(mt);
     }
