@@ -1,8 +1,9 @@
 #!/usr/bin/env bash
 # bexlay synth and abstract from the command line:
-#   - the PCell variant of cells/bias.sp, exported here by scripts/export_pcells.py
-#     (through scripts/klayout_run.sh, KLayout's own TMPDIR)
-#   - determinism: two runs on bias and on ringend give the same GDS bytes
+#   - the PCell variants of cells/bias.sp, cells/cmux2_x1.sp and the synth_ok
+#     cases, exported here by scripts/export_pcells.py (through
+#     scripts/klayout_run.sh, KLayout's own TMPDIR)
+#   - determinism: two runs on bias, ringend and cmux2_x1 give the same GDS bytes
 #   - a missing PCell variant: the error names export_pcells.py and the file
 #   - a failed run deletes an older output at --out
 #   (tests/cases/synth/*.sp, the cases synth must refuse, run in
@@ -10,7 +11,7 @@
 #   - tests/cases/synth_ok/*.sp: each must synthesise (its own checks clean)
 #   - tests/cases/synth_same/*.sp: each must give the GDS of the cell its
 #     first line names, byte for byte
-#   - bexlay abstract of the bias GDS gives the committed lef/bias.lef byte for byte
+#   - bexlay abstract of each of those GDS gives its committed lef/CELL.lef byte for byte
 # Each synth call is timed and printed against the plan's budget of 10 s a
 # core cell; the time never fails a case.
 #
@@ -62,7 +63,7 @@ if ! command -v klayout >/dev/null 2>&1; then
 else
   # scripts/klayout_run.sh gives KLayout its own TMPDIR in $TMP/pcells.
   PDK_ROOT=$PDK_ROOT bash scripts/klayout_run.sh "$TMP/pcells" -zz -r scripts/export_pcells.py \
-    -rd out="$TMP/pcells" -rd netlists="cells/bias.sp $(echo tests/cases/synth_ok/*.sp)" >"$TMP/export.log" 2>&1
+    -rd out="$TMP/pcells" -rd netlists="cells/bias.sp cells/cmux2_x1.sp $(echo tests/cases/synth_ok/*.sp)" >"$TMP/export.log" 2>&1
   rc=$?
   if [[ $rc -ne 0 ]]; then
     fail "$name" "export_pcells.py exit $rc: $(excerpt "$TMP/export.log")"
@@ -76,7 +77,7 @@ else
 fi
 
 # ---------------------------------------------------------------- determinism
-for cell in bias ringend; do
+for cell in bias ringend cmux2_x1; do
   name="synth cells/$cell.sp twice gives the same GDS"
   if ! have_bexlay; then no_bexlay "$name"; continue; fi
   mkdir -p "$TMP/$cell"
@@ -98,7 +99,7 @@ done
 # ---------------------------------------------------------------- abstract
 # bexlay abstract writes the GDS file's name into the LEF's first line
 # ("from bias.gds"), so the GDS of the first run is copied to bias.gds first.
-for cell in bias ringend; do
+for cell in bias ringend cmux2_x1; do
   name="abstract of the synthesised $cell equals lef/$cell.lef"
   if ! have_bexlay; then no_bexlay "$name"; continue; fi
   if [[ ! -s $TMP/$cell/a.gds ]]; then
