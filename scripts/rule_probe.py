@@ -35,12 +35,12 @@ import json
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
-import tempfile
 import time
 import xml.etree.ElementTree as ET
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import synth_drc  # noqa: E402  (the kit's deck runner, standard library only)
 
 try:
     import klayout.db as kdb
@@ -1041,56 +1041,21 @@ def read_pending(path):
 # --------------------------------------------------------------------------
 
 def run_deck(out_dir, threads, timeout, run_mode):
-    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
-    deck = os.path.join(kit, "libs.tech", "klayout", "tech", "drc", "run_drc.py")
-    if not os.path.isfile(deck):
-        raise Fail(f"no kit DRC runner at {deck} (set PDK_ROOT)")
-    if shutil.which("klayout") is None:
-        raise Fail("klayout is not on PATH (run_drc.py runs `klayout -b`)")
-    python = os.environ.get("PYTHON_EXE") or sys.executable
-    run_dir = os.path.abspath(os.path.join(out_dir, "drc"))
-    if os.path.exists(run_dir):
-        shutil.rmtree(run_dir)
-    os.makedirs(run_dir)
-    tmp = tempfile.mkdtemp(prefix="tmp.", dir=os.path.abspath(out_dir))
-    env = dict(os.environ)
-    env["TMPDIR"] = tmp
-    env["KLAYOUT_PATH"] = os.path.join(kit, "libs.tech", "klayout")
-    cmd = [python, deck, f"--path={os.path.abspath(os.path.join(out_dir, 'probe.gds'))}",
-           f"--run_dir={run_dir}", f"--topcell={TOP}", "--no_density", "--mp=1",
-           f"--density_thr={threads}", f"--run_mode={run_mode}"]
-    log = os.path.join(out_dir, "run_drc.log")
-    t0 = time.monotonic()
+    """One run of the kit's run_drc.py on OUT/probe.gds -> ([report], seconds).
+
+    scripts/synth_drc.py runs the deck (its own TMPDIR, no density, one
+    process) and checks that the run reached its end: exit status 0 or 1, no
+    Traceback, "Total DRC Run time" in the log, none of run_drc.py's error
+    lines, both deck logs "completed in", exactly one report database.
+    """
+    gds = os.path.abspath(os.path.join(out_dir, "probe.gds"))
     try:
-        with open(log, "w", encoding="utf-8") as lf:
-            proc = subprocess.run(cmd, stdout=lf, stderr=subprocess.STDOUT, env=env, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise Fail(f"run_drc.py ran past {timeout} s (log {log})")
-    finally:
-        shutil.rmtree(tmp, ignore_errors=True)
-    seconds = time.monotonic() - t0
-    with open(log, encoding="utf-8", errors="replace") as lf:
-        text = lf.read()
-    # run_drc.py exits 1 both for violations (expected here) and for a crash:
-    # the run counts only if it reached its end and both decks finished.
-    if proc.returncode not in (0, 1) or "Traceback" in text or "Total DRC Run time" not in text:
-        raise Fail(f"run_drc.py did not finish (exit {proc.returncode}); see {log}")
-    for bad in ("generated an exception", "did not generate any result database", "Failed to parse"):
-        if bad in text:
-            raise Fail(f"run_drc.py: \"{bad}\" in {log}")
-    deck_logs = {n: os.path.join(run_dir, f"probe_{TOP}_{n}.log") for n in ("main", "sg13g2_maximal")}
-    for n, p in deck_logs.items():
-        try:
-            with open(p, encoding="utf-8", errors="replace") as f:
-                t = f.read()
-        except OSError:
-            raise Fail(f"run_drc.py left no log of the {n} deck ({p})")
-        if "completed in" not in t:
-            raise Fail(f"the {n} deck did not complete (see {p})")
-    dbs = sorted(os.path.join(run_dir, f) for f in os.listdir(run_dir) if f.endswith(".lyrdb"))
-    if len(dbs) != 1:
-        raise Fail(f"run_drc.py left {len(dbs)} report databases in {run_dir}, expected the one merged report")
-    return dbs, seconds
+        lyrdb, top, _rc, seconds = synth_drc.run_deck(gds, os.path.abspath(out_dir), threads, timeout, run_mode)
+    except synth_drc.Fail as e:
+        raise Fail(str(e))
+    if top != TOP:
+        raise Fail(f"{gds}: top cell {top}, expected {TOP}")
+    return [lyrdb], seconds
 
 
 # --------------------------------------------------------------------------

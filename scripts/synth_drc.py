@@ -163,8 +163,11 @@ def kit_dir():
     return os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 
 
-def run_deck(gds, case_dir, threads, timeout):
-    """One run of the kit's run_drc.py on gds -> (report path, top cell, exit status, seconds)."""
+def run_deck(gds, case_dir, threads, timeout, run_mode="flat"):
+    """One run of the kit's run_drc.py on gds -> (report path, top cell, exit status, seconds).
+
+    Also the rule probe's runner (scripts/rule_probe.py).
+    """
     kit = kit_dir()
     deck = os.path.join(kit, "libs.tech", "klayout", "tech", "drc", "run_drc.py")
     if not os.path.isfile(deck):
@@ -187,7 +190,7 @@ def run_deck(gds, case_dir, threads, timeout):
     env["TMPDIR"] = tmp
     env["KLAYOUT_PATH"] = os.path.join(kit, "libs.tech", "klayout")
     cmd = [python, deck, f"--path={gds}", f"--run_dir={run_dir}", f"--topcell={top}",
-           "--no_density", "--mp=1", f"--density_thr={threads}", "--run_mode=flat"]
+           "--no_density", "--mp=1", f"--density_thr={threads}", f"--run_mode={run_mode}"]
     log = os.path.join(case_dir, "run_drc.log")
     t0 = time.monotonic()
     try:
