@@ -67,10 +67,10 @@ never a pass.
   to a tie). That is the sign-off's job.
 - The ring's position: any closed loop of G around the TRANS centre within
   2 um of TRANS passes; the expected band is used only to locate an opening.
-- The ring width is judged against the frame's Activ width only. The frame
-  today gives `ring.metal1_width` 400 nm, under the 500 nm Activ, so a ring
-  drawn to that Metal1 width would fail here: G needs Metal1 over the
-  whole 0.50 um ring.
+- The ring width is judged against the frame's Activ width only
+  (`ring.activ_width`, 500 nm). G needs Metal1 over the whole 0.50 um ring,
+  so the frame's `ring.metal1_width` is 500 nm too (it was 400 nm before
+  cmux2_x1; docs/frame.md).
 - Contacts are counted, not spaced: one Cont per side passes.
 - The net is judged by texts on Metal1 (8/2, 8/25) reached through Metal1
   alone; a ring joined to VEE only through Via1 and Metal2 fails. Texts on
