@@ -9,6 +9,7 @@
 #   make ring              the guard-ring check of every built cell (docs/ring.md)
 #   make schematic-logic CELL_TOML=F  signoff's logic on the schematic of a cell held apart in F, before its layout
 #   make synth-drc         the kit's DRC on synth's test cases tests/cases/synth_ok/npn_pair_nx*.sp
+#   make characterise      timing, power and pin capacitance in ngspice: lib/char/CELL.json (docs/liberty.md)
 # The normal build writes to build/ only and never overwrites a committed file.
 
 SHELL := /bin/bash
@@ -34,7 +35,7 @@ GDS := $(CELL_NAMES:%=$(B)/gds/%.gds)
 LEF := $(CELL_NAMES:%=$(B)/lef/%.lef) $(B)/lef/bexlay_tall_site.lef
 SCH := $(CELL_NAMES:%=$(B)/xschem/%.spice)
 
-.PHONY: all tool cells pcells views check unit cli own signoff pending bench-synth crosscheck crosscheck-test headroom probe ring synth-drc schematic-logic clean
+.PHONY: all tool cells pcells views characterise characterise-test check unit cli own signoff pending bench-synth crosscheck crosscheck-test headroom probe ring synth-drc schematic-logic clean
 .DELETE_ON_ERROR:
 
 all: tool cells
@@ -96,10 +97,26 @@ $(B)/extracted/.stamp: $(GDS) $(LEF) $(SCH) signoff/bexlay.toml
 	signoff extract signoff/bexlay.toml $(CELL_NAMES)
 	@touch $@
 
-# Function-only Liberty, one file per signoff corner (docs/liberty.md).
-$(B)/lib/.stamp: $(B)/extracted/.stamp scripts/function_lib.py $(wildcard cells/*.sp)
+# Liberty, one file per signoff corner (docs/liberty.md): functions, pins and
+# area for every cell; timing, power and the inputs' capacitance from the
+# committed data file lib/char/CELL.json where one exists (make characterise).
+$(B)/lib/.stamp: $(B)/extracted/.stamp scripts/function_lib.py $(wildcard cells/*.sp) $(wildcard verilog/*.v) $(wildcard lib/char/*.json)
 	python3 scripts/function_lib.py --config signoff/bexlay.toml --out-dir $(B)/lib
 	@touch $@
+
+# Timing, power, leakage and pin capacitance measured in ngspice on signoff's
+# extraction (scripts/characterise.py, docs/liberty.md "Measured tables"), at
+# every corner of signoff/bexlay.toml: rewrites the committed lib/char/CELL.json.
+# Not part of check (about 2 minutes on 3 cores, 6 corners): signoff's arcs
+# re-simulates a grid point of each table, so CI still compares the tables
+# with ngspice. One ngspice thread per worker, CHAR_JOBS workers.
+CHAR_CELLS ?= cmux2_x1
+CHAR_JOBS ?= 2
+characterise: $(B)/extracted/.stamp
+	@for c in $(CHAR_CELLS); do \
+	  echo "python3 scripts/characterise.py --config signoff/bexlay.toml --cell $$c --out lib/char/$$c.json -j $(CHAR_JOBS)"; \
+	  PDK=ihp-sg13g2 python3 scripts/characterise.py --config signoff/bexlay.toml --cell $$c --out lib/char/$$c.json -j $(CHAR_JOBS) || exit 1; \
+	done
 
 views: cells
 	cp $(B)/rules/sg13g2.json $(RULES)

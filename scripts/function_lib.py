@@ -47,6 +47,9 @@ read: Magic writes couplings below its print resolution as 0, and they add
 nothing. A capacitor with both ends on one net loads nothing and is not counted.
 """
 import argparse
+import hashlib
+import itertools
+import json
 import math
 import re
 import sys
@@ -57,8 +60,11 @@ RAILS = {"VCC": "primary_power", "VEE": "primary_ground"}
 DIRECTION = {"I": "input", "O": "output", "B": "inout"}
 
 
+PROG = "function_lib"  # the name that starts each error message (characterise.py sets its own)
+
+
 def fail(message):
-    sys.stderr.write("function_lib: " + message + "\n")
+    sys.stderr.write(PROG + ": " + message + "\n")
     sys.exit(1)
 
 
@@ -244,6 +250,7 @@ def verilog_functions(path, cell, pins):
     text = read(path)
     text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
     text = re.sub(r"//[^\n]*", " ", text)
+    text = re.sub(r"\bspecify\b.*?\bendspecify\b", " ", text, flags=re.S)  # path delays: no function
     modules = re.findall(r"\bmodule\s+([A-Za-z_][A-Za-z0-9_$]*)", text)
     if cell not in modules:
         fail(f"{path}: no module {cell}")
@@ -295,6 +302,274 @@ def verilog_functions(path, cell, pins):
     return functions
 
 
+# ---------------------------------------------------------------------------
+# Shared with scripts/characterise.py: the differential pairs of a cell, its
+# functions as truth tables, the timing arcs that signoff's liberty check asks
+# for, and the hash of a netlist.
+
+NAME = r"[A-Za-z_][A-Za-z0-9_]*"
+PAIR = re.compile(r"\(\s*(" + NAME + r")\s*\^\s*(" + NAME + r")\s*\)")
+
+
+def cell_entry(config, cell):
+    """The [[cell]] table of CELL in the configuration, or {}."""
+    return next((entry for entry in config.get("cell", []) if entry.get("name") == cell), {})
+
+
+def legal_pairs(legal, where):
+    """[(head, complement)] from a legal expression written as
+    (A ^ A_N) & (B ^ B_N) & ...: each pair carries one value, the head high
+    for 1. Any other form is refused."""
+    if not isinstance(legal, str):
+        fail(f"{where}: legal is not a string")
+    pairs = PAIR.findall(legal)
+    rest = PAIR.sub("", legal).replace("&", "").strip()
+    if not pairs or rest:
+        fail(f"{where}: legal = {legal!r} is not read: it must be pairs (X ^ X_N) joined by &")
+    names = [name.casefold() for pair in pairs for name in pair]
+    if len(set(names)) != len(names):
+        fail(f"{where}: legal = {legal!r} names a pin twice")
+    return pairs
+
+
+def names_in(function):
+    return sorted(set(re.findall(NAME, function)))
+
+
+def evaluate(function, levels):
+    """0 or 1: a Liberty function (! & ^ | and parentheses, as this script
+    writes them; ! binds first, then &, then ^, then |) at the given levels."""
+    tokens = re.findall(NAME + r"|[!&|^()]|\S", function)
+    pos = [0]
+
+    def peek():
+        return tokens[pos[0]] if pos[0] < len(tokens) else None
+
+    def take():
+        token = peek()
+        if token is None:
+            raise ValueError(f"function {function!r} ends too soon")
+        pos[0] += 1
+        return token
+
+    def primary():
+        token = take()
+        if token == "!":
+            return 1 - primary()
+        if token == "(":
+            inner = disjunction()
+            if take() != ")":
+                raise ValueError(f"function {function!r}: ) expected")
+            return inner
+        if re.fullmatch(NAME, token):
+            if token not in levels:
+                raise ValueError(f"function {function!r}: {token} has no level")
+            return int(levels[token])
+        raise ValueError(f"function {function!r}: {token!r} not understood")
+
+    def chain(operator, lower, combine):
+        def parse():
+            result = lower()
+            while peek() == operator:
+                take()
+                result = combine(result, lower())
+            return result
+        return parse
+
+    conjunction = chain("&", primary, lambda a, b: a & b)
+    exclusive = chain("^", conjunction, lambda a, b: a ^ b)
+    disjunction = chain("|", exclusive, lambda a, b: a | b)
+    result = disjunction()
+    if peek() is not None:
+        raise ValueError(f"function {function!r}: {peek()!r} not understood")
+    return result
+
+
+def minterm(levels):
+    return " & ".join(name if level else "!" + name for name, level in levels.items())
+
+
+def required_arcs(functions, heads, where):
+    """The timing arcs of a cell whose inputs are differential pairs, one
+    dict per arc: pin (output), related (the head of the pair that moves),
+    sense (positive_unate or negative_unate), when (None, or the side states
+    that give this sense, where the output follows the input both ways) and
+    sides (each side state: {other head: level}). signoff's liberty check
+    wants an arc for each edge of each input that moves an output; an input
+    that moves the output one way in some side states and the other way in
+    others (a mux's select) gets one arc per sense, each with its when."""
+    arcs = []
+    for pin, function in functions.items():
+        names = names_in(function)
+        for name in names:
+            if name not in heads:
+                fail(f"{where}: the function of {pin} names {name}, which is not the first pin of a legal pair")
+        for related in heads:
+            if related not in names:
+                continue
+            others = [head for head in heads if head in names and head != related]
+            by_sense = {}
+            for side in itertools.product((0, 1), repeat=len(others)):
+                levels = dict(zip(others, side))
+                low = evaluate(function, levels | {related: 0})
+                high = evaluate(function, levels | {related: 1})
+                if low != high:
+                    by_sense.setdefault("positive_unate" if high else "negative_unate", []).append(levels)
+            for sense in ("positive_unate", "negative_unate"):
+                sides = by_sense.get(sense)
+                if not sides:
+                    continue
+                when = None
+                if len(by_sense) > 1:
+                    terms = [minterm(side) for side in sides]
+                    when = terms[0] if len(terms) == 1 else " | ".join(f"({term})" for term in terms)
+                arcs.append({"pin": pin, "related": related, "sense": sense, "when": when, "sides": sides})
+    return arcs
+
+
+def arc_key(arc):
+    return (arc["pin"], arc["related"], arc["sense"], arc["when"] or "")
+
+
+def arc_text(arc):
+    return f"{arc['related']} -> {arc['pin']} ({arc['sense']}" + (f", when {arc['when']})" if arc["when"] else ")")
+
+
+def netlist_hash(path):
+    """sha256 of a SPICE netlist's device and parasitic lines: every card
+    but comments (+ lines joined, blank lines dropped, white space folded),
+    so that a new comment or date does not make a data file stale."""
+    lines = [" ".join(text.split()) for _, text in cards(path) if not text.startswith("*")]
+    return hashlib.sha256("\n".join(lines).encode()).hexdigest()
+
+
+def fixture_cells(config, cell):
+    """The library cells that the [[cell]]'s fixture instantiates (the last
+    word of each X line), in order."""
+    found = []
+    library = config.get("library", {}).get("cells", [])
+    for line in cell_entry(config, cell).get("fixture", "").splitlines():
+        words = line.split()
+        if words and words[0][0] in "Xx" and words[-1] in library and words[-1] not in found:
+            found.append(words[-1])
+    return found
+
+
+# ---------------------------------------------------------------------------
+# Measured timing, power and pin capacitance (scripts/characterise.py).
+
+TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")
+
+
+def finite(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def read_char(path, cell, config, corners, pins, functions, extracted):
+    """The data file of a cell, checked against the netlists it was measured
+    on, the corners, the pins and the arcs that the function asks for."""
+    text = read(path)
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as error:
+        fail(f"{path}: not JSON ({error}); re-make it with make characterise")
+    if not isinstance(data, dict) or data.get("format") != 1 or data.get("cell") != cell:
+        fail(f"{path}: not a data file of {cell} in format 1 (scripts/characterise.py); re-make it with make characterise")
+    entry = cell_entry(config, cell)
+    netlists = data.get("netlists")
+    if not isinstance(netlists, dict):
+        fail(f"{path}: no netlists")
+    for name in [cell, *fixture_cells(config, cell)]:
+        spice = Path(extracted) / f"{name}.spice"
+        want = netlist_hash(spice)
+        got = (netlists.get(name) or {}).get("sha256")
+        if got != want:
+            fail(f"{path} was measured on another netlist of {name} (sha256 {str(got)[:12]}); {spice} is now {want[:12]}: "
+                 f"run make characterise")
+    grid = {}
+    for key in ("index_1_slew_ns", "index_2_load_pf"):
+        index = data.get(key)
+        if (not isinstance(index, list) or len(index) < 2 or not all(finite(x) and x > 0 for x in index)
+                or any(b <= a for a, b in zip(index, index[1:]))):
+            fail(f"{path}: {key} is not a rising list of two or more positive numbers")
+        grid[key] = index
+    shape = (len(grid["index_1_slew_ns"]), len(grid["index_2_load_pf"]))
+    pairs = legal_pairs(entry.get("legal", ""), f"[[cell]] {cell}")
+    heads = [head for head, _ in pairs]
+    wanted = {arc_key(arc): arc for arc in required_arcs(functions, heads, f"the Verilog model of {cell}")}
+    spelling = {pin.casefold(): pin for pin, _ in pins}
+    found = {}
+    for corner in corners:
+        name = corner["name"]
+        where = f"{path}: corner {name}"
+        c = (data.get("corners") or {}).get(name)
+        if not isinstance(c, dict):
+            fail(f"{where} is missing: run make characterise")
+        if not (finite(c.get("vdd")) and abs(c["vdd"] - float(corner["vdd"])) < 1e-9
+                and finite(c.get("temp")) and abs(c["temp"] - float(corner["temp"])) < 1e-9):
+            fail(f"{where} was measured at {c.get('vdd')} V, {c.get('temp')} C; the configuration has {corner['vdd']} V, "
+                 f"{corner['temp']} C: run make characterise")
+        caps, power = {}, {}
+        for head, complement in pairs:
+            for pin in (head, complement):
+                item = (c.get("pins") or {}).get(pin)
+                if pin.casefold() not in spelling:
+                    fail(f"{path}: {pin} of the legal key is no pin of cells/{cell}.sp")
+                if not isinstance(item, dict) or not finite(item.get("capacitance_pf")) or item["capacitance_pf"] <= 0:
+                    fail(f"{where}: no capacitance of {pin}")
+                caps[spelling[pin.casefold()]] = item["capacitance_pf"]
+                if not (finite(item.get("rise_power_pj")) and finite(item.get("fall_power_pj"))):
+                    fail(f"{where}: no rise_power_pj and fall_power_pj of {pin}")
+                power[spelling[pin.casefold()]] = (item["rise_power_pj"], item["fall_power_pj"])
+        arcs = {}
+        for arc in c.get("arcs") or []:
+            if not isinstance(arc, dict) or not all(isinstance(arc.get(key), str) for key in ("pin", "related", "sense")):
+                fail(f"{where}: an arc without pin, related and sense")
+            key = (arc["pin"], arc["related"], arc["sense"], arc.get("when") or "")
+            if key not in wanted:
+                fail(f"{where}: arc {arc['related']} -> {arc['pin']} ({arc['sense']}, when {arc.get('when')}) is none that "
+                     f"the function of {cell} has: run make characterise")
+            if key in arcs:
+                fail(f"{where}: arc {fl_text(key)} given twice")
+            for table in TABLES:
+                values = arc.get(table)
+                if (not isinstance(values, list) or len(values) != shape[0]
+                        or not all(isinstance(row, list) and len(row) == shape[1] and all(map(finite, row)) for row in values)):
+                    fail(f"{where}: {table} of {fl_text(key)} is not {shape[0]} rows of {shape[1]} numbers")
+                # A delay may be negative (a common-mode shift), but not past the start of its input's
+                # edge, which lasts slew / 0.6 and is at 50 % halfway.
+                if table.startswith("cell_") and any(delay < -slew / 0.6 / 2 for slew, row in zip(grid["index_1_slew_ns"], values)
+                                                     for delay in row):
+                    fail(f"{where}: {table} of {fl_text(key)} holds a delay that comes before its input's edge begins")
+                if table.endswith("transition") and min(map(min, values)) <= 0:
+                    fail(f"{where}: {table} of {fl_text(key)} holds a transition of 0 or less")
+            arcs[key] = arc
+        for key, arc in wanted.items():
+            if key not in arcs:
+                fail(f"{where}: arc {arc_text(arc)} is missing: run make characterise")
+        leakage = c.get("leakage")
+        states = 2 ** len(heads)
+        if (not isinstance(leakage, list) or len(leakage) != states
+                or not all(isinstance(row, dict) and isinstance(row.get("when"), str) and finite(row.get("value_nw"))
+                           and row["value_nw"] >= 0 for row in leakage)
+                or len({row["when"] for row in leakage}) != states or not finite(c.get("cell_leakage_nw"))):
+            fail(f"{where}: leakage is not {states} states, each with its when and value_nw, and cell_leakage_nw")
+        for row in leakage:
+            names = names_in(row["when"])
+            if sorted(names) != sorted(heads):
+                fail(f"{where}: leakage state {row['when']!r} is not one vector of {', '.join(heads)}")
+        found[name] = {"caps": caps, "input_power": power, "arcs": [arcs[key] for key in wanted],
+                       "leakage": leakage, "cell_leakage_nw": c["cell_leakage_nw"]}
+    return {"path": str(path), "slews": grid["index_1_slew_ns"], "loads": grid["index_2_load_pf"],
+            "netlists": {name: value.get("sha256") for name, value in netlists.items() if isinstance(value, dict)},
+            "corners": found}
+
+
+def fl_text(key):
+    pin, related, sense, when = key
+    return f"{related} -> {pin} ({sense}" + (f", when {when})" if when else ")")
+
+
 def area(cell):
     text = read(f"build/lef/{cell}.lef")
     m = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", text, re.M)
@@ -341,7 +616,7 @@ def verilog_path(config, cell):
     return pattern.replace("{cell}", cell)
 
 
-def read_cells(a, config, cells):
+def read_cells(a, config, corners, cells):
     """Pins, area, pin capacitance and output functions of each cell, read
     once for all corners. A --no-layout cell has no area and no capacitance."""
     found = []
@@ -350,7 +625,7 @@ def read_cells(a, config, cells):
         path = verilog_path(config, cell)
         functions = verilog_functions(path, cell, pins) if path else {}
         if cell in a.no_layout:
-            found.append((cell, None, pins, {}, functions))
+            found.append((cell, None, pins, {}, functions, None))
             continue
         caps = pin_caps(cell, a.extracted)
         loads = {}
@@ -361,11 +636,13 @@ def read_cells(a, config, cells):
             if total <= 0:
                 fail(f"{a.extracted}/{cell}.spice: no capacitance on pin {pin}")
             loads[pin] = total
-        found.append((cell, area(cell), pins, loads, functions))
+        data = Path(a.char_dir) / f"{cell}.json"
+        char = read_char(data, cell, config, corners, pins, functions, a.extracted) if data.exists() else None
+        found.append((cell, area(cell), pins, loads, functions, char))
     return found
 
 
-def header(name, corner, vdd, temp, cap, no_layout):
+def header(name, corner, vdd, temp, cap, no_layout, measured, unmeasured):
     """The comment at the head of a corner file: what it is, what made it,
     and which extraction its pin capacitance carries."""
     if cap == "typ":
@@ -373,11 +650,12 @@ def header(name, corner, vdd, temp, cap, no_layout):
     else:
         applied = f'This corner\'s cap = "{cap}" is not applied to the pin capacitance.'
     lines = [
-        f"/* {name}: function-only Liberty of the bexlay strip cells at corner {corner}",
+        f"/* {name}: Liberty of the bexlay strip cells at corner {corner}",
         f"   ({vdd:g} V, {temp:g} C, cap {cap}).",
         "   Generated by scripts/function_lib.py from cells/*.sp (ports, *.PININFO), build/lef",
-        "   (area), build/extracted (pin capacitance) and verilog/*.v (each output's function,",
-        "   from its assign); do not edit (refreshed by make views).",
+        "   (area), build/extracted (pin capacitance), verilog/*.v (each output's function,",
+        "   from its assign) and lib/char/CELL.json (measured tables, where one exists);",
+        "   do not edit (refreshed by make views).",
         "   Pin capacitance: the sum of the capacitors on the pin's net in signoff's Magic",
         "   extraction (signoff extract). signoff extracts once, with no corner setting, in the",
         "   kit's nominal (typical) style, so every corner file carries the same figures.",
@@ -385,13 +663,39 @@ def header(name, corner, vdd, temp, cap, no_layout):
     ]
     if no_layout:
         lines.append(f"   No layout yet, so no area and no pin capacitance: {', '.join(no_layout)}.")
-    lines.append("   No timing or power yet: measured tables come with characterisation. */")
+    for cell, char in measured:
+        hashes = ", ".join(f"{key} {value[:12]}" for key, value in char["netlists"].items())
+        lines += [f"   {cell}: timing, internal power, leakage and the capacitance of its signal inputs",
+                  f"   measured by scripts/characterise.py in ngspice on signoff's extraction ({char['path']};",
+                  f"   netlist sha256 {hashes}); its other inputs carry the wiring's capacitance."]
+    if unmeasured:
+        lines.append(f"   No timing or power yet (no data file): {', '.join(unmeasured)}. */")
+    else:
+        lines[-1] += " */"
     return lines
+
+
+def number_list(values):
+    return ", ".join(f"{value:.6g}" for value in values)
+
+
+def table_lines(kind, template, rows, indent):
+    """A Liberty table group: values, one quoted row per input slew."""
+    pad = " " * indent
+    out = [f"{pad}{kind} ({template}) {{"]
+    for at, row in enumerate(rows):
+        start = f"{pad}  values (" if at == 0 else f"{pad}          "
+        end = ");" if at == len(rows) - 1 else ", \\"
+        out.append(f'{start}"{number_list(row)}"{end}')
+    out.append(f"{pad}}}")
+    return out
 
 
 def write_lib(corner, vdd, temp, cap, cells, path):
     name = f"bexlay_{corner}"
-    out = header(name, corner, vdd, temp, cap, [cell for cell, size, *_ in cells if size is None])
+    measured = [(cell, char) for cell, size, pins, loads, functions, char in cells if char]
+    unmeasured = [cell for cell, size, pins, loads, functions, char in cells if not char]
+    out = header(name, corner, vdd, temp, cap, [cell for cell, size, *_ in cells if size is None], measured, unmeasured)
     w = out.append
     w(f"library ({name}) {{")
     for line in ("delay_model : table_lookup;", 'time_unit : "1ns";', 'voltage_unit : "1V";',
@@ -412,12 +716,29 @@ def write_lib(corner, vdd, temp, cap, cells, path):
     w(f"  default_operating_conditions : {corner};")
     w(f"  voltage_map (VCC, {vdd:g});")
     w("  voltage_map (VEE, 0);")
-    for cell, size, pins, loads, functions in cells:
+    for cell, char in measured:
+        for kind, suffix, first in (("lu_table_template", "delay", "input_net_transition"),
+                                    ("power_lut_template", "energy", "input_transition_time")):
+            w(f"  {kind} ({cell}_{suffix}) {{")
+            w(f"    variable_1 : {first};")
+            w("    variable_2 : total_output_net_capacitance;")
+            w(f'    index_1 ("{number_list(char["slews"])}");')
+            w(f'    index_2 ("{number_list(char["loads"])}");')
+            w("  }")
+    for cell, size, pins, loads, functions, char in cells:
+        data = char["corners"][corner] if char else None
         w(f"  cell ({cell}) {{")
         if size is not None:
             w(f"    area : {size:.4f};")
         w("    dont_touch : true;")
         w("    dont_use : true;")
+        if data:
+            w(f"    cell_leakage_power : {data['cell_leakage_nw']:.6g};")
+            for row in data["leakage"]:
+                w("    leakage_power () {")
+                w(f'      when : "{row["when"]}";')
+                w(f"      value : {row['value_nw']:.6g};")
+                w("    }")
         for pin, d in pins:
             if pin.upper() in RAILS:
                 w(f"    pg_pin ({pin}) {{")
@@ -432,10 +753,39 @@ def write_lib(corner, vdd, temp, cap, cells, path):
             w(f"      direction : {DIRECTION[d]};")
             w(f"      related_power_pin : {rail.get('VCC', 'VCC')};")
             w(f"      related_ground_pin : {rail.get('VEE', 'VEE')};")
-            if pin in loads:
+            if data and pin in data["caps"]:
+                w(f"      capacitance : {data['caps'][pin]:.6f};")
+            elif pin in loads:
                 w(f"      capacitance : {loads[pin] * 1e12:.6f};")
             if pin in functions:
                 w(f'      function : "{functions[pin]}";')
+            if data and pin in data["input_power"]:
+                rise, fall = data["input_power"][pin]
+                w("      internal_power () {")
+                out.extend(table_lines("rise_power", "scalar", [[rise]], 8))
+                out.extend(table_lines("fall_power", "scalar", [[fall]], 8))
+                w("      }")
+            arcs = [arc for arc in data["arcs"] if arc["pin"] == pin] if data else []
+            if arcs:
+                w(f"      max_capacitance : {char['loads'][-1]:.6g};")
+            for arc in arcs:
+                w("      timing () {")
+                w(f'        related_pin : "{arc["related"]}";')
+                w(f"        timing_sense : {arc['sense']};")
+                w("        timing_type : combinational;")
+                if arc.get("when"):
+                    w(f'        when : "{arc["when"]}";')
+                for table in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                    out.extend(table_lines(table, f"{cell}_delay", arc[table], 8))
+                w("      }")
+            for arc in arcs:
+                w("      internal_power () {")
+                w(f'        related_pin : "{arc["related"]}";')
+                if arc.get("when"):
+                    w(f'        when : "{arc["when"]}";')
+                for table in ("rise_power", "fall_power"):
+                    out.extend(table_lines(table, f"{cell}_energy", arc[table], 8))
+                w("      }")
             w("    }")
         w("  }")
     w("}")
@@ -447,6 +797,8 @@ def main():
     ap.add_argument("--config", required=True)
     ap.add_argument("--out-dir", required=True)
     ap.add_argument("--extracted", default="build/extracted")
+    ap.add_argument("--char-dir", default="lib/char",
+                    help="measured data files, CELL.json (scripts/characterise.py); a cell with one gets its tables")
     ap.add_argument("--no-layout", action="append", default=[], metavar="CELL",
                     help="a cell with no layout yet: no area, no pin capacitance (scratch Liberty only)")
     a = ap.parse_args()
@@ -463,11 +815,12 @@ def main():
     for cell in a.no_layout:
         if cell not in names:
             fail(f"--no-layout {cell}: no such cell in [library] cells of {a.config}")
-    cells = read_cells(a, config, names)
+    cells = read_cells(a, config, corners, names)
     Path(a.out_dir).mkdir(parents=True, exist_ok=True)
     for c in corners:
         write_lib(c["name"], float(c["vdd"]), float(c["temp"]), c.get("cap", "typ"), cells,
                   Path(a.out_dir) / f"bexlay_{c['name']}.lib")
 
 
-main()
+if __name__ == "__main__":
+    main()

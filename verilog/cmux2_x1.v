@@ -4,9 +4,14 @@
 // Each differential pair (A/A_N, B/B_N, S0/S0_N, Y/Y_N) carries one logic
 // value, X high and X_N low for 1; the model reads the true inputs and
 // gives Y_N as the complement of Y. BIAS is an analog level from the
-// strip's bias cell; S1 and S1_N pass through unused. No delays yet
-// (signoff/pending, plan:liberty:tables). scripts/function_lib.py takes the
-// Liberty function of Y and Y_N from the two assign statements.
+// strip's bias cell; S1 and S1_N pass through unused. scripts/function_lib.py
+// takes the Liberty function of Y and Y_N from the two assign statements.
+// Path delays (specify, in ns): the tt corner's Liberty tables at 50 ps
+// input slew and 10 fF on each output (lib/char/cmux2_x1.json, made by
+// scripts/characterise.py; picked from it by hand, the larger of the two
+// S0 arcs), (rise, fall) of the output. signoff's liberty check holds each
+// within the range of its tables over all corners.
+`timescale 1ns / 1ps
 module cmux2_x1 (VCC, VEE, BIAS, S0, S0_N, S1, S1_N, A, A_N, B, B_N, Y, Y_N);
   inout VCC;
   inout VEE;
@@ -23,4 +28,12 @@ module cmux2_x1 (VCC, VEE, BIAS, S0, S0_N, S1, S1_N, A, A_N, B, B_N, Y, Y_N);
   output Y_N;
   assign Y = S0 ? B : A;
   assign Y_N = ~(S0 ? B : A);
+  specify
+    (A => Y) = (0.0095, 0.0167);
+    (B => Y) = (0.0095, 0.0166);
+    (S0 => Y) = (0.0145, 0.0200);
+    (A => Y_N) = (0.0106, 0.0177);
+    (B => Y_N) = (0.0106, 0.0177);
+    (S0 => Y_N) = (0.0160, 0.0211);
+  endspecify
 endmodule
