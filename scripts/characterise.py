@@ -95,7 +95,7 @@ fl.PROG = "characterise"
 fail = fl.fail
 
 FORMAT = 1
-SLEWS_NS = [0.015, 0.05, 0.12]    # input slew, 20 to 80 %
+SLEWS_NS = [0.015, 0.025, 0.05, 0.12]  # input slew, 20 to 80 %; 25 ps at the bend (docs/liberty.md)
 LOADS_PF = [0.002, 0.010, 0.025]  # on each output
 QUICK_NS = 0.05                   # the slew of signoff's lead-up edges: capacitance, input energy
 LEAD_NS = 0.05                    # from the start of a trial to the start of its edge
@@ -589,6 +589,11 @@ def corner_data(cell, corner, trials, results, leakage, seconds):
 
 
 def characterise(a):
+    global SLEWS_NS, LOADS_PF
+    for name, index in (("--slews", a.slews), ("--loads", a.loads)):
+        if index is not None and (len(index) < 2 or min(index) <= 0 or any(b <= a for a, b in zip(index, index[1:]))):
+            fail(f"{name} takes two or more rising positive numbers")
+    SLEWS_NS, LOADS_PF = a.slews or SLEWS_NS, a.loads or LOADS_PF
     config = tomllib.loads(fl.read(a.config))
     cell = Cell(config, a.config, a.cell, a.extracted)
     corners = config.get("corner") or fail(f"{a.config}: no [[corner]]")
@@ -624,6 +629,7 @@ def characterise(a):
         print(f"characterise: {cell.name} at {corner['name']}: {len(trials)} trials, {seconds:.1f} s on {a.jobs} worker(s)", flush=True)
     command = f"python3 scripts/characterise.py --config {a.config} --cell {a.cell} --out {a.out} -j {a.jobs}"
     command += "".join(f" --corner {name}" for name in a.corner)
+    command += "".join(f" --{name} {' '.join(map(str, index))}" for name, index in (("slews", a.slews), ("loads", a.loads)) if index)
     data = {
         "generated": (f"by scripts/characterise.py on {datetime.date.today().isoformat()}; do not edit. Re-make it "
                       f"(make characterise) whenever the netlists below change (scripts/function_lib.py then refuses it), "
@@ -696,6 +702,8 @@ def main():
     ap.add_argument("--extracted", default="build/extracted")
     ap.add_argument("--run", default="build/char", help="run folders, RUN/CELL/CORNER/wK")
     ap.add_argument("-j", "--jobs", type=int, default=1, help="ngspice sessions at once, one thread each")
+    ap.add_argument("--slews", type=float, nargs="+", help=f"input slews in ns (default {SLEWS_NS}), for a study of the grid")
+    ap.add_argument("--loads", type=float, nargs="+", help=f"output loads in pF (default {LOADS_PF}), for a study of the grid")
     a = ap.parse_args()
     if a.jobs < 1:
         fail("-j takes 1 or more")
