@@ -35,7 +35,7 @@ GDS := $(CELL_NAMES:%=$(B)/gds/%.gds)
 LEF := $(CELL_NAMES:%=$(B)/lef/%.lef) $(B)/lef/bexlay_tall_site.lef
 SCH := $(CELL_NAMES:%=$(B)/xschem/%.spice)
 
-.PHONY: all tool cells pcells views characterise characterise-test check unit cli own signoff pending bench-synth crosscheck crosscheck-test headroom probe ring synth-drc schematic-logic clean
+.PHONY: all tool cells pcells views characterise characterise-test char-crosscheck check unit cli own signoff pending bench-synth crosscheck crosscheck-test headroom probe ring synth-drc schematic-logic clean
 .DELETE_ON_ERROR:
 
 all: tool cells
@@ -118,6 +118,16 @@ characterise: $(B)/extracted/.stamp
 	  PDK=ihp-sg13g2 python3 scripts/characterise.py --config signoff/bexlay.toml --cell $$c --out lib/char/$$c.json -j $(CHAR_JOBS) || exit 1; \
 	done
 
+characterise-test:
+	bash tests/cli/test_characterise.sh
+
+# One delay of lib/char/cmux2_x1.json (tt, A -> Y rise with B=1 S0=0, 50 ps,
+# 10 fF) recomputed apart from characterise.py: its own deck, one ngspice run
+# (a few seconds), numpy on the raw waveform and ngspice's meas, each within
+# 0.1 ps of the data file. Part of check (through own).
+char-crosscheck: $(B)/extracted/.stamp
+	PDK=ihp-sg13g2 python3 scripts/char_crosscheck.py --run $(B)/char_crosscheck
+
 views: cells
 	cp $(B)/rules/sg13g2.json $(RULES)
 	cp $(B)/lef/*.lef lef/
@@ -131,6 +141,7 @@ cli: tool cells
 	BEXLAY=$(BEXLAY) bash tests/cli/test_synth.sh
 	bash tests/cli/test_klayout_parallel.sh
 	bash tests/cli/test_function_lib.sh
+	bash tests/cli/test_characterise.sh
 	bash tests/cli/test_xschem_netlist.sh
 	bash tests/cli/test_schematic_config.sh
 	bash tests/cli/test_layers.sh
@@ -147,8 +158,9 @@ cli: tool cells
 
 # The project's own checks: the plain-ngspice cross-checks of the docs'
 # figures, the headroom study's figures, the rule probe, the guard-ring
-# check and the kit's DRC on synth's HBT test cases.
-own: cells crosscheck headroom probe ring synth-drc
+# check, the kit's DRC on synth's HBT test cases and the cross-check of one
+# measured delay.
+own: cells crosscheck headroom probe ring synth-drc char-crosscheck
 
 signoff: cells
 	signoff run signoff/bexlay.toml

@@ -5,7 +5,8 @@ signoff's extraction, for scripts/function_lib.py to write into Liberty.
     python3 scripts/characterise.py --config signoff/bexlay.toml --cell cmux2_x1 \\
         --out lib/char/cmux2_x1.json [--corner NAME ...] [-j 2] [--run build/char]
     python3 scripts/characterise.py measure --wave FILE --in PIN --out PIN \\
-        --in-levels LOW HIGH --in-edge rise|fall --out-edge rise|fall
+        --in-levels LOW HIGH --in-edge rise|fall --out-edge rise|fall \\
+        [--window ZERO ONE] [--until S] [--current 'i(va)' --from S]
     python3 scripts/characterise.py arcs --config signoff/bexlay.toml --cell CELL
 
 The bench is the one signoff's arcs check builds (its decks in
@@ -661,11 +662,14 @@ def measure_main(argv):
     ap.add_argument("--in-levels", nargs=2, type=float, required=True)
     ap.add_argument("--in-edge", choices=("rise", "fall"), required=True)
     ap.add_argument("--out-edge", choices=("rise", "fall"), required=True)
-    ap.add_argument("--window", nargs=2, type=float)
+    ap.add_argument("--window", nargs=2, type=float, help="the output's highest 0 and lowest 1")
+    ap.add_argument("--until", type=float, help="the time in s that the run must reach")
+    ap.add_argument("--current", help="also the charge that this source delivered (its i(V...) vector)")
+    ap.add_argument("--from", dest="start", type=float, default=0.0, help="the charge's start, s")
     a = ap.parse_args(argv)
-    names = [f"v({node(a.input)})", f"v({node(a.output)})"]
+    names = [f"v({node(a.input)})", f"v({node(a.output)})"] + ([a.current] if a.current else [])
     try:
-        wave = read_wave(a.wave, names)
+        wave = read_wave(a.wave, names, a.until)
         delay, slew, first, last = measure_edge(wave["time"], wave[names[0]], wave[names[1]], a.in_levels, a.in_edge == "rise",
                                                 a.out_edge == "rise", a.window, (a.input, a.output))
     except Failed as error:
@@ -674,6 +678,8 @@ def measure_main(argv):
     print(f"transition_ps {slew * 1e12:.4f}")
     print(f"first_v {first:.6f}")
     print(f"last_v {last:.6f}")
+    if a.current:
+        print(f"charge_fc {charge(wave['time'], -wave[a.current], a.start) * 1e15:.6f}")
 
 
 def arcs_main(argv):

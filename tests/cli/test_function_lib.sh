@@ -34,6 +34,19 @@
 #   - --no-layout tcell: no area, no pin capacitance, with no LEF and no
 #     extraction, and the header names the cell; --no-layout of a cell that
 #     is not listed fails
+#   - measured tables (lib/char/txor.json, a data file written for the test
+#     in scripts/characterise.py's form; txor: pairs A/A_N, S/S_N, Y = A ^ S,
+#     so every arc is split by when): the pin capacitance, timing groups,
+#     tables, internal power, leakage and templates come from it, and a
+#     specify block in the Verilog model is passed over
+#   - each of these fails with a message and writes no Liberty: a stale
+#     netlist hash, a fixture cell's netlist with no hash, a garbled file,
+#     another cell's file, a missing arc, an arc the function does not have,
+#     a missing corner, a corner at another vdd, a table of the wrong shape,
+#     a NaN, a transition of 0, a delay before its input's edge begins (just
+#     past the limit; just inside it passes), a pin with no capacitance,
+#     three leakage states of four
+#   - --no-layout txor: its data file is not read (no extraction to match)
 # Prints one line per case and a last line "N passed, M failed".
 set -u
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
@@ -224,6 +237,81 @@ elif ! grep -qF -- "--no-layout other: no such cell" "$TMP/out.txt"; then
   fail "--no-layout of a cell not listed" "$(head -c 300 "$TMP/out.txt")"
 else
   pass "--no-layout of a cell not listed fails"
+fi
+
+# Measured tables: txor with its data file lib/char/txor.json.
+csetup() {  # [CONFIG]
+  rm -rf "$TMP/w" && mkdir -p "$TMP/w/cells" "$TMP/w/build/lef" "$TMP/w/build/extracted" "$TMP/w/verilog" "$TMP/w/lib/char"
+  cp "$CASES/txor.sp" "$TMP/w/cells/txor.sp"
+  cp "$CASES/cell.lef" "$TMP/w/build/lef/txor.lef"
+  cp "$CASES/txor.spice" "$TMP/w/build/extracted/txor.spice"
+  cp "$CASES/txor.v" "$TMP/w/verilog/txor.v"
+  cp "$CASES/txor.json" "$TMP/w/lib/char/txor.json"
+  CONFIG=$CASES/${1:-config_char.toml}
+}
+jedit() {  # PYTHON: changes d, the data file's JSON
+  python3 -c "import json; p='$TMP/w/lib/char/txor.json'; d=json.load(open(p)); $1; json.dump(d, open(p, 'w'))"
+}
+csetup
+if ! run; then
+  fail "measured tables" "$(head -c 300 "$TMP/out.txt")"
+else
+  ok=1
+  for want in 'capacitance : 0.005000;' 'capacitance : 0.006100;' 'cell_leakage_power : 1015;' 'value : 1030;' \
+              'when : "S";' 'when : "!A";' 'related_pin : "S";' 'timing_sense : negative_unate;' 'max_capacitance : 0.02;' \
+              'values ("0.01, 0.0105", \' '"0.011, 0.0115");' 'index_1 ("0.02, 0.08");' 'lu_table_template (txor_delay) {' \
+              'power_lut_template (txor_energy) {' 'rise_power (scalar) {' 'values ("-0.003, -0.0025", \' \
+              'function : "A ^ S";' 'txor: timing, internal power, leakage'; do
+    grep -qF -- "$want" "$LIB" || { fail "measured tables" "no '$want' in the Liberty"; ok=0; break; }
+  done
+  if [[ $ok == 1 ]]; then
+    [[ $(grep -c 'timing () {' "$LIB") == 4 && $(grep -c 'leakage_power () {' "$LIB") == 4 \
+       && $(grep -c 'internal_power () {' "$LIB") == 8 ]] \
+      && pass "measured tables: capacitance, 4 timing groups split by when, power, leakage, templates" \
+      || fail "measured tables" "timing $(grep -c 'timing () {' "$LIB"), leakage $(grep -c 'leakage_power () {' "$LIB"), internal_power $(grep -c 'internal_power () {' "$LIB")"
+  fi
+fi
+csetup; sed -i 's/^\.ends txor/Cw5 A S 1e-16\n&/' "$TMP/w/build/extracted/txor.spice"
+expect_fail "a stale netlist hash" "lib/char/txor.json was measured on another netlist of txor" "run make characterise"
+csetup; sed -i '1i * a new comment line' "$TMP/w/build/extracted/txor.spice"
+if run && grep -q 'timing () {' "$LIB"; then pass "a new comment in the netlist keeps its hash"; else fail "a new comment in the netlist" "$(head -c 300 "$TMP/out.txt")"; fi
+csetup config_char_fixture.toml; cp "$CASES/cell.sp" "$TMP/w/cells/tcell.sp"; cp "$CASES/cell.lef" "$TMP/w/build/lef/tcell.lef"
+cp "$CASES/cell.spice" "$TMP/w/build/extracted/tcell.spice"
+expect_fail "a fixture cell's netlist with no hash" "another netlist of tcell" "run make characterise"
+csetup; head -c 300 "$CASES/txor.json" >"$TMP/w/lib/char/txor.json"
+expect_fail "a garbled data file" "lib/char/txor.json: not JSON"
+csetup; jedit 'd["cell"] = "other"'
+expect_fail "another cell's data file" "not a data file of txor"
+csetup; jedit 'del d["corners"]["tt"]["arcs"][3]'
+expect_fail "a missing arc" "corner tt: arc S -> Y (negative_unate, when A) is missing" "run make characterise"
+csetup; jedit 'd["corners"]["tt"]["arcs"].append(dict(d["corners"]["tt"]["arcs"][0], when=None))'
+expect_fail "an arc the function does not have" "arc A -> Y (positive_unate, when None) is none that the function of txor has"
+csetup config_char2.toml
+expect_fail "a missing corner" "corner ss is missing" "run make characterise"
+csetup; jedit 'd["corners"]["tt"]["vdd"] = 1.44'
+expect_fail "a corner measured at another vdd" "corner tt was measured at 1.44 V"
+csetup; jedit 'del d["corners"]["tt"]["arcs"][0]["cell_fall"][1]'
+expect_fail "a table of the wrong shape" "cell_fall of A -> Y (positive_unate, when !S) is not 2 rows of 2 numbers"
+csetup; jedit 'd["corners"]["tt"]["arcs"][1]["rise_power"][0][1] = float("nan")'
+expect_fail "a NaN in a table" "rise_power of A -> Y (negative_unate, when S) is not 2 rows of 2 numbers"
+csetup; jedit 'd["corners"]["tt"]["arcs"][2]["fall_transition"][1][0] = 0'
+expect_fail "a transition of 0" "fall_transition of S -> Y (positive_unate, when !A) holds a transition of 0 or less"
+# At a slew of 0.02 ns the input's edge lasts 0.0333 ns and begins 0.01667 ns before its 50 %.
+csetup; jedit 'd["corners"]["tt"]["arcs"][0]["cell_rise"][0][0] = -0.0168'
+expect_fail "a delay just before its input's edge begins" "cell_rise of A -> Y (positive_unate, when !S) holds a delay that comes before its input's edge begins"
+csetup; jedit 'd["corners"]["tt"]["arcs"][0]["cell_rise"][0][0] = -0.0166'
+if run && grep -qF 'values ("-0.0166, 0.0105", \' "$LIB"; then pass "a negative delay just after its input's edge begins"; else fail "a negative delay just after its input's edge begins" "$(head -c 300 "$TMP/out.txt")"; fi
+csetup; jedit 'del d["corners"]["tt"]["pins"]["A_N"]'
+expect_fail "a pin with no capacitance" "corner tt: no capacitance of A_N"
+csetup; jedit 'd["corners"]["tt"]["leakage"].pop()'
+expect_fail "three leakage states of four" "leakage is not 4 states"
+csetup; rm "$TMP/w/build/extracted/txor.spice" "$TMP/w/build/lef/txor.lef"
+if ! run --no-layout txor; then
+  fail "--no-layout txor with a data file" "$(head -c 300 "$TMP/out.txt")"
+elif grep -q "timing ()" "$LIB" || grep -q "capacitance :" "$LIB"; then
+  fail "--no-layout txor with a data file" "timing or capacitance written"
+else
+  pass "--no-layout txor: its data file is not read"
 fi
 
 echo "$passed passed, $failed failed"

@@ -1,0 +1,10 @@
+[library]
+cells = ["txor"]
+verilog = "verilog/{cell}.v"
+[[corner]]
+name = "tt"
+vdd = 1.6
+temp = 27
+[[cell]]
+name = "txor"
+legal = "(A ^ A_N) & (S ^ S_N)"
