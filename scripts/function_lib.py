@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Function-only Liberty for the strip cells, one file per corner.
+"""Liberty for the strip cells, one file per corner.
 
     python3 scripts/function_lib.py --config signoff/bexlay.toml --out-dir build/lib
 
@@ -23,7 +23,22 @@ Per cell it reads:
                             Liberty function. EXPR holds input names, ~ ! & |
                             ^ ( ) and c ? a : b, which is written
                             (c & a) | (!c & b). An output with no assign
-                            gets no function (bias's analog BIAS).
+                            gets no function (bias's analog BIAS). A specify
+                            block (path delays) is passed over.
+  lib/char/CELL.json        where it exists (--char-dir): the data file of
+                            scripts/characterise.py, measured in ngspice on
+                            build/extracted/CELL.spice: the capacitance and
+                            internal power of the inputs of the [[cell]]'s
+                            legal pairs, a timing and an internal_power group
+                            for each arc (delay and transition tables over
+                            input slew and output load), max_capacitance (the
+                            last load), leakage_power of each vector and
+                            cell_leakage_power. The arcs must be those that
+                            required_arcs gives for the function and the
+                            legal pairs (signoff's liberty check asks for
+                            them): an input that moves an output both ways
+                            (a mux's select) has one arc per sense, each with
+                            its when.
 Net names compare case-blind, as SPICE folds case (ngspice does); the
 Liberty spells each pin as the netlist does.
 signoff extract has no corner setting: every corner file carries the same
@@ -32,7 +47,7 @@ signoff extract has no corner setting: every corner file carries the same
 cell that has no layout yet, and the header says so; it is for scratch
 Liberty in build/ (the schematic logic run, docs/cells/cmux2_x1.md), never
 for lib/.
-No timing or power yet: measured tables come with characterisation.
+Cells with no data file get no timing or power.
 
 Each of these is an error (a message naming the file, exit 1, no Liberty):
 a missing file or subcircuit; a port with no direction, a *.PININFO name that
@@ -42,7 +57,15 @@ input pin whose capacitors are missing or add up to 0; in the Verilog model,
 no module CELL, ports or directions other than the netlist's, a statement or
 expression not understood, an assign to no output or to one output twice, a
 name in an expression that is no input; a --no-layout cell that is not among
-the cells. A capacitor of 0 is
+the cells; in a data file: not JSON, another cell's or format, a netlist
+hash (sha256 of its device and parasitic lines, the cell's and each fixture
+cell's) that does not match build/extracted (run make characterise), a
+missing corner or one measured at another vdd or temperature, a missing
+arc or one the function does not have, a table not of the grid's shape or
+holding a value that is not finite, a transition of 0 or less, a delay
+before its input's edge begins (below -slew / 1.2), an input of a pair with
+no capacitance or power, leakage not given for every vector once. A
+--no-layout cell's data file is not read. A capacitor of 0 is
 read: Magic writes couplings below its print resolution as 0, and they add
 nothing. A capacitor with both ends on one net loads nothing and is not counted.
 """
