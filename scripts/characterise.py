@@ -443,6 +443,12 @@ def read_leakage(log, cell, vdd, vectors, folder):
             outs[pin] = float(text)
         if not math.isfinite(watts) or not all(map(math.isfinite, outs.values())):
             raise Failed(f"{folder}/deck.log: state {k} is not finite")
+        full = {h: 0 for h in cell.heads} | vector
+        for pin, function in cell.functions.items():
+            zero, one = cell.pin_levels(pin, vdd)
+            if (outs[pin] < one) if fl.evaluate(function, full) else (outs[pin] > zero):
+                raise Failed(f"{folder}/deck.log: in state {fl.minterm(vector)} {pin} is at {outs[pin]:.4f} V, "
+                             f"not {fl.evaluate(function, full)}")
         result.append((vector, watts, outs))
     return result
 
