@@ -9,6 +9,7 @@
 #   make ring              the guard-ring check of every built cell (docs/ring.md)
 #   make schematic-logic CELL_TOML=F  signoff's logic on the schematic of a cell held apart in F, before its layout
 #   make synth-drc         the kit's DRC on synth's test cases tests/cases/synth_ok/npn_pair_nx*.sp
+#   make characterise      timing, power and pin capacitance in ngspice: lib/char/CELL.json (docs/liberty.md)
 # The normal build writes to build/ only and never overwrites a committed file.
 
 SHELL := /bin/bash
@@ -34,7 +35,7 @@ GDS := $(CELL_NAMES:%=$(B)/gds/%.gds)
 LEF := $(CELL_NAMES:%=$(B)/lef/%.lef) $(B)/lef/bexlay_tall_site.lef
 SCH := $(CELL_NAMES:%=$(B)/xschem/%.spice)
 
-.PHONY: all tool cells pcells views check unit cli own signoff pending bench-synth crosscheck crosscheck-test headroom probe ring synth-drc schematic-logic clean
+.PHONY: all tool cells pcells views characterise characterise-test char-crosscheck check unit cli own signoff pending bench-synth crosscheck crosscheck-test headroom probe ring synth-drc schematic-logic clean
 .DELETE_ON_ERROR:
 
 all: tool cells
@@ -96,10 +97,36 @@ $(B)/extracted/.stamp: $(GDS) $(LEF) $(SCH) signoff/bexlay.toml
 	signoff extract signoff/bexlay.toml $(CELL_NAMES)
 	@touch $@
 
-# Function-only Liberty, one file per signoff corner (docs/liberty.md).
-$(B)/lib/.stamp: $(B)/extracted/.stamp scripts/function_lib.py $(wildcard cells/*.sp)
+# Liberty, one file per signoff corner (docs/liberty.md): functions, pins and
+# area for every cell; timing, power and the inputs' capacitance from the
+# committed data file lib/char/CELL.json where one exists (make characterise).
+$(B)/lib/.stamp: $(B)/extracted/.stamp scripts/function_lib.py $(wildcard cells/*.sp) $(wildcard verilog/*.v) $(wildcard lib/char/*.json)
 	python3 scripts/function_lib.py --config signoff/bexlay.toml --out-dir $(B)/lib
 	@touch $@
+
+# Timing, power, leakage and pin capacitance measured in ngspice on signoff's
+# extraction (scripts/characterise.py, docs/liberty.md "Measured tables"), at
+# every corner of signoff/bexlay.toml: rewrites the committed lib/char/CELL.json.
+# Not part of check (about 2 minutes on 3 cores, 6 corners): signoff's arcs
+# re-simulates a grid point of each table, so CI still compares the tables
+# with ngspice. One ngspice thread per worker, CHAR_JOBS workers.
+CHAR_CELLS ?= cmux2_x1
+CHAR_JOBS ?= 2
+characterise: $(B)/extracted/.stamp
+	@for c in $(CHAR_CELLS); do \
+	  echo "python3 scripts/characterise.py --config signoff/bexlay.toml --cell $$c --out lib/char/$$c.json -j $(CHAR_JOBS)"; \
+	  PDK=ihp-sg13g2 python3 scripts/characterise.py --config signoff/bexlay.toml --cell $$c --out lib/char/$$c.json -j $(CHAR_JOBS) || exit 1; \
+	done
+
+characterise-test:
+	bash tests/cli/test_characterise.sh
+
+# One delay of lib/char/cmux2_x1.json (tt, A -> Y rise with B=1 S0=0, 50 ps,
+# 10 fF) recomputed apart from characterise.py: its own deck, one ngspice run
+# (a few seconds), numpy on the raw waveform and ngspice's meas, each within
+# 0.1 ps of the data file. Part of check (through own).
+char-crosscheck: $(B)/extracted/.stamp
+	PDK=ihp-sg13g2 python3 scripts/char_crosscheck.py --run $(B)/char_crosscheck
 
 views: cells
 	cp $(B)/rules/sg13g2.json $(RULES)
@@ -114,6 +141,7 @@ cli: tool cells
 	BEXLAY=$(BEXLAY) bash tests/cli/test_synth.sh
 	bash tests/cli/test_klayout_parallel.sh
 	bash tests/cli/test_function_lib.sh
+	bash tests/cli/test_characterise.sh
 	bash tests/cli/test_xschem_netlist.sh
 	bash tests/cli/test_schematic_config.sh
 	bash tests/cli/test_layers.sh
@@ -130,8 +158,9 @@ cli: tool cells
 
 # The project's own checks: the plain-ngspice cross-checks of the docs'
 # figures, the headroom study's figures, the rule probe, the guard-ring
-# check and the kit's DRC on synth's HBT test cases.
-own: cells crosscheck headroom probe ring synth-drc
+# check, the kit's DRC on synth's HBT test cases and the cross-check of one
+# measured delay.
+own: cells crosscheck headroom probe ring synth-drc char-crosscheck
 
 signoff: cells
 	signoff run signoff/bexlay.toml
