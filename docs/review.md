@@ -13,7 +13,7 @@ not exist yet; listed in signoff/pending).
 |---|---|---|---|
 | O1 | selbuf's emitter follower cannot make Type I | the headroom study's selbuf in Fig. 8's arrangement (followers into common-base transistors, Rsh = 0) makes Type I at every corner: S0 high 0.0045 V and low 0.306 V below VCC at ss_cold, clamp margins 0.159 V and 0.142 V (docs/headroom.md section 6, benches/headroom_dc_ss_cold.sp, `make headroom`); cmux2_x1's clamps switch with Type I selects and no follower: signoff logic of cmux2_x1 on its extraction with S0/S0_N at VCC and VCC - 0.40 V passes at all six corners, ss_cold and ss_hot included (26 of 26 items, `make check`); selbuf's logic at ss_cold and the strip's | study covered on schematics (ideal common-mode recovery); the clamp side covered on cmux2_x1; selbuf not built yet (plan:cell:selbuf) |
 | O2 | trid_x1's disabled state is not a float | trid_x1 under `signoff sim` and `--only logic` before layout; the two-driver bus bench | not built yet (plan:cell:trid_x1, plan:bench:bus); the route for logic before layout is `make schematic-logic` (a scratch configuration of kind models, which simulates schematics; kind cells needs a layout), tried on cmux2_x1 (docs/cells/cmux2_x1.md) |
-| O3 | energy of a constant-current cell | Liberty energy by signoff's own definition on the same netlist | not built yet: today's Liberty is function-only (plan:liberty:tables) |
+| O3 | energy of a constant-current cell | Liberty energy and leakage by signoff's own definition on the same netlist: scripts/characterise.py on signoff's extraction of cmux2_x1 (docs/liberty.md, "Measured tables"); the standing power of both tails is its leakage (976.9 uW at tt), its switching energy small beside it | covered for cmux2_x1: signoff arcs compares leakage and energy (681 of 681 items, `make check`); the cells to come not built yet |
 | O4 | rebuilt views written onto their committed paths | the Makefile writes build/ only; `make views` copies; signoff `[[rebuilt]]` compares lef/, lib/ and rules/sg13g2.json with build/ | covered: signoff's rebuilt check in `make check` |
 | O5 | kpex netlist names | kpex used as `extracted` only if it matches ports and names | not built yet (plan:measure) |
 | L1 | supply derived from one cell; lv NMOS ratings | the headroom study derives the supply over cmux2, trid, selbuf and bias (docs/headroom.md sections 3 and 5: selbuf binds; window 1.54 V to 1.73 V nominal, 1.6 V chosen); tail VDS 0.264 V to 0.892 V and VGS 0.539 V to 0.637 V at the six corners against the lv rating of 1.5 V; bias's tail bench rows tail_vgs and tail_vds (at most 1.5 V, the kit's cornerMOSlv.lib) at six corners | covered on schematics (`make headroom`, 366 figures; signoff spec on the extracted bias cell); cells with HBTs not built yet (bexlay:spec:vbc_forward) |
@@ -24,7 +24,7 @@ not exist yet; listed in signoff/pending).
 | L6 | one select per row | four select tracks and BIAS in the frame (frames/tall.json); strips placed by script | frame covered (docs/frame.md, every cell carries the five tracks, signoff abutment); placement not built yet (plan:block:strip) |
 | L7 | the spacing fault depends on a drawn limit | the loosened-spacing patch names an entry drawn at its limit: Cnt_f (the kit's Cnt.f, Cont on Activ to GatPoly, 110 nm), which draw_mos draws exactly at its limit beside every gate finger (96 pairs at 110 nm in bias; the grid router that came with cmux2_x1 left draw_mos as it was); signoff's [[fault]] loosen_spacing lowers it to 105 nm and re-synthesises | covered: signoff's faults check in `make check` catches it by drc:bias/Cnt.f (96 errors) with cmux2_x1 in the library, beside swap_select, npn_nx and ring_gap (4 of 4, 137 s); the clean copy's drc passes |
 | B1 | CI time | the budget table; 3 x 3 Liberty grids | open: CI time measured on each run (.ci/run prints it) |
-| B2 | order of work | every cell lands with function-only Liberty and Verilog: bias and ringend do (lib/, verilog/) | covered for bias and ringend |
+| B2 | order of work | every cell lands with Liberty and Verilog: bias and ringend function-only, cmux2_x1 with measured tables (lib/, verilog/) | covered for bias, ringend and cmux2_x1 |
 | B3 | rule probe cost | one generated probe GDS, one run_drc.py (flat, one process, 2 KLayout threads) | covered: `make probe` prints the run's time, 26.5 s (docs/probe.md) |
 | B4 | second configuration | one signoff run per configuration | not built yet (plan:cell:cmux2_stk) |
 | B5 | raw file size | benches .save only what they measure | covered for the tail bench (operating point only, no raw file) and the headroom decks (measured inside ngspice, no raw file written); the headroom bench writes one operating point (ASCII) |

@@ -5,7 +5,8 @@ Digital Bipolar Circuits*, Fig. 3: two differential pairs on one set of
 loads, each pair switched off by a clamp transistor on its tail, so that
 every path from VCC to VEE crosses one base-emitter junction (Section II).
 The cell has a synthesised layout, a hand-drawn schematic (the LVS
-reference), a Verilog model and a function-only Liberty view. Each figure
+reference), a Verilog model with specify delays and a Liberty view with
+measured tables. Each figure
 below names its run; those of section "Logic on the schematic" come from
 the schematic netlist before the layout existed, the others from the
 layout and signoff's extraction.
@@ -31,7 +32,8 @@ switch stays behind RSH: the quieter return of the architecture, section 7,
 
 Views: cells/cmux2_x1.sp (synthesis input), xschem/cmux2_x1.sch and .sym
 (drawn apart; its netlist is the LVS reference), verilog/cmux2_x1.v,
-lef/cmux2_x1.lef, lib/bexlay_<corner>.lib (function only), its [[cell]]
+lef/cmux2_x1.lef, lib/bexlay_<corner>.lib (tables from
+lib/char/cmux2_x1.json, docs/liberty.md "Measured tables"), its [[cell]]
 entry in signoff/bexlay.toml.
 
 ## Decisions fixed before the quiet bench
@@ -88,8 +90,25 @@ every strip cell.
 signoff (this issue's `make check`, signoff 1.6c): drc, lvs, pex, lef,
 abutment (every pair of bias, ringend and cmux2_x1 in both flips),
 original, logic (26 of 26 items, all six corners, on the extraction),
-rebuilt pass for cmux2_x1. liberty and arcs stand open in signoff/pending:
-the function-only Liberty has no timing arc.
+liberty (92 of 92), arcs (681 of 681: each table at a grid point against
+ngspice, pin capacitance, leakage, energy) and rebuilt pass for cmux2_x1.
+
+## Timing
+
+Measured by scripts/characterise.py on signoff's extraction (docs/liberty.md,
+"Measured tables", the run that made lib/char/cmux2_x1.json): at tt, 50 ps
+input slew, 10 fF on each output, A -> Y 9.5 ps rising and 16.6 ps falling,
+S0 -> Y 14.5 / 20.0 ps, Y's transitions 44.2 / 20.4 ps; input capacitance
+6.92 fF (A) and 11.97 fF (S0); standing power 976.9 uW. A rising output
+is the slower: it rises through the 833 Ohm load and falls through the
+switched tail current.
+
+A finding for the next issue: at ss_cold a balanced pair pulls its tail
+node down far enough that the tail NMOS leaves saturation (T1 from 0.359 V
+to 0.256 V in the run of docs/liberty.md, the cell's VCC current from
+448 uA to 384 uA, the outputs' common mode up by 55 mV), so the rising
+output crosses 50 % up to 2.2 ps before its input. That swing of the
+supply current during a transition is what the quiet bench measures.
 
 ## Faults that guard it
 
@@ -214,12 +233,10 @@ ss_cold, where the tail node sits lowest.
 
 ## Not measured yet
 
-- Timing: the Liberty is function-only, so signoff's liberty and arcs
-  stand open (signoff/pending); delay, maximum rate and pin capacitance
-  by charge over swing come with characterisation.
 - Transients of the headroom rows: the base-collector forward bias above
   is the operating point; the study adds about 36 mV of overshoot at
   ff_cold (docs/headroom.md).
+- Maximum rate.
 - Supply-current peak-to-peak (the quiet bench) and the noise rows: the
   next issue.
 - Loaded outputs in a strip with selbuf's real S0/S0_N.
