@@ -13,7 +13,7 @@ not exist yet; listed in signoff/pending).
 |---|---|---|---|
 | O1 | selbuf's emitter follower cannot make Type I | the headroom study's selbuf in Fig. 8's arrangement (followers into common-base transistors, Rsh = 0) makes Type I at every corner: S0 high 0.0045 V and low 0.306 V below VCC at ss_cold, clamp margins 0.159 V and 0.142 V (docs/headroom.md section 6, benches/headroom_dc_ss_cold.sp, `make headroom`); cmux2_x1's clamps switch with Type I selects and no follower: signoff logic of cmux2_x1 on its extraction with S0/S0_N at VCC and VCC - 0.40 V passes at all six corners, ss_cold and ss_hot included (26 of 26 items, `make check`); selbuf's logic at ss_cold and the strip's | study covered on schematics (ideal common-mode recovery); the clamp side covered on cmux2_x1; selbuf not built yet (plan:cell:selbuf) |
 | O2 | trid_x1's disabled state is not a float | trid_x1 under `signoff sim` and `--only logic` before layout; the two-driver bus bench | not built yet (plan:cell:trid_x1, plan:bench:bus); the route for logic before layout is `make schematic-logic` (a scratch configuration of kind models, which simulates schematics; kind cells needs a layout), tried on cmux2_x1 (docs/cells/cmux2_x1.md) |
-| O3 | energy of a constant-current cell | Liberty energy and leakage by signoff's own definition on the same netlist: scripts/characterise.py on signoff's extraction of cmux2_x1 (docs/liberty.md, "Measured tables"); the standing power of both tails is its leakage (976.9 uW at tt), its switching energy small beside it | covered for cmux2_x1: signoff arcs compares leakage and energy (681 of 681 items, `make check`); the cells to come not built yet |
+| O3 | energy of a constant-current cell | Liberty energy and leakage by signoff's own definition on the same netlist: scripts/characterise.py on signoff's extraction of cmux2_x1 (docs/liberty.md, "Measured tables"); the standing power of both tails is its leakage (976.9 uW at tt, 977 fJ each ns), against a switching energy of +-0.05 fJ an edge of A and +1.2 / -2.1 fJ of S0 beyond it (tt), and about -C vdd^2 / 2 an output edge by signoff's definition, which subtracts a full-rail swing from a 0.25 V one | covered for cmux2_x1: signoff arcs compares leakage and energy (681 of 681 items, `make check`); the cells to come not built yet |
 | O4 | rebuilt views written onto their committed paths | the Makefile writes build/ only; `make views` copies; signoff `[[rebuilt]]` compares lef/, lib/ and rules/sg13g2.json with build/ | covered: signoff's rebuilt check in `make check` |
 | O5 | kpex netlist names | kpex used as `extracted` only if it matches ports and names | not built yet (plan:measure) |
 | L1 | supply derived from one cell; lv NMOS ratings | the headroom study derives the supply over cmux2, trid, selbuf and bias (docs/headroom.md sections 3 and 5: selbuf binds; window 1.54 V to 1.73 V nominal, 1.6 V chosen); tail VDS 0.264 V to 0.892 V and VGS 0.539 V to 0.637 V at the six corners against the lv rating of 1.5 V; bias's tail bench rows tail_vgs and tail_vds (at most 1.5 V, the kit's cornerMOSlv.lib) at six corners | covered on schematics (`make headroom`, 366 figures; signoff spec on the extracted bias cell); cells with HBTs not built yet (bexlay:spec:vbc_forward) |
