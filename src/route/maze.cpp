@@ -21,7 +21,6 @@ Coord half_up(Coord v) { return layout::ceil_to(v, 2 * geom::kGrid) / 2; }
 
 Coord bucket_of(Coord v) { return v >= 0 ? v / kBucket : -((-v + kBucket - 1) / kBucket); }
 
-
 }  // namespace
 
 Maze::Maze(layout::Drawing& d, const ViaRules& vr, MazeGrid g, std::vector<MazeLayer> layers,
@@ -137,9 +136,6 @@ void Maze::grow_small(const std::string& layer, Coord min_area) {
   std::map<std::string, geom::Region> by_net;
   for (const auto& s : d_.on(layer))
     if (!s.net.empty()) by_net[s.net].add(s.r);
-  Coord w = 0;
-  for (const auto& l : layers_)
-    if (l.metal == layer) w = l.wire;
   for (const auto& [net, reg] : by_net)
     for (const auto& piece : reg.pieces()) {
       geom::Region p(piece);
@@ -157,7 +153,6 @@ void Maze::grow_small(const std::string& layer, Coord min_area) {
       cands.push_back({bb.x0 - hx, bb.y0, bb.x1 + hx, bb.y1});
       cands.push_back({bb.x0, bb.y0, bb.x1 + lx, bb.y1});
       cands.push_back({bb.x0 - lx, bb.y0, bb.x1, bb.y1});
-      (void)w;
       for (const auto& c : cands)
         if (free(layer, c, net)) {
           add(layer, c, net);
