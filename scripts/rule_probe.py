@@ -807,33 +807,10 @@ def parse_trans(text):
 
 def read_lyrdb(path):
     """-> (categories set, top cell name, markers [(rule, DBox in top)])."""
-    if not os.path.isfile(path):
-        raise Fail(f"{path}: no such report database")
     try:
-        root = ET.parse(path).getroot()
-    except (ET.ParseError, OSError) as e:
-        raise Fail(f"{path}: not a readable report database: {e}")
-    if root.tag != "report-database":
-        raise Fail(f"{path}: not a KLayout report database (root <{root.tag}>)")
-    top = (root.findtext("top-cell") or "").strip()
-    cats_el = root.find("categories")
-    items_el = root.find("items")
-    cells_el = root.find("cells")
-    if cats_el is None or items_el is None or cells_el is None:
-        raise Fail(f"{path}: report database without categories, cells or items")
-
-    def walk(el, prefix=""):
-        out = set()
-        for c in el.findall("category"):
-            nm = (c.findtext("name") or "").strip()
-            full = prefix + nm
-            out.add(full)
-            sub = c.find("categories")
-            if sub is not None:
-                out |= walk(sub, full + ".")
-        return out
-
-    cats = walk(cats_el)
+        top, cats, cells_el, items_el = synth_drc.open_lyrdb(path)
+    except synth_drc.Fail as e:
+        raise Fail(str(e))
     # Cell placements: name -> list of DCplxTrans into the top cell.
     refs = {}
     for c in cells_el.findall("cell"):

@@ -78,9 +78,10 @@ def value_ok(text):
     return bool(m) and re.fullmatch(VALUE[m.group(1)], m.group(2).strip()) is not None
 
 
-def read_lyrdb(path):
-    """-> (top cell, {rule: number of markers}); raises Fail on a missing or
-    garbled report database."""
+def open_lyrdb(path):
+    """-> (top cell, set of rule names, <cells>, <items>) of a KLayout report
+    database; raises Fail on a missing or garbled one. Also the rule probe's
+    reader (scripts/rule_probe.py)."""
     if not os.path.isfile(path):
         raise Fail(f"{path}: no such report database")
     try:
@@ -103,7 +104,13 @@ def read_lyrdb(path):
                 out |= walk(sub, full + ".")
         return out
 
-    cats = walk(cats_el)
+    return (root.findtext("top-cell") or "").strip(), walk(cats_el), cells_el, items_el
+
+
+def read_lyrdb(path):
+    """-> (top cell, {rule: number of markers}); raises Fail on a missing or
+    garbled report database."""
+    top, cats, _cells_el, items_el = open_lyrdb(path)
     if not cats:
         raise Fail(f"{path}: report database without a rule (no category): the deck ran no rule")
     counts = {}
@@ -120,7 +127,7 @@ def read_lyrdb(path):
             if not value_ok(v.text):
                 raise Fail(f"{path}: marker {n + 1} ({cat}): value {(v.text or '').strip()!r} cannot be parsed")
         counts[cat] = counts.get(cat, 0) + 1
-    return (root.findtext("top-cell") or "").strip(), counts
+    return top, counts
 
 
 # --------------------------------------------------------------------------
