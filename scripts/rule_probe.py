@@ -37,7 +37,6 @@ import os
 import re
 import sys
 import time
-import xml.etree.ElementTree as ET
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import synth_drc  # noqa: E402  (the kit's deck runner, standard library only)
