@@ -16,6 +16,7 @@
 #include <string>
 
 #include "gds/gds.hpp"
+#include "pcell_export_support.hpp"
 
 using namespace bx;
 using gds::LayerKey;
@@ -476,6 +477,11 @@ TEST_CASE("gds: database units other than 1 nm", "[gds]") {
 
 namespace {
 
+using pcell_export_support::quote;
+using pcell_export_support::sh;
+
+// KLayout's merged area per layer of the exported npn13G2 Nx=1 (the shared
+// export of pcell_export_support.hpp), read by the klayout Python module.
 struct KlayoutExport {
   bool ok = false;
   std::string why;
@@ -487,42 +493,17 @@ struct KlayoutExport {
   }
 };
 
-int run(const std::string& cmd) {
-  int rc = std::system(cmd.c_str());
-  if (rc == -1) return -1;
-  return WIFEXITED(rc) ? WEXITSTATUS(rc) : 128;
-}
-
-std::string quote(const std::string& s) {
-  std::string out = "'";
-  for (char c : s) out += c == '\'' ? std::string("'\\''") : std::string(1, c);
-  return out + "'";
-}
-
-// Exports npn13G2 Nx=1 with the kit's PCell library through KLayout, then has
-// the klayout Python module print the merged area per layer of its top cell.
-// Done once per test run.
+// Has the klayout Python module print the merged area per layer of the
+// exported PCell's top cell. Done once per test run.
 const KlayoutExport& klayout_export() {
   static KlayoutExport x = [] {
     KlayoutExport e;
-    const char* pdk = std::getenv("PDK_ROOT");
+    const auto& pc = pcell_export_support::npn13g2_nx1();
+    if (!pc.ok) { e.why = pc.why; return e; }
     const char* py = std::getenv("PYTHON_EXE");
-    if (!pdk) { e.why = "PDK_ROOT is not set"; return e; }
     if (!py) { e.why = "PYTHON_EXE is not set (it must name a python with the klayout module)"; return e; }
-    if (run("command -v klayout >/dev/null 2>&1") != 0) { e.why = "klayout is not on PATH"; return e; }
-    e.dir = temp_dir("pcell");
-    std::string log = (e.dir / "klayout.log").string();
-    // scripts/klayout_run.sh gives KLayout its own TMPDIR inside e.dir and
-    // sets KLAYOUT_PATH from PDK_ROOT: the kit's PCell library writes
-    // fixed-name files into the temporary folder, which parallel runs share.
-    std::string cmd = "cd " + quote(e.dir.string()) + " && PDK_ROOT=" + quote(pdk) + " bash " +
-                      quote(std::string(BEXLAY_SOURCE_DIR) + "/scripts/klayout_run.sh") + " " +
-                      quote(e.dir.string()) + " -zz -r " +
-                      quote(std::string(BEXLAY_SOURCE_DIR) + "/scripts/export_pcells.py") + " -rd out=" +
-                      quote(e.dir.string()) + " -rd variants=\"npn13G2:Nx=1\" >" + quote(log) + " 2>&1";
-    if (run(cmd) != 0) { e.why = "klayout export failed: " + cmd + "\n" + slurp_text(log); return e; }
-    e.gds = e.dir / "npn13G2_Nx=1.gds";
-    if (!fs::exists(e.gds)) { e.why = "klayout export wrote no " + e.gds.string(); return e; }
+    e.gds = pc.gds;
+    e.dir = temp_dir("pcell_areas");
     // The klayout Python module reads the GDS only and loads no kit library
     // (strace of this script: no file opened under the kit, none written to
     // the temporary folder), so it runs without its own TMPDIR.
@@ -542,7 +523,7 @@ const KlayoutExport& klayout_export() {
     std::string out = (e.dir / "areas.txt").string();
     std::string pcmd = quote(py) + " " + quote(script.string()) + " " + quote(e.gds.string()) + " >" + quote(out) +
                        " 2>&1";
-    if (run(pcmd) != 0) { e.why = "klayout python area script failed: " + pcmd + "\n" + slurp_text(out); return e; }
+    if (sh(pcmd) != 0) { e.why = "klayout python area script failed: " + pcmd + "\n" + slurp_text(out); return e; }
     std::istringstream in(slurp_text(out));
     int l, d;
     long long a;

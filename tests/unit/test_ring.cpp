@@ -28,6 +28,7 @@
 #include "geom/geom.hpp"
 #include "netlist/netlist.hpp"
 #include "ring/ring.hpp"
+#include "pcell_export_support.hpp"
 
 namespace fs = std::filesystem;
 using bx::gds::LayerKey;
@@ -629,47 +630,6 @@ TEST_CASE("ring: inputs that are missing or garbled fail", "[ring]") {
 
 namespace {
 
-int sh(const std::string& cmd) {
-  int rc = std::system(cmd.c_str());
-  if (rc == -1) return -1;
-  return WIFEXITED(rc) ? WEXITSTATUS(rc) : 128;
-}
-
-std::string quote(const std::string& s) {
-  std::string out = "'";
-  for (char c : s) out += c == '\'' ? std::string("'\\''") : std::string(1, c);
-  return out + "'";
-}
-
-struct Export {
-  bool ok = false;
-  std::string why;
-  fs::path gds;
-};
-
-// npn13G2 Nx=1 exported by scripts/export_pcells.py through
-// scripts/klayout_run.sh (KLayout's own TMPDIR), once per test run.
-const Export& npn_export() {
-  static Export x = [] {
-    Export e;
-    const char* pdk = std::getenv("PDK_ROOT");
-    if (!pdk) { e.why = "PDK_ROOT is not set"; return e; }
-    if (sh("command -v klayout >/dev/null 2>&1") != 0) { e.why = "klayout is not on PATH"; return e; }
-    fs::path dir = temp_dir("ring_pcell");
-    std::string log = (dir / "klayout.log").string();
-    std::string cmd = "cd " + quote(dir.string()) + " && PDK_ROOT=" + quote(pdk) + " bash " +
-                      quote(kRoot + "/scripts/klayout_run.sh") + " " + quote(dir.string()) + " -zz -r " +
-                      quote(kRoot + "/scripts/export_pcells.py") + " -rd out=" + quote(dir.string()) +
-                      " -rd variants=\"npn13G2:Nx=1\" >" + quote(log) + " 2>&1";
-    if (sh(cmd) != 0) { e.why = "klayout export failed: " + cmd; return e; }
-    e.gds = dir / "npn13G2_Nx=1.gds";
-    if (!fs::exists(e.gds)) { e.why = "klayout export wrote no " + e.gds.string(); return e; }
-    e.ok = true;
-    return e;
-  }();
-  return x;
-}
-
 // Two PCells SREF'd at the frame's HBT row, pitch 5.80 um, with Metal1 over
 // their ring Activ (0.50 um, the PCell's ring), Cont on every side and a VEE
 // label; `m1_cut` is taken out of the Metal1.
@@ -696,7 +656,7 @@ bx::gds::Library with_pcells(const bx::gds::Library& pc, const std::vector<Rect>
 }  // namespace
 
 TEST_CASE("ring: two kit npn13G2 PCells with a drawn ring", "[ring][klayout]") {
-  const Export& e = npn_export();
+  const auto& e = pcell_export_support::npn13g2_nx1();
   if (!e.ok) FAIL(e.why);
   const bx::gds::Library pc = bx::gds::read(e.gds.string());
   REQUIRE(pc.top_cells().size() == 1);
