@@ -21,7 +21,7 @@ KLAYOUT ?= klayout
 JOBS ?= $(shell nproc)
 
 CELLS ?= core
-CELLS_core := bias ringend cmux2_x1
+CELLS_core := bias ringend selbuf cmux2_x1
 cell_list = $(if $(CELLS_$(CELLS)),$(CELLS_$(CELLS)),$(CELLS))
 CELL_NAMES := $(call cell_list)
 
@@ -150,6 +150,7 @@ cli: tool cells
 	python3 scripts/hand_pincap.py --lef $(B)/lef/ringend.lef --lib $(B)/lib/bexlay_tt.lib
 	bash tests/cli/test_crosscheck.sh
 	bash tests/cli/test_headroom_post.sh
+	bash tests/cli/test_strip_post.sh
 	bash tests/cli/test_hand_vbe.sh
 	bash tests/cli/test_run_headroom_decks.sh
 	bash tests/cli/test_rule_probe.sh

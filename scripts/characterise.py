@@ -52,7 +52,9 @@ What is measured, at every [[corner]] (or those given with --corner):
     supply names give; the fixture's own sources are not the cell's) less
     C vdd^2 / 2 for each output that switches (C its load), shared among the
     outputs that switch; the mean over the side states;
-  - pin capacitance: charge over swing of each input pin's own source, at
+  - pin capacitance: charge over swing of each input pin's own source
+    (pin_charge: its standing current, taken to follow the pin's voltage,
+    removed), at
     QUICK_NS slew and the lightest load, for every edge in every state of
     the other pairs; the mean;
   - internal energy of each input pin: the supplies' energy when its pair
@@ -202,6 +204,25 @@ def charge(time, amperes, start):
     keep = time >= start
     t = np.concatenate([[start], time[keep]])
     i = np.concatenate([[np.interp(start, time, amperes)], amperes[keep]]) - amperes[-1]
+    return float(np.sum((i[1:] + i[:-1]) / 2 * np.diff(t)))
+
+
+def pin_charge(time, amperes, volts, start):
+    """The charge into an input pin's capacitance over its edge: what its
+    source delivered from start to the end, less the pin's standing current,
+    taken to follow the pin's own voltage in a straight line from its value
+    at start to its value at the end (a pin with a resistive path, as
+    selbuf's A and A_N through R3 and R4 to the common-base bias, carries
+    a standing current that changes sign with the pin's level; a pin with
+    none carries none, and this is charge() less a negligible term)."""
+    v0, v1 = float(np.interp(start, time, volts)), float(volts[-1])
+    if abs(v1 - v0) < 1e-6:
+        raise Failed(f"the pin's voltage does not move between {start * 1e12:.2f} ps and the end: no charge over swing")
+    i0, i1 = float(np.interp(start, time, amperes)), float(amperes[-1])
+    keep = time >= start
+    t = np.concatenate([[start], time[keep]])
+    v = np.concatenate([[v0], volts[keep]])
+    i = np.concatenate([[i0], amperes[keep]]) - (i0 + (i1 - i0) * (v - v0) / (v1 - v0))
     return float(np.sum((i[1:] + i[:-1]) / 2 * np.diff(t)))
 
 
@@ -473,7 +494,8 @@ def measure_trial(cell, vdd, trial, path):
             if (v[-1] > zero) if trial.outs[pin][1] == 0 else (v[-1] < one):
                 raise Failed(f"{trial.label()}: {pin} should stay {trial.outs[pin][1]} and ends at {v[-1]:.4f} V")
     start = trial.start
-    found["charge"] = {pin: charge(time, -wave[f"i(v{node(pin)})"], start) for pair in cell.pairs for pin in pair}
+    found["charge"] = {pin: pin_charge(time, -wave[f"i(v{node(pin)})"], wave[f"v({node(pin)})"], start)
+                       for pair in cell.pairs for pin in pair}
     drawn = sum(level * charge(time, -wave[f"i(v{node(port)})"], start) for port, level in cell.sources(vdd).items())
     found["drawn"] = drawn
     found["energy"] = drawn - len(trial.switching) * trial.load_pf * 1e-12 * vdd ** 2 / 2
@@ -672,8 +694,11 @@ def measure_main(argv):
     ap.add_argument("--until", type=float, help="the time in s that the run must reach")
     ap.add_argument("--current", help="also the charge that this source delivered (its i(V...) vector)")
     ap.add_argument("--from", dest="start", type=float, default=0.0, help="the charge's start, s")
+    ap.add_argument("--pin-current", help="also the charge into the input pin's capacitance (its source's i(V...) "
+                    "vector), its standing current removed (pin_charge)")
     a = ap.parse_args(argv)
-    names = [f"v({node(a.input)})", f"v({node(a.output)})"] + ([a.current] if a.current else [])
+    names = ([f"v({node(a.input)})", f"v({node(a.output)})"] + ([a.current] if a.current else [])
+             + ([a.pin_current] if a.pin_current else []))
     try:
         wave = read_wave(a.wave, names, a.until)
         delay, slew, first, last = measure_edge(wave["time"], wave[names[0]], wave[names[1]], a.in_levels, a.in_edge == "rise",
@@ -686,6 +711,12 @@ def measure_main(argv):
     print(f"last_v {last:.6f}")
     if a.current:
         print(f"charge_fc {charge(wave['time'], -wave[a.current], a.start) * 1e15:.6f}")
+    if a.pin_current:
+        try:
+            q = pin_charge(wave["time"], -wave[a.pin_current], wave[names[0]], a.start)
+        except Failed as error:
+            fail(str(error))
+        print(f"pin_charge_fc {q * 1e15:.6f}")
 
 
 def arcs_main(argv):

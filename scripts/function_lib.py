@@ -541,6 +541,13 @@ def read_char(path, cell, config, corners, pins, functions, extracted):
                 if not isinstance(item, dict) or not finite(item.get("capacitance_pf")) or item["capacitance_pf"] <= 0:
                     fail(f"{where}: no capacitance of {pin}")
                 caps[spelling[pin.casefold()]] = item["capacitance_pf"]
+                # Both null: no legal state lets the pair move without an
+                # output switching (selbuf: S0 = A), so characterise.py has no
+                # quiet trial and the pin's energy lies in the output arcs'
+                # tables; the pin then gets no internal_power group.
+                if item.get("rise_power_pj") is None and item.get("fall_power_pj") is None \
+                        and "rise_power_pj" in item and "fall_power_pj" in item:
+                    continue
                 if not (finite(item.get("rise_power_pj")) and finite(item.get("fall_power_pj"))):
                     fail(f"{where}: no rise_power_pj and fall_power_pj of {pin}")
                 power[spelling[pin.casefold()]] = (item["rise_power_pj"], item["fall_power_pj"])

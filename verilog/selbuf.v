@@ -8,8 +8,12 @@
 // complement of S0. BIAS is an analog level from the strip's bias cell; S1
 // and S1_N pass through unused. scripts/function_lib.py takes the Liberty
 // function of S0 and S0_N from the two assign statements.
-// No path delays are given yet (no specify block): the cell has not been
-// characterised.
+// Path delays (specify, in ns): the tt corner's Liberty tables at 50 ps
+// input slew and 10 fF on each output (lib/char/selbuf.json, made by
+// scripts/characterise.py; picked from it by hand), (rise, fall) of the
+// output. signoff's liberty check holds each within the range of its
+// tables over all corners. In a strip S0 and S0_N also carry their tracks'
+// capacitance (docs/cells/selbuf.md, "Delay and skew in the strip").
 `timescale 1ns / 1ps
 module selbuf (VCC, VEE, BIAS, S0, S0_N, S1, S1_N, A, A_N);
   inout VCC;
@@ -23,4 +27,8 @@ module selbuf (VCC, VEE, BIAS, S0, S0_N, S1, S1_N, A, A_N);
   input A_N;
   assign S0 = A;
   assign S0_N = ~A;
+  specify
+    (A => S0) = (0.0419, 0.0476);
+    (A => S0_N) = (0.0442, 0.0495);
+  endspecify
 endmodule

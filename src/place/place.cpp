@@ -28,6 +28,38 @@ std::vector<Coord> spread(const std::vector<Coord>& widths, Coord lo, Coord gap,
   return x;
 }
 
+// Left edges that put each MOS under the HBTs whose emitters its drain or
+// source feeds (a tail under its pair): each MOS centred on the mean centre
+// of those HBTs' rings, in netlist order, pushed right past its left
+// neighbour and then back left from the cell's right margin. Empty (the
+// caller spreads instead) when a MOS feeds no emitter, when the MOS are
+// not in the order of their targets, or when they do not fit.
+std::vector<Coord> under_emitters(const std::vector<device::MosSpec>& mos, const std::vector<Coord>& widths,
+                                  const std::vector<device::PCellUse>& hbts, const std::vector<geom::Rect>& rings,
+                                  Coord lo, Coord gap, Coord hi) {
+  if (mos.empty() || hbts.empty()) return {};
+  std::vector<Coord> x;
+  for (size_t i = 0; i < mos.size(); ++i) {
+    Coord sum = 0;
+    Coord n = 0;
+    for (size_t k = 0; k < hbts.size(); ++k) {
+      if (hbts[k].nets.size() < 3) continue;
+      const std::string& e = hbts[k].nets[2];
+      if (e == mos[i].d || e == mos[i].s) {
+        sum += (rings[k].x0 + rings[k].x1) / 2;
+        ++n;
+      }
+    }
+    if (n == 0) return {};
+    x.push_back(layout::floor_to(sum / n - widths[i] / 2, geom::kGrid));
+    if (i > 0 && x[i] < x[i - 1]) return {};
+  }
+  for (size_t i = 0; i < x.size(); ++i) x[i] = std::max(x[i], i ? x[i - 1] + widths[i - 1] + gap : lo);
+  for (size_t i = x.size(); i-- > 0;) x[i] = std::min(x[i], i + 1 < x.size() ? x[i + 1] - gap - widths[i] : hi - widths[i]);
+  if (x.front() < lo) return {};
+  return x;
+}
+
 }  // namespace
 
 RowPlan plan_rows(const std::vector<device::MosSpec>& mos, const device::MosRules& mr,
@@ -91,7 +123,8 @@ RowPlan plan_rows(const std::vector<device::MosSpec>& mos, const device::MosRule
   p.width = layout::ceil_to(std::max(right + r.edge_margin, min_width), f.cell_width_step);
 
   const Coord hi = p.width - r.edge_margin;
-  p.mos_x = spread(mos_w, r.edge_margin, r.gap, hi);
+  p.mos_x = under_emitters(mos, mos_w, hbts, p.hbt_ring, r.edge_margin, r.gap, hi);
+  if (p.mos_x.empty()) p.mos_x = spread(mos_w, r.edge_margin, r.gap, hi);
   auto lx = spread(load_w, r.edge_margin, r.gap, hi);
   const Coord load_mid = (f.regions.load.lo + f.regions.load.hi) / 2;
   const Coord row = layout::floor_to(load_mid + r.row_pitch / 2, r.row_pitch);  // nearest grid row

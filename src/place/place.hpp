@@ -5,9 +5,14 @@
 //     Activ starts at x = 0 (its pSD passes the side), and each next one
 //     shares the ring side of the one before (pitch = ring width - ring side
 //     width: 5.80 um for Nx = 1, 7.65 um for Nx = 2).
-//   - MOS devices and loads in netlist order, spread over the cell's width:
-//     the first at the edge margin, the last as far right as the margin
-//     allows, equal gaps between.
+//   - MOS devices in netlist order, each centred under the HBTs whose
+//     emitters its drain or source feeds (a tail under its pair), pushed
+//     apart to the row's gap and kept inside the edge margins; when a MOS
+//     feeds no emitter, the MOS are out of their targets' order or do not
+//     fit, spread as the loads are.
+//   - Loads in netlist order, spread over the cell's width: the first at
+//     the edge margin, the last as far right as the margin allows, equal
+//     gaps between.
 //   - Each load's terminals centred on a row of the routing grid.
 #pragma once
 #include <vector>

@@ -20,6 +20,11 @@
 #     run that stops at 190 ps of 300 (cut), two crossings of 50 % (glitch:
 #     Y dips back under it from 160 to 180 ps), an output that does not
 #     cross its window (stays), a rising edge asked of a falling output
+#   - pin_rc_rise, pin_rc_fall (written by make_pin_rc.py there): the input
+#     pin's current is 6 fF x dv/dt
+#     plus a standing current over 20 kOhm; pin_charge gives 1.5 fC (and
+#     -1.5 fC), charge() 0.75 fC; a pin charge over no edge and a missing
+#     current vector fail
 #   - the arcs that characterise.py measures for cmux2_x1 (its configuration
 #     in signoff/bexlay.toml and verilog/cmux2_x1.v; needs `make cells` for
 #     build/extracted/cmux2_x1.spice): 8, each S0 arc split by when
@@ -55,6 +60,27 @@ good() {  # NAME FILE IN OUT DELAY TRANSITION [CHARGE]
 good "rising output: delay, transition, charge" rise_ok.txt rise rise 50.0000 60.0000 0.097500
 good "falling output: delay, transition, charge" fall_ok.txt fall fall 45.0000 30.0000 0.097500
 good "rising output just after the input's edge begins" rise_lead.txt rise rise -48.0000 60.0000
+# pin_charge on a pin with a standing current: pin_rc_rise / pin_rc_fall
+# carry i(va) = 6 fF x dv/dt + v(a) - 1.275 V over 20 kOhm (a capacitor and
+# a resistor to the pins' common mode, as selbuf's inputs). From 40 ps, before
+# the edge: the charge into the 6 fF is 6 fF x 0.25 V = 1.5 fC (negative for
+# the falling edge), while charge() (less the end current only) gives 0.75 fC.
+pin_rc() {  # NAME FILE EDGE WANT-PIN WANT-PLAIN
+  measure "$2" "$3" "$3" --current 'i(va)' --pin-current 'i(va)' --from 4e-11
+  if [[ $? -ne 0 ]]; then fail "$1" "$(head -c 300 "$TMP/out.txt")"
+  elif [[ $(value pin_charge_fc) != "$4" || $(value charge_fc) != "$5" ]]; then
+    fail "$1" "pin_charge '$(value pin_charge_fc)' charge '$(value charge_fc)', want $4 and $5"
+  else pass "$1"; fi
+}
+pin_rc "pin charge of a rising pin with a standing current: C dV alone" pin_rc_rise.txt rise 1.500000 0.750000
+pin_rc "pin charge of a falling pin with a standing current: C dV alone" pin_rc_fall.txt fall -1.500000 -0.750000
+measure rise_ok.txt rise rise --pin-current 'i(va)' --from 0.2e-9
+if [[ $? -ne 0 ]] && grep -q "does not move" "$TMP/out.txt"; then pass "pin charge over no edge fails"
+else fail "pin charge over no edge fails" "$(head -c 300 "$TMP/out.txt")"; fi
+measure rise_ok.txt rise rise --pin-current 'i(vb)' --from 4e-11
+if [[ $? -ne 0 ]]; then pass "pin charge of a missing current vector fails"
+else fail "pin charge of a missing current vector fails" "$(head -c 300 "$TMP/out.txt")"; fi
+
 good "falling output just after the input's edge begins" fall_lead.txt fall fall -48.0000 60.0000
 
 bad() {  # NAME FILE IN OUT FRAGMENT...

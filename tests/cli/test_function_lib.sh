@@ -292,6 +292,16 @@ csetup; jedit 'd["corners"]["tt"]["vdd"] = 1.44'
 expect_fail "a corner measured at another vdd" "corner tt was measured at 1.44 V"
 csetup; jedit 'del d["corners"]["tt"]["arcs"][0]["cell_fall"][1]'
 expect_fail "a table of the wrong shape" "cell_fall of A -> Y (positive_unate, when !S) is not 2 rows of 2 numbers"
+csetup; jedit 'd["corners"]["tt"]["pins"]["A"]["rise_power_pj"] = None; d["corners"]["tt"]["pins"]["A"]["fall_power_pj"] = None'
+if run && ! awk '/pin \(A\)/,/^    }/' "$LIB" | grep -q 'internal_power' && awk '/pin \(S\)/,/^    }/' "$LIB" | grep -q 'internal_power'; then
+  pass "an input with no quiet trial (both energies null) gets no internal_power; the others keep theirs"
+else
+  fail "an input with no quiet trial" "$(head -c 300 "$TMP/out.txt")"
+fi
+csetup; jedit 'd["corners"]["tt"]["pins"]["A"]["rise_power_pj"] = None'
+expect_fail "one input energy null, the other a number" "no rise_power_pj and fall_power_pj of A"
+csetup; jedit 'del d["corners"]["tt"]["pins"]["A"]["rise_power_pj"]; d["corners"]["tt"]["pins"]["A"]["fall_power_pj"] = None'
+expect_fail "an input energy missing, the other null" "no rise_power_pj and fall_power_pj of A"
 csetup; jedit 'd["corners"]["tt"]["arcs"][1]["rise_power"][0][1] = float("nan")'
 expect_fail "a NaN in a table" "rise_power of A -> Y (negative_unate, when S) is not 2 rows of 2 numbers"
 csetup; jedit 'd["corners"]["tt"]["arcs"][2]["fall_transition"][1][0] = 0'

@@ -15,7 +15,7 @@
 #     listing (no .end card, a line that is no card) fails; a device whose
 #     node has no voltage fails; a cell of [library] cells without an
 #     instance in the deck fails; benches/headroom.sp instantiates bias,
-#     ringend and cmux2_x1 (a list with selbuf, not built, fails)
+#     ringend, selbuf and cmux2_x1 (a list with trid_x1, not built, fails)
 #   - the CML pair (cml_pair_tt.sp, cml_pair_ss_hot.sp) against the hand
 #     figures of cml_pair.inc, within 5 mV, with VBE from vbe_*.sp
 # Prints one line per case and a last line "N passed, M failed".
@@ -162,11 +162,11 @@ if [[ -f $TMP/$good/headroom_op.raw && -f $TMP/$good/headroom_list.txt ]]; then
   post no_voltage; expect_fail "node without voltage fails" "collector node nosuchnode has no voltage"
   printf '[library]\ncells = ["hbt2", "bias"]\n\n[[bench]]\nname = "headroom"\ndeck = "%s"\n' "$CASES/hbt2.sp" >"$TMP/more_cells.toml"
   post "$good" "$TMP/more_cells.toml"; expect_fail "cell without an instance in the deck fails" "cell bias of [library] cells"
-  # The project's deck (benches/headroom.sp) already holds cmux2_x1, for when it joins [library] cells.
-  printf '[library]\ncells = ["bias", "ringend", "cmux2_x1"]\n\n[[bench]]\nname = "headroom"\ndeck = "benches/headroom.sp"\n' >"$TMP/project_cells.toml"
-  post "$good" "$TMP/project_cells.toml"; expect_figures "benches/headroom.sp instantiates bias, ringend and cmux2_x1" 0.25 0.55 1e-6
-  printf '[library]\ncells = ["bias", "ringend", "cmux2_x1", "selbuf"]\n\n[[bench]]\nname = "headroom"\ndeck = "benches/headroom.sp"\n' >"$TMP/project_selbuf.toml"
-  post "$good" "$TMP/project_selbuf.toml"; expect_fail "benches/headroom.sp without selbuf fails for a list with selbuf" "cell selbuf of [library] cells"
+  # The project's deck (benches/headroom.sp) holds every built cell.
+  printf '[library]\ncells = ["bias", "ringend", "selbuf", "cmux2_x1"]\n\n[[bench]]\nname = "headroom"\ndeck = "benches/headroom.sp"\n' >"$TMP/project_cells.toml"
+  post "$good" "$TMP/project_cells.toml"; expect_figures "benches/headroom.sp instantiates bias, ringend, selbuf and cmux2_x1" 0.25 0.55 1e-6
+  printf '[library]\ncells = ["bias", "ringend", "selbuf", "cmux2_x1", "trid_x1"]\n\n[[bench]]\nname = "headroom"\ndeck = "benches/headroom.sp"\n' >"$TMP/project_trid.toml"
+  post "$good" "$TMP/project_trid.toml"; expect_fail "benches/headroom.sp without trid_x1 fails for a list with trid_x1" "cell trid_x1 of [library] cells"
 else
   fail "missing and garbled inputs" "no good run to copy ($TMP/$good)"
 fi

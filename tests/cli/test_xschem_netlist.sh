@@ -1,10 +1,10 @@
 #!/usr/bin/env bash
 # scripts/xschem_netlist.sh: the port check against each cell's own list.
-#   - the project's cells bias, ringend (seven ports) and cmux2_x1 (thirteen)
-#     netlist with the ports of their cells/CELL.sp, in that order; the
-#     device cards of cmux2_x1's schematic netlist equal those of
-#     cells/cmux2_x1.sp (names, nets, model, sizes after SI units are read,
-#     m=1 dropped), and a copy with one Nx changed does not
+#   - the project's cells bias, ringend (seven ports), selbuf (nine) and
+#     cmux2_x1 (thirteen) netlist with the ports of their cells/CELL.sp, in
+#     that order; the device cards of cmux2_x1's and selbuf's schematic
+#     netlists equal those of cells/CELL.sp (names, nets, model, sizes after
+#     SI units are read, m=1 dropped), and a copy with one Nx changed does not
 #   - a test cell (tests/cases/xschem_netlist/tcell.sch, ports A B Y) in a
 #     tree laid out as the project's, against cells/tcell.sp:
 #       passes: the same ports; ports split over a + line; ports followed by
@@ -36,7 +36,8 @@ ports() { sed -n "s/^\.subckt $2 //p" "$1"; }
 # The project's cells, in the project's tree.
 want7="VCC VEE BIAS S0 S0_N S1 S1_N"
 want13="VCC VEE BIAS S0 S0_N S1 S1_N A A_N B B_N Y Y_N"
-for spec in "bias:$want7" "ringend:$want7" "cmux2_x1:$want13"; do
+want9="VCC VEE BIAS S0 S0_N S1 S1_N A A_N"
+for spec in "bias:$want7" "ringend:$want7" "selbuf:$want9" "cmux2_x1:$want13"; do
   cell=${spec%%:*}; want=${spec#*:}
   if ! (unset BEXLAY_PORTS; bash "$SCRIPT" "$cell" "$TMP/project") >"$TMP/out.txt" 2>&1; then
     fail "$cell netlists" "$(tail -c 300 "$TMP/out.txt")"
@@ -81,23 +82,29 @@ if not out:
 print("\n".join(sorted(out)))
 EOF
 }
-if [[ -f $TMP/project/cmux2_x1.spice ]]; then
-  if ! cards "$TMP/project/cmux2_x1.spice" cmux2_x1 >"$TMP/sch.txt" 2>&1 || ! cards "$ROOT/cells/cmux2_x1.sp" cmux2_x1 >"$TMP/sp.txt" 2>&1; then
-    fail "cmux2_x1 devices equal cells/cmux2_x1.sp" "$(cat "$TMP/sch.txt" "$TMP/sp.txt" | tail -c 300)"
-  elif [[ $(wc -l <"$TMP/sp.txt") -ne 11 ]]; then
-    fail "cmux2_x1 devices equal cells/cmux2_x1.sp" "$(wc -l <"$TMP/sp.txt") device cards in cells/cmux2_x1.sp, want 11"
+# same_cards CELL N XQ: CELL's schematic netlist has the device cards of
+# cells/CELL.sp (N of them); a copy with XQ at Nx=2 differs.
+same_cards() {
+  local cell=$1 n=$2 q=$3
+  [[ -f $TMP/project/$cell.spice ]] || { fail "$cell devices equal cells/$cell.sp" "no schematic netlist"; return; }
+  if ! cards "$TMP/project/$cell.spice" "$cell" >"$TMP/sch.txt" 2>&1 || ! cards "$ROOT/cells/$cell.sp" "$cell" >"$TMP/sp.txt" 2>&1; then
+    fail "$cell devices equal cells/$cell.sp" "$(cat "$TMP/sch.txt" "$TMP/sp.txt" | tail -c 300)"
+  elif [[ $(wc -l <"$TMP/sp.txt") -ne $n ]]; then
+    fail "$cell devices equal cells/$cell.sp" "$(wc -l <"$TMP/sp.txt") device cards in cells/$cell.sp, want $n"
   elif ! diff "$TMP/sch.txt" "$TMP/sp.txt" >"$TMP/diff.txt"; then
-    fail "cmux2_x1 devices equal cells/cmux2_x1.sp" "$(head -c 400 "$TMP/diff.txt")"
+    fail "$cell devices equal cells/$cell.sp" "$(head -c 400 "$TMP/diff.txt")"
   else
-    pass "cmux2_x1 devices equal cells/cmux2_x1.sp (11 cards)"
+    pass "$cell devices equal cells/$cell.sp ($n cards)"
   fi
-  sed 's/^\(XQ3 .*\)Nx=1/\1Nx=2/' "$TMP/project/cmux2_x1.spice" >"$TMP/nx2.spice"
-  if cards "$TMP/nx2.spice" cmux2_x1 >"$TMP/nx2.txt" 2>&1 && ! diff -q "$TMP/nx2.txt" "$TMP/sp.txt" >/dev/null; then
-    pass "a copy with XQ3 at Nx=2 differs from cells/cmux2_x1.sp"
+  sed "s/^\($q .*\)Nx=1/\1Nx=2/" "$TMP/project/$cell.spice" >"$TMP/nx2.spice"
+  if cards "$TMP/nx2.spice" "$cell" >"$TMP/nx2.txt" 2>&1 && ! diff -q "$TMP/nx2.txt" "$TMP/sp.txt" >/dev/null; then
+    pass "a copy of $cell with $q at Nx=2 differs from cells/$cell.sp"
   else
-    fail "a copy with XQ3 at Nx=2 differs" "the comparison saw no difference"
+    fail "a copy of $cell with $q at Nx=2 differs" "the comparison saw no difference"
   fi
-fi
+}
+same_cards cmux2_x1 11 XQ3
+same_cards selbuf 11 XQ3
 
 # A tree laid out as the project's, holding tcell.
 #   tree NETLIST-TEXT: cells/tcell.sp holds NETLIST-TEXT ("" leaves it out)

@@ -36,7 +36,7 @@ side) and l + 1.22 along it, with 0.46 by 0.30 Metal1 terminals.
 | HBT row | y 4.50 to 10.21 (the ring's inner opening), PCell origin y 7.13; the first PCell's ring Activ starts at the cell's left side, each next one shares the ring side of the one before, the last side runs to the right side | pitch = PCell ring width - 0.50: 5.80 for Nx = 1 (ring 6.30 wide), 7.65 for Nx = 2 (8.15); the ring's inset: the outermost sides' Activ reaches the cell sides and its pSD passes them by 0.20, so that abutted HBT cells (or an HBT cell and a ring row) meet without a sliver of pSD or Activ (pSD.b, pSD.l, Act.b; architecture section 10) |
 | load row | y 11.22 to 14.64 | from 0.31 above the upper ring row's pSD (pSD.b, pSD space 0.31, and EXTB.c, EXTBlock space to pSD 0.31: an rppd's EXTBlock must not start below 11.22) to the VCC rail; EXTBlock at 11.22 or higher also keeps npnG2.d2 (SalBlock 0.90 from TRANS) and Sal.d; resistors lie along x (0.90 across at w = 0.5 um, 1.40 at w = 1 um), each terminal centred on the routing grid's row at y 12.96 |
 | BIAS track | Metal3, 0.30 wide, y 2.88 (6 x 0.48) | over the MOS row, where the tail gates are; Mn.a 0.20 |
-| S0, S0_N, S1, S1_N | Metal3, 0.30 wide, y 5.28, 6.24, 7.20, 8.16 (11, 13, 15, 17 x 0.48) | across the HBT row, where the clamp bases are; a free router track between neighbours (0.48 - 0.15 - 0.10 = 0.23 >= Mn.b 0.21) |
+| S1, S0, S0_N, S1_N | Metal3, 0.30 wide, y 5.28, 6.24, 7.20, 8.16 (11, 13, 15, 17 x 0.48): S0 at 6.24 and S0_N at 7.20 between S1 below and S1_N above | across the HBT row, where the clamp bases are; a free router track between neighbours (0.48 - 0.15 - 0.10 = 0.23 >= Mn.b 0.21). Each select track of a pair has the other track of its pair on one side and one of the other pair on the other side, so S0 and S0_N carry equal track capacitance (section "Select track order") |
 | pins | Metal2, 0.20 wide, x = 0.24 + k x 0.48, inside y 8.88 to 13.92: each pin a run of three grid nodes (1.16 long, 0.232 um2 >= Mn.d 0.144) where the router reaches it | above the highest track, so the router reaches a pin on Metal3 without crossing a track; Mn.a 0.20 |
 | reserved | Metal4 and above free; Metal3 free outside the five tracks, except in-cell wires along x between the lowest and the highest track (rows at y 3.36, 3.84, 4.32, 4.80, 5.76, 6.72, 7.68: each 0.46 or more from a track's centre) | the block router; architecture section 10 puts Metal3 obstructions over the track band (y 2.58 to 8.46) anyway |
 | routing grid | x = 0.24 + k x 0.48 (the pin grid), y = k x 0.48 (the tracks lie on it); Metal1 and Metal2 both ways, Metal3 along x in the track band | the in-cell router (src/route/maze.cpp): a wire 0.20 wide on a node keeps Mn.b (0.21) and M1.b (0.18) to a wire on the next node; Via1 and Via2 at nodes keep V1.b and Vn.b (0.22) |
@@ -74,3 +74,26 @@ hand calculation and the runs in docs/bias.md (R1 = 140 + 260 x 6.35 / 0.512
 = 3365 Ohm from the kit's rppd model; Iref = (1.6 - 0.587) / 3365 = 301 uA,
 against 301.01 uA in the tail bench at tt). The bias cell is 12.48 um wide:
 its 8-finger NMOS (Activ 11.34 um) sets the width.
+
+## Select track order
+
+Until the selbuf issue the select tracks read S0, S0_N, S1, S1_N from y 5.28
+up. S0 then had S0_N on one side and BIAS 2.4 um away on the other, while
+S0_N had S0 and S1, both 0.96 um away: in signoff's extraction of the cells
+as first drawn S0_N carried 1.8 fF more than S0 in each cmux2_x1 (6.28 fF
+against 4.45 fF) and 0.4 fF more in each bias cell. In the strip bench
+(benches/strip.sp, ringend | bias | selbuf | cmux2_x1 | ringend) S0 crossed
+the middle of its swing before S0_N at every corner: by 4.8 ps to 8.8 ps on
+those layouts, and by 5.6 ps to 7.9 ps once each tail sat under its
+emitters (signoff sim signoff/bexlay.toml strip, 2026-12-20). Architecture section 7 puts
+10 ps of skew between S0 and S0_N at nearly three times cmux2_x1's
+clock-mode supply peak.
+
+The order is now S1, S0, S0_N, S1_N: each track of the S0 pair has its
+partner on one side and a track of the S1 pair on the other. The same run on
+the new layouts gave S0 and S0_N within 0.4 fF of each other in every cell
+(cmux2_x1 6.16 fF and 6.53 fF, bias 1.71 fF each) and a skew of at most
+4.6 ps (ss_cold); docs/cells/selbuf.md, "Skew", gives the figures per
+corner. The S1 pair is not symmetric in this order (S1 has BIAS 2.4 um
+below, S1_N nothing above); the cell that uses it (cmux4_x1 with selbuf_s1)
+is not built yet.
