@@ -11,12 +11,12 @@ not exist yet; listed in signoff/pending).
 
 | finding | what | covered by | state |
 |---|---|---|---|
-| O1 | selbuf's emitter follower cannot make Type I | the headroom study's selbuf in Fig. 8's arrangement (followers into common-base transistors, Rsh = 0) makes Type I at every corner: S0 high 0.0045 V and low 0.306 V below VCC at ss_cold, clamp margins 0.159 V and 0.142 V (docs/headroom.md section 6, benches/headroom_dc_ss_cold.sp, `make headroom`); cmux2_x1's clamps switch with Type I selects and no follower: signoff logic of cmux2_x1 on its extraction with S0/S0_N at VCC and VCC - 0.40 V passes at all six corners, ss_cold and ss_hot included (26 of 26 items, `make check`); selbuf's logic at ss_cold and the strip's | study covered on schematics (ideal common-mode recovery); the clamp side covered on cmux2_x1; selbuf not built yet (plan:cell:selbuf) |
+| O1 | selbuf's emitter follower cannot make Type I | selbuf (cells/selbuf.sp) in Fig. 8's arrangement: followers into common-base transistors whose loads sit on VCC (Rsh = 0), bias recovered from the inputs; no follower drives a base. signoff logic of selbuf on its extraction, Type II in and Type I out, at all six corners, ss_cold included (24 of 24 items); the strip bench (benches/strip.sp: ringend, bias, selbuf, cmux2_x1, ringend on signoff's extraction) passes A and B at all six corners with Type I from selbuf: rows strip_pass_a, strip_pass_b, strip_swing (at least 0.17 V; least 0.187 V at ss_bcs_hot), S0 high 0.002 V and low 0.374 V below VCC at ss_cold (docs/cells/selbuf.md, `make check`) | covered |
 | O2 | trid_x1's disabled state is not a float | trid_x1 under `signoff sim` and `--only logic` before layout; the two-driver bus bench | not built yet (plan:cell:trid_x1, plan:bench:bus); the route for logic before layout is `make schematic-logic` (a scratch configuration of kind models, which simulates schematics; kind cells needs a layout), tried on cmux2_x1 (docs/cells/cmux2_x1.md) |
 | O3 | energy of a constant-current cell | Liberty energy and leakage by signoff's own definition on the same netlist: scripts/characterise.py on signoff's extraction of cmux2_x1 (docs/liberty.md, "Measured tables"); the standing power of both tails is its leakage (976.9 uW at tt, 977 fJ each ns), against a switching energy of +-0.05 fJ an edge of A and +1.2 / -2.1 fJ of S0 beyond it (tt), and about -C vdd^2 / 2 an output edge by signoff's definition, which subtracts a full-rail swing from a 0.25 V one | covered for cmux2_x1: signoff arcs compares leakage and energy (681 of 681 items, `make check`); the cells to come not built yet |
 | O4 | rebuilt views written onto their committed paths | the Makefile writes build/ only; `make views` copies; signoff `[[rebuilt]]` compares lef/, lib/ and rules/sg13g2.json with build/ | covered: signoff's rebuilt check in `make check` |
 | O5 | kpex netlist names | kpex used as `extracted` only if it matches ports and names | not built yet (plan:measure) |
-| L1 | supply derived from one cell; lv NMOS ratings | the headroom study derives the supply over cmux2, trid, selbuf and bias (docs/headroom.md sections 3 and 5: selbuf binds; window 1.54 V to 1.73 V nominal, 1.6 V chosen); tail VDS 0.264 V to 0.892 V and VGS 0.539 V to 0.637 V at the six corners against the lv rating of 1.5 V; bias's tail bench rows tail_vgs and tail_vds (at most 1.5 V, the kit's cornerMOSlv.lib) at six corners | covered on schematics (`make headroom`, 366 figures; signoff spec on the extracted bias cell); cells with HBTs not built yet (bexlay:spec:vbc_forward) |
+| L1 | supply derived from one cell; lv NMOS ratings | the headroom study derives the supply over cmux2, trid, selbuf and bias (docs/headroom.md sections 3 and 5: selbuf binds; window 1.54 V to 1.73 V nominal, 1.6 V chosen); bias's tail bench rows tail_vgs, tail_vds and tail_saturation (at most 1.5 V, the kit's cornerMOSlv.lib; sat_ratio at least 0.90) at six corners on the extracted bias cell, its lowest replica at selbuf's tail node; the strip bench probes selbuf's own tail drain on its extraction: 0.234 V at ss_cold against the tail bench's 0.236 V (docs/cells/selbuf.md, "Levels"); the headroom rows vbc_forward and vce_breakdown hold selbuf and cmux2_x1 on their extraction (largest VCE 1.127 V in selbuf at ss_cold) | covered |
 | L2 | the rule reader rejects the kit's own table | unit tests of `bexlay rules` on the kit: Cnt_c_sram (6 nm, off grid, kept), Act_d (122000 nm2), Mn_d (144000 nm2, an area), LBE_h (text, not applicable); the rule probe draws every drawable entry from the table the reader wrote | covered: tests/unit/test_rules.cpp, `make probe` |
 | L3 | the rule probe is one-sided and misses most of the table | maximal-deck rules read with their deck lines (NW_a, Gat_c, pSD_c, M1_c1, V1_c1 unit tests; M2.c1 and M3.c1 kept with their inline values); the two-sided probe, `make probe` (docs/probe.md), tests/cli/test_rule_probe.sh | reader covered (tests/unit/test_rules.cpp); probe covered: 55 of the 57 drawable entries pass both ways; open: the 2 misses, both in the kit's maximal deck (probe:Cnt_b1, probe:CntB_g1) |
 | L4 | cmux2_stk at its own supply | its own configuration, signoff/bexlay_stk.toml | not built yet (plan:cell:cmux2_stk) |
