@@ -330,6 +330,11 @@ over the analysis's points (device by device, then the largest or least).
   followers' collectors through a resistor or to a node below VCC, which
   the study did not try. The common-base bias must track the input's
   common mode (the study's EVB is ideal).
+  As built (docs/cells/selbuf.md): the followers' collectors return 333 Ohm
+  below VCC, the bias is recovered from the inputs by two 10 kOhm
+  resistors, and the Type I loads are 1667 Ohm (a low 0.50 V below VCC at
+  300 uA, where the study used 0.40 V): its largest VCE on the extraction is
+  1.127 V (ss_cold).
 - **bias**: unchanged, 1.6 V and 300 uA; its tail bench now puts the
   replica drains at npn13G2 emitters (docs/bias.md).
 
