@@ -8,7 +8,7 @@
 #   make probe             the rule probe of rules/sg13g2.json against the kit's DRC (docs/probe.md)
 #   make ring              the guard-ring check of every built cell (docs/ring.md)
 #   make schematic-logic CELL_TOML=F  signoff's logic on the schematic of a cell held apart in F, before its layout
-#   make synth-drc         the kit's DRC on synth's test cases tests/cases/synth_ok/npn_pair_nx*.sp
+#   make synth-drc         the kit's DRC on synth's test cases tests/cases/synth_ok/npn_pair_nx*.sp and cmim_l12.sp
 #   make characterise      timing, power and pin capacitance in ngspice: lib/char/CELL.json (docs/liberty.md)
 # The normal build writes to build/ only and never overwrites a committed file.
 
@@ -238,7 +238,7 @@ schematic-logic: $(B)/xschem/bias.spice
 # markers per rule and the run time of each deck run; fails on any marker, a
 # failed synth, a deck that crashed or did not reach its end, or a missing or
 # garbled report. Part of check (through own).
-SYNTH_DRC_CASES := $(wildcard tests/cases/synth_ok/npn_pair_nx*.sp)
+SYNTH_DRC_CASES := $(wildcard tests/cases/synth_ok/npn_pair_nx*.sp) tests/cases/synth_ok/cmim_l12.sp
 synth-drc: tool
 	python3 scripts/synth_drc.py --bexlay $(BEXLAY) --out $(B)/synth_drc $(SYNTH_DRC_CASES)
 

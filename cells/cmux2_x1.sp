@@ -14,7 +14,12 @@
 *     Type II high at VCC - 0.20 V; w = 1u since 0.5u would give 0.38 um,
 *     under the kit's least SalBlock length (Rppd.e 0.50 um);
 *   every npn13G2 Nx = 1 (le = 0.9u, we = 0.07u), the device of the
-*     headroom study's figures.
+*     headroom study's figures;
+*   C1: a cap_cmim of 20 um x 12 um (about 360 fF) from NCM (its top plate)
+*     to VEE (its bottom plate, Metal5), drawn over the cell on Metal5 and
+*     TopMetal1. It filters the charge that the clamps move when the select
+*     switches: without it the quiet bench's clock-mode ratio was 0.72 at tt,
+*     with 300 fF of ideal capacitor there 0.060 (docs/quiet.md, "Attempts").
 * The HBTs are placed in the ring row in the order written here, left to
 * right: Q5 Q1 Q2 Q4 Q3 Q6, so that each tail's three emitters sit together
 * and the collectors read NCM Y_N Y Y Y_N NCM, nested arcs that the
@@ -31,6 +36,7 @@ XQ6 NCM S0_N T2 VEE npn13G2 Nx=1 le=0.9u we=0.07u
 XR1 NCM Y_N VEE rppd w=0.5u l=1.365u b=0
 XR2 NCM Y VEE rppd w=0.5u l=1.365u b=0
 XRSH VCC NCM VEE rppd w=1u l=1.025u b=0
+XC1 NCM VEE cap_cmim w=20u l=12u
 XM1 T1 BIAS VEE VEE sg13_lv_nmos w=16u l=1u ng=8
 XM2 T2 BIAS VEE VEE sg13_lv_nmos w=16u l=1u ng=8
 .ends cmux2_x1

@@ -494,8 +494,10 @@ def measure_trial(cell, vdd, trial, path):
             if (v[-1] > zero) if trial.outs[pin][1] == 0 else (v[-1] < one):
                 raise Failed(f"{trial.label()}: {pin} should stay {trial.outs[pin][1]} and ends at {v[-1]:.4f} V")
     start = trial.start
+    # The moving pair's two pins only: the others hold still, and their
+    # charge over swing is taken from the trials that move them.
     found["charge"] = {pin: pin_charge(time, -wave[f"i(v{node(pin)})"], wave[f"v({node(pin)})"], start)
-                       for pair in cell.pairs for pin in pair}
+                       for pair in cell.pairs if head in pair for pin in pair}
     drawn = sum(level * charge(time, -wave[f"i(v{node(port)})"], start) for port, level in cell.sources(vdd).items())
     found["drawn"] = drawn
     found["energy"] = drawn - len(trial.switching) * trial.load_pf * 1e-12 * vdd ** 2 / 2

@@ -9,6 +9,7 @@ High-Speed Digital Bipolar Circuits, Fig. 3). Y = S0 ? B : A.
 Pair Q1-Q2 (A) on tail T1, pair Q3-Q4 (B) on tail T2; loads R1, R2 from NCM; Rsh from VCC to NCM.
 Clamp Q5 (base S0) takes T1 when S0 is high; clamp Q6 (base S0_N) takes T2 when S0_N is high.
 The clamp collectors return to NCM, so both tails pass Rsh: 333 Ohm x 600 uA = 0.20 V.
+C1: a cap_cmim (w=20u l=12u) from NCM (top plate) to VEE (bottom plate) filters the clamps' switching charge.
 Sizes: the headroom study, sections 1 "The result" and 4 "Sizing". Every npn13G2 Nx=1 le=0.9u we=0.07u,
 substrate on VEE; the kit symbol's SPICE format writes Nx only, so each instance writes le and we.
 Tails XM1, XM2: the bias cell's M1 (k = 1). S1, S1_N pass through. LVS reference.} -420 -860 0 0 0.3 0.3 {}
@@ -19,6 +20,7 @@ N 440 -480 520 -480 {lab=NCM}
 N 360 -480 360 -450 {lab=NCM}
 N 520 -480 520 -450 {lab=NCM}
 N 520 -480 600 -480 {lab=NCM}
+N 600 -480 700 -480 {lab=NCM}
 N 360 -390 360 -350 {lab=Y_N}
 N 520 -390 520 -350 {lab=Y}
 N 20 -230 20 -270 {lab=NCM}
@@ -191,3 +193,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
+C {sg13g2_pr/cap_cmim.sym} 700 -450 0 0 {name=C1
+model=cap_cmim
+w=20e-6
+l=12e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 700 -420 1 0 {name=l90 sig_type=std_logic lab=VEE}

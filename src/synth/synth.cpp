@@ -250,6 +250,10 @@ std::string access(route::Maze& maze, const route::ViaRules& vl, const Term& t, 
   return "no Via1 with a free stub to the routing grid on " + t.what + " (net " + t.net + ")";
 }
 
+struct Built;
+void draw_cmim(Drawing& d, Built& b, const device::PCellUse& u, const frame::Frame& f, const rules::Table& rules, Coord W,
+               std::vector<Term>& terms);
+
 bool is_mos(const netlist::Device& dev) { return dev.model == "sg13_lv_nmos" || dev.model == "sg13_lv_pmos"; }
 bool is_res(const netlist::Device& dev) { return dev.model == "rppd" || dev.model == "rsil"; }
 
@@ -257,6 +261,110 @@ struct Built {
   Drawing drawing;
   std::vector<gds::Library> pcells;
 };
+
+// A kit cap_cmim over the cell, on Metal5 (its bottom plate, on the frame's
+// VEE) and TopMetal1 (its top plate), as the kit's PCell draws it; the cell's
+// devices lie below on Metal1 to Metal3, so it takes Metal4 only at its two
+// via stacks and Metal5 and TopMetal1 over its plates (the LEF's OBS).
+//   - The bottom plate (the PCell's Metal5, the MIM grown by Mim_c) spans y
+//     from two routing rows (0.96 um) above the cell's bottom edge, centred
+//     in x with the top plate's pad; its Metal5 runs down a strap to a stack
+//     Via4, Via3, Via2, Via1 onto the VEE rail at the strap's foot, whose
+//     pads start at the cell's bottom edge.
+//   - The top plate (the PCell's TopMetal1) is taken out to the right by a
+//     TopMetal1 bar TM1_a (1.64 um) wide to a pad TM1_a square, held Mim_e
+//     (0.60 um) from the MIM, and down a TopVia1 on a Metal5 island and a
+//     stack Via4, Via3, Via2 to a Metal2 pad, the router's terminal of the
+//     top plate's net, on the routing row 12.00 um (above the tracks).
+// Every cut of a stack is drawn at its least size with 0.10 um of metal all
+// round it (TopVia1: TV1_c in Metal5, TV1_d in TopMetal1), on a node of the
+// routing grid.
+void draw_cmim(Drawing& d, Built& b, const device::PCellUse& u, const frame::Frame& f, const rules::Table& rules, Coord W,
+               std::vector<Term>& terms) {
+  const Coord grid = f.pins.x_pitch, x_off = f.pins.x_offset;
+  const Coord H = f.site.height;
+  auto key = [&](const char* name) {
+    const auto k = rules.layer(name);
+    return gds::LayerKey{k.first, k.second};
+  };
+  const auto layers = u.lib.flatten(u.cell, {key("Metal5"), key("TopMetal1"), key("MIM")});
+  auto box = [&](const char* name) {
+    auto it = layers.find(key(name));
+    if (it == layers.end() || it->second.empty()) fail("the PCell " + u.variant + " has no " + name);
+    return it->second.bbox();  // PCell coordinates
+  };
+  const Rect plate = box("Metal5"), top = box("TopMetal1"), mim = box("MIM");
+  const Coord row = grid;  // 0.48 um
+  const Coord y_lo = 2 * row;
+  const Coord tm1 = rules.nm("TM1_a"), mim_e = rules.nm("Mim_e");
+  const Coord cut_n = rules.nm("Vn_a"), cut_1 = rules.nm("V1_a"), tv1 = rules.nm("TV1_a");
+  const Coord enc = 100;  // metal around every stacked cut
+  const Coord pad = std::max(cut_n, cut_1) + 2 * enc;
+  if (plate.height() > H - 2 * y_lo)
+    fail("the bottom plate of " + u.variant + " is " + std::to_string(plate.height()) + " nm tall; the frame leaves " +
+         std::to_string(H - 2 * y_lo) + " nm (l at most " + std::to_string(H - 2 * y_lo - (plate.height() - mim.height())) + " nm)");
+  // x: the plate, then the top plate's pad: its centre lies TM1_a / 2 + Mim_e
+  // right of the MIM, on the grid.
+  const Coord pad_off = tm1 / 2 + mim_e + (plate.x1 - mim.x1);  // from the plate's right edge, before snapping
+  const Coord span = plate.width() + pad_off + grid + tm1 / 2;
+  const Coord margin = f.site.width;
+  if (span + 2 * margin > W)
+    fail(u.variant + " needs " + std::to_string(span + 2 * margin) + " nm of the cell's width; the cell is " + std::to_string(W) + " nm wide");
+  const Coord x_lo = layout::floor_to((W - span) / 2, geom::kGrid);
+  gds::Trans t;
+  t.origin = {x_lo - plate.x0, y_lo - plate.y0};
+  d.place({u.cell, t, u.device});
+  b.pcells.push_back(u.lib);
+  const Rect P = plate.moved(t.origin.x, t.origin.y), T = top.moved(t.origin.x, t.origin.y), M = mim.moved(t.origin.x, t.origin.y);
+  const std::string& vee = f.ring.net;
+  const std::string& net = u.nets[0];
+  auto square = [](Coord x, Coord y, Coord s) { return Rect{x - s / 2, y - s / 2, x + s / 2, y + s / 2}; };
+  auto snap_up = [&](Coord x) { return x_off + ((x - x_off + grid - 1) / grid) * grid; };
+
+  // Bottom plate to VEE: a stack at the first grid x inside the plate's
+  // left part, its Via1 at the middle of the rail's half inside the cell.
+  const auto* rail = f.rail(vee);
+  if (!rail) fail("frame " + f.name + ": no rail for " + vee);
+  // The pads start at the cell's bottom edge: a row flipped about X puts
+  // its own stack against this one, and the two join, where a gap under
+  // Mn_b would be a notch.
+  // The cuts sit one routing row up from the edge, their centres at half a
+  // row: a flipped neighbour's cuts then lie a row apart, over the cuts'
+  // spacing (Vn_b).
+  const Coord xs = snap_up(P.x0 + pad / 2), ys = row / 2;
+  if (rail->y1() < row || std::max<Coord>(0, rail->y0()) > ys - cut_1 / 2 - rules.nm("V1_c"))
+    fail("frame " + f.name + ": the " + vee + " rail does not hold a Via1 at y " + std::to_string(ys) + " nm");
+  if (row - std::max(cut_1, cut_n) < std::max(rules.nm("V1_b"), rules.nm("Vn_b")))
+    fail("a routing row is too short to keep a flipped neighbour's cuts at their spacing");
+  const Rect foot{xs - pad / 2, 0, xs + pad / 2, row};
+  d.add("Via1", square(xs, ys, cut_1), vee);
+  for (const char* m : {"Metal2", "Metal3", "Metal4"}) d.add(m, foot, vee);
+  d.add("Via2", square(xs, ys, cut_n), vee);
+  d.add("Via3", square(xs, ys, cut_n), vee);
+  d.add("Via4", square(xs, ys, cut_n), vee);
+  d.add("Metal5", {foot.x0, 0, foot.x1, P.y0 + pad}, vee);
+
+  // Top plate to its net: the pad right of the MIM, on the routing row
+  // 12.00 um, a bar from the top plate to it, and the stack down.
+  const Coord xi = snap_up(P.x1 + pad_off - (plate.x1 - mim.x1));
+  const Coord yi = 25 * row;
+  if (yi + tm1 / 2 > T.y1 || yi - tm1 / 2 < T.y0)
+    fail("the top plate of " + u.variant + " (y " + std::to_string(T.y0) + " to " + std::to_string(T.y1) +
+         " nm) does not span the bar at y " + std::to_string(yi) + " nm");
+  if (xi - tm1 / 2 < M.x1 + mim_e) fail("the top plate's pad comes within Mim_e of the MIM");
+  if (xi + tm1 / 2 > W - margin) fail("the top plate's pad leaves the cell");
+  d.add("TopMetal1", {T.x1 - tm1, yi - tm1 / 2, xi + tm1 / 2, yi + tm1 / 2}, net);
+  d.add("TopVia1", square(xi, yi, tv1), net);
+  const Coord island = std::max(tv1 + 2 * rules.nm("TV1_c"), pad);
+  d.add("Metal5", square(xi, yi, island), net);
+  if (xi - island / 2 - P.x1 < rules.nm("Mn_b")) fail("the top plate's Metal5 island comes within Mn_b of the bottom plate");
+  d.add("Via4", square(xi, yi, cut_n), net);
+  d.add("Via3", square(xi, yi, cut_n), net);
+  d.add("Via2", square(xi, yi, cut_n), net);
+  for (const char* m : {"Metal4", "Metal3", "Metal2"}) d.add(m, square(xi, yi, pad), net);
+  const Rect m2 = square(xi, yi, pad);
+  terms.push_back({net, m2, true, {xi, yi}, u.device + " top plate"});
+}
 
 // Fills b; on an error b holds the drawing as it stood (--debug-gds).
 void build(Built& b, const netlist::Subckt& sc, const rules::Table& rules, const frame::Frame& f, const Options& o) {
@@ -285,6 +393,7 @@ void build(Built& b, const netlist::Subckt& sc, const rules::Table& rules, const
   std::vector<device::MosSpec> mos;
   std::vector<device::PCellUse> loads;
   std::vector<Hbt> hbts;
+  std::vector<device::PCellUse> caps;
   const auto m1key = rules.layer("Metal1");
   const auto m2key = rules.layer("Metal2");
   const auto activ_key = rules.layer("Activ");
@@ -316,6 +425,15 @@ void build(Built& b, const netlist::Subckt& sc, const rules::Table& rules, const
       for (int k = 0; k < 2; ++k)
         if (dev.nets[k] == vee) fail(at + ": a load on " + vee + " is not drawn");
       loads.push_back(std::move(u));
+    } else if (dev.model == "cap_cmim") {
+      // Nets: PLUS (the top plate, TopMetal1), MINUS (the bottom plate, Metal5).
+      if (dev.nets.size() != 2) fail(at + ": cap_cmim needs 2 nets (PLUS MINUS)");
+      if (dev.nets[1] != vee) fail(at + ": the bottom plate (MINUS) on " + dev.nets[1] + "; it is drawn on " + vee + " only");
+      if (rail_nets.count(dev.nets[0]) || track_nets.count(dev.nets[0]))
+        fail(at + ": the top plate (PLUS) on " + dev.nets[0] + ", a rail or track of frame " + f.name + ", is not drawn");
+      if (dev.count("m", 1) != 1) fail(at + ": m other than 1 is not drawn");
+      if (!caps.empty()) fail(at + ": a second cap_cmim in one cell is not drawn");
+      caps.push_back(device::load_pcell(dev, o.pcells, sc.file, at, {m1key.first, m1key.second}));
     } else if (dev.model == "npn13G2") {
       // Nets: collector, base, emitter, substrate.
       if (dev.nets.size() != 4) fail(at + ": npn13G2 needs 4 nets (C B E substrate)");
@@ -435,6 +553,9 @@ void build(Built& b, const netlist::Subckt& sc, const rules::Table& rules, const
     terms.push_back({nc, coll, false, {(coll.x0 + coll.x1) / 2, (coll.y0 + coll.y1) / 2}, h.u.device + " collector"});
     terms.push_back({ne, em, true, {(em.x0 + em.x1) / 2, (em.y0 + em.y1) / 2}, h.u.device + " emitter"});
   }
+
+  for (const auto& u : caps)
+    located(sc.file, u.where + " (frame " + o.frame + ")", [&] { draw_cmim(d, b, u, f, rules, W, terms); });
 
   // The routing grid: x on the frame's pin grid, y on the same pitch (the
   // tracks' centres lie on it).

@@ -9,6 +9,8 @@
 #   (tests/cases/synth/*.sp, the cases synth must refuse, run in
 #   tests/cli/test_bad_netlists.sh with the reader's cases)
 #   - tests/cases/synth_ok/*.sp: each must synthesise (its own checks clean)
+#   - tests/cases/synth_cmim/*.sp: a cap_cmim one grid step too tall for the
+#     frame and one in a cell too narrow for it, each refused
 #   - tests/cases/synth_same/*.sp: each must give the GDS of the cell its
 #     first line names, byte for byte
 #   - bexlay abstract of each of those GDS gives its committed lef/CELL.lef byte for byte
@@ -63,7 +65,7 @@ if ! command -v klayout >/dev/null 2>&1; then
 else
   # scripts/klayout_run.sh gives KLayout its own TMPDIR in $TMP/pcells.
   PDK_ROOT=$PDK_ROOT bash scripts/klayout_run.sh "$TMP/pcells" -zz -r scripts/export_pcells.py \
-    -rd out="$TMP/pcells" -rd netlists="cells/bias.sp cells/cmux2_x1.sp $(echo tests/cases/synth_ok/*.sp)" >"$TMP/export.log" 2>&1
+    -rd out="$TMP/pcells" -rd netlists="cells/bias.sp cells/cmux2_x1.sp $(echo tests/cases/synth_ok/*.sp tests/cases/synth_cmim/*.sp)" >"$TMP/export.log" 2>&1
   rc=$?
   if [[ $rc -ne 0 ]]; then
     fail "$name" "export_pcells.py exit $rc: $(excerpt "$TMP/export.log")"
@@ -185,6 +187,32 @@ for c in "${ok_cases[@]}"; do
     fail "$c" "no GDS written"
   else
     pass "$c"
+  fi
+done
+
+# ---------------------------------------------------------------- cap_cmim past its limits
+# Each tests/cases/synth_cmim/*.sp must be refused with its "* expect:"
+# fragment and leave no GDS: a cap one grid step taller than the frame
+# allows (the at-limit one is tests/cases/synth_ok/cmim_l12.sp), and one in
+# a cell too narrow for it. Their PCell variants are exported above.
+cmim_cases=(tests/cases/synth_cmim/*.sp)
+[[ ${#cmim_cases[@]} -eq 0 ]] && fail "tests/cases/synth_cmim" "no case files"
+for c in "${cmim_cases[@]}"; do
+  if ! have_bexlay; then no_bexlay "$c"; continue; fi
+  want=$(sed -n '1s/^\* expect: //p' "$c")
+  mkdir -p "$TMP/cmim"
+  out=$TMP/cmim/$(basename "$c" .sp).gds
+  synth "$c" "$out" "$TMP/cmim/err"; rc=$?
+  if [[ -z $want ]]; then
+    fail "$c" "no '* expect:' first line"
+  elif [[ $rc -eq 0 || $rc -ge 125 ]]; then
+    fail "$c" "exit status $rc, want a refusal"
+  elif ! grep -qF -- "$want" "$TMP/cmim/err"; then
+    fail "$c" "stderr lacks '$want': $(excerpt "$TMP/cmim/err")"
+  elif [[ -e $out ]]; then
+    fail "$c" "a GDS was written"
+  else
+    pass "$c refused ($want)"
   fi
 done
 

@@ -103,7 +103,7 @@ same_cards() {
     fail "a copy of $cell with $q at Nx=2 differs" "the comparison saw no difference"
   fi
 }
-same_cards cmux2_x1 11 XQ3
+same_cards cmux2_x1 12 XQ3
 same_cards selbuf 11 XQ3
 
 # A tree laid out as the project's, holding tcell.

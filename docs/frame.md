@@ -38,7 +38,7 @@ side) and l + 1.22 along it, with 0.46 by 0.30 Metal1 terminals.
 | BIAS track | Metal3, 0.30 wide, y 2.88 (6 x 0.48) | over the MOS row, where the tail gates are; Mn.a 0.20 |
 | S1, S0, S0_N, S1_N | Metal3, 0.30 wide, y 5.28, 6.24, 7.20, 8.16 (11, 13, 15, 17 x 0.48): S0 at 6.24 and S0_N at 7.20 between S1 below and S1_N above | across the HBT row, where the clamp bases are; a free router track between neighbours (0.48 - 0.15 - 0.10 = 0.23 >= Mn.b 0.21). Each select track of a pair has the other track of its pair on one side and one of the other pair on the other side, so S0 and S0_N carry equal track capacitance (section "Select track order") |
 | pins | Metal2, 0.20 wide, x = 0.24 + k x 0.48, inside y 8.88 to 13.92: each pin a run of three grid nodes (1.16 long, 0.232 um2 >= Mn.d 0.144) where the router reaches it | above the highest track, so the router reaches a pin on Metal3 without crossing a track; Mn.a 0.20 |
-| reserved | Metal4 and above free; Metal3 free outside the five tracks, except in-cell wires along x between the lowest and the highest track (rows at y 3.36, 3.84, 4.32, 4.80, 5.76, 6.72, 7.68: each 0.46 or more from a track's centre) | the block router; architecture section 10 puts Metal3 obstructions over the track band (y 2.58 to 8.46) anyway |
+| reserved | Metal4 and above free, except over a cell that holds a cap_cmim (cmux2_x1): its plates take Metal5 and TopMetal1 over 21.2 um x 13.2 um and its two via stacks take Metal4 at two points (the LEF's OBS; docs/cells/cmux2_x1.md, "Layout"); Metal3 free outside the five tracks, except in-cell wires along x between the lowest and the highest track (rows at y 3.36, 3.84, 4.32, 4.80, 5.76, 6.72, 7.68: each 0.46 or more from a track's centre) | the block router; architecture section 10 puts Metal3 obstructions over the track band (y 2.58 to 8.46) anyway |
 | routing grid | x = 0.24 + k x 0.48 (the pin grid), y = k x 0.48 (the tracks lie on it); Metal1 and Metal2 both ways, Metal3 along x in the track band | the in-cell router (src/route/maze.cpp): a wire 0.20 wide on a node keeps Mn.b (0.21) and M1.b (0.18) to a wire on the next node; Via1 and Via2 at nodes keep V1.b and Vn.b (0.22) |
 
 ## Changes from the architecture's starting proposal
