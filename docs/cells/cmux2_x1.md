@@ -22,6 +22,7 @@ layout and signoff's extraction.
 | R1, R2 | loads, NCM to Y_N and to Y | rppd w = 0.5 um, l = 1.365 um, b = 0 (833 Ohm) |
 | RSH | VCC to NCM | rppd w = 1.0 um, l = 1.025 um, b = 0 (333 Ohm) |
 | M1, M2 | tails of T1 and T2, gate BIAS | sg13_lv_nmos w = 16 um, l = 1 um, ng = 8 (the bias cell's M1, k = 1) |
+| C1 | NCM (top plate) to VEE (bottom plate) | cap_cmim w = 20 um, l = 12 um (362.6 fF at cap_typ: 1.5 fF/um2 and 40 aF/um of edge) |
 
 Every npn13G2 has its substrate on VEE; rppd bodies are on VEE. S0 high
 clamps T1 (pair A off), so pair B drives the loads: Y = B. S0_N high clamps
@@ -48,17 +49,30 @@ as a clock; with both clamp collectors on the loads' common node it is
 - **Clamp collectors on NCM**, the loads' common node: the clamp that turns
   on charges its tail through Rsh, so its charge no longer bypasses the
   only filter. Rsh then carries both tails and is halved (333 Ohm).
-- **No capacitor on NCM yet.** NCM sits at a Type II high, VCC - 0.254 V
-  at ff_cold, that is 1.506 V above VEE at 1.76 V. The capacitor that fits
-  the frame's MOS row without taking Metal5 and TopMetal1 from the block
-  router is an lv MOS gate, and the project holds lv gates to 1.5 V (the
-  lv rating, docs/headroom.md section 2): 6 mV over at ff_cold. A gate to
-  VCC instead passes its current through the measured pin (architecture
-  section 7). A cap_cmim takes Metal5 and TopMetal1, which the frame
-  leaves to the block router. The next issue builds the quiet bench on
-  this cell and records each change of the circuit with its figures, so
-  the capacitor (its kind, value and place) is decided there, on
-  measurements of this layout, not here.
+- **No capacitor on NCM at first.** NCM sits at a Type II high, VCC -
+  0.254 V at ff_cold, that is 1.506 V above VEE at 1.76 V. The capacitor
+  that fits the frame's MOS row without taking Metal5 and TopMetal1 from
+  the block router is an lv MOS gate, and the project holds lv gates to
+  1.5 V (the lv rating, docs/headroom.md section 2): 6 mV over at ff_cold.
+  A gate to VCC instead passes its current through the measured pin
+  (architecture section 7). The quiet bench then decided (docs/quiet.md,
+  "Attempts"): without a capacitor the clock-mode ratio was 0.72 at tt.
+
+## C1, the capacitor on NCM
+
+A cap_cmim of 20 um x 12 um, about 360 fF, from NCM to VEE, drawn over the
+cell: its bottom plate (Metal5) on VEE, its top plate (TopMetal1) on NCM.
+Why a cap_cmim and not a gate: an lv gate does not stand NCM's 1.506 V at
+ff_cold; an hv gate (sg13_hv_nmos) does, at about a third of the lv
+density, but the MOS row has no room for the 300 fF that the quiet bench
+asks for (a throwaway run of the bench with an ideal capacitor added to
+the extraction gave a clock-mode ratio of 0.160 with 100 fF and 0.060
+with 300 fF at tt, docs/quiet.md), where the cmim's 240 um2 of plate fits
+over the cell without widening it. The price: Metal5 and TopMetal1 over
+21.2 um x 13.2 um of the cell, and Metal4 at the two via stacks, are no
+longer the block router's (the LEF's OBS; docs/frame.md, "reserved"). The
+bottom plate on VEE also shields the select tracks under it from the top
+plate.
 
 ## Layout
 
@@ -76,8 +90,18 @@ every strip cell.
   side, the frame's two ring rows as its horizontal sides, the last side
   run to the cell's right side. `bexlay ring` (docs/ring.md): 6 HBTs, each
   closed, width >= 0.500 um, 10 contacts on each side, on VEE.
-- MOS row: XM1 at the left edge margin, XM2 at the right one (each
-  11.34 um of Activ); N+ Activ tops at y 2.80 um.
+- MOS row: each tail under its three emitters (XM1 under Q5 Q1 Q2, XM2
+  under Q4 Q3 Q6; 11.34 um of Activ each), the synthesiser's rule since
+  selbuf (src/place/place.cpp); N+ Activ tops at y 2.80 um.
+- C1 (src/synth/synth.cpp, draw_cmim): the kit's cmim PCell with its
+  bottom plate from y 0.96 um to 14.16 um, centred with its pad; a Metal5
+  strap and a stack Via4, Via3, Via2, Via1 down onto the VEE rail at the
+  plate's left foot (its pads start at the cell's bottom edge, so that a
+  row flipped about X joins them), and a TopMetal1 bar from the top plate
+  to a pad 0.60 um from the MIM, a TopVia1 onto a Metal5 island and a stack
+  down to a Metal2 pad, which the router joins to NCM. The kit's DRC is
+  clean on the cell and on tests/cases/synth_ok/cmim_l12.sp (make
+  synth-drc); signoff's lvs matches C1 as cap_cmim w = 20 um, l = 12 um.
 - Load row: R1, R2 and RSH spread over the width, their terminals on the
   routing grid's row at y 12.96 um; EXTBlock from y 12.26 um.
 - Routing: the grid router (src/route/maze.cpp) on Metal1 and Metal2, and
