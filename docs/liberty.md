@@ -267,7 +267,9 @@ written, and signoff's logic still passes.
   past its window, a vector missing from the waveform, a value that is not
   finite, a run short of its end, or an output crossing 50 % before the
   input's edge begins (1 % of its swing).
-- Negative delays, ss_cold only: B -> Y rise -2.17 ps and A -> Y rise
+- Negative delays, ss_cold only, in the tables made before C1 and the
+  tails' new place (the re-made tables have none; their least delay is
+  0.3 ps): B -> Y rise -2.17 ps and A -> Y rise
   -2.13 ps (25 ps, 2 fF), down to -0.58 ps on Y_N. While a pair is balanced
   its emitter node falls (tt: both halves at 150 uA), and at ss_cold the
   tail NMOS leaves saturation: in the run A rise with B=1 S0=0 (50 ps, 2 fF,
@@ -279,25 +281,32 @@ written, and signoff's logic still passes.
 
 ### What is measured and stated
 
-At tt, 50 ps input slew, 10 fF on each output (the slowest side state):
+At 50 ps input slew, 10 fF on each output (the slowest side state), from
+lib/char/cmux2_x1.json as re-made on 2026-12-20 (`make characterise`,
+after C1 and the tails' new place, docs/cells/cmux2_x1.md):
 
 | corner | A -> Y rise / fall | S0 -> Y rise / fall | Y rise / fall transition (A) | A, A_N, S0, S0_N capacitance | leakage |
 |---|---|---|---|---|---|
-| tt | 9.5 / 16.6 ps | 14.5 / 20.0 ps | 44.2 / 20.4 ps | 6.92, 7.14, 11.97, 14.17 fF | 976.9 uW |
-| ss_hot | 8.1 / 20.3 ps | 17.0 / 24.9 ps | 51.4 / 21.7 ps | 7.40, 7.62, 12.40, 14.60 fF | 638.8 uW |
-| ss_cold | 6.0 / 17.5 ps | 13.8 / 22.1 ps | 48.1 / 17.7 ps | 7.25, 7.47, 12.27, 14.46 fF | 645.8 uW |
-| ff_cold | 9.7 / 14.3 ps | 12.7 / 16.8 ps | 33.6 / 19.2 ps | 6.47, 6.68, 11.58, 13.78 fF | 1446.3 uW |
-| ff_wcs_cold | 10.6 / 15.8 ps | 14.3 / 19.0 ps | 38.6 / 20.5 ps | 6.45, 6.66, 11.56, 13.75 fF | 1230.0 uW |
-| ss_bcs_hot | 6.9 / 18.4 ps | 15.0 / 22.0 ps | 48.4 / 21.0 ps | 7.40, 7.61, 12.42, 14.61 fF | 740.6 uW |
+| tt | 11.3 / 15.6 ps | 15.8 / 19.6 ps | 42.7 / 21.1 ps | 7.19, 7.24, 14.58, 14.91 fF | 976.9 uW |
+| ss_hot | 11.0 / 18.9 ps | 19.0 / 24.8 ps | 52.0 / 22.7 ps | 7.70, 7.77, 15.06, 15.38 fF | 638.8 uW |
+| ss_cold | 9.2 / 16.0 ps | 16.1 / 21.6 ps | 50.4 / 18.1 ps | 7.51, 7.57, 14.86, 15.19 fF | 645.8 uW |
+| ff_cold | 10.8 / 13.5 ps | 13.5 / 16.5 ps | 31.0 / 19.7 ps | 6.72, 6.77, 14.16, 14.49 fF | 1446.3 uW |
+| ff_wcs_cold | 11.9 / 14.8 ps | 15.2 / 18.6 ps | 36.0 / 20.9 ps | 6.70, 6.74, 14.13, 14.46 fF | 1230.0 uW |
+| ss_bcs_hot | 9.6 / 17.2 ps | 16.7 / 21.8 ps | 48.6 / 22.0 ps | 7.71, 7.77, 15.09, 15.41 fF | 740.6 uW |
 
-Over the whole tables: delays -2.2 to 40.5 ps, transitions 5.1 to
-91.9 ps. A rising output is slower than a falling one: it rises through
+Over the whole tables: delays 0.3 to 40.3 ps, transitions 5.2 to
+85.7 ps (the run before C1: -2.2 to 40.5 ps and 5.1 to 91.9 ps). A rising output is slower than a falling one: it rises through
 the 833 Ohm load, it falls through the switched tail current.
 
-- Pin capacitance: charge over swing, as signoff's arcs defines it: what
-  the pin's own source delivered from the start of the edge to the end of
-  the run, less its final (base) current over that time, over the pin's
-  swing; at 50 ps (signoff's slew for edges that only lead up to a
+- Pin capacitance: charge over swing: what the pin's own source delivered
+  from the start of the edge to the end of the run, less its standing
+  current, over the pin's swing. Until selbuf the standing current was
+  taken as the final one (the base current); since selbuf, whose inputs
+  carry a current through R3 and R4 that reverses with the input, it is
+  taken to follow the pin's voltage in a straight line from its value at
+  the start of the edge to its value at the end (`pin_charge`,
+  docs/cells/selbuf.md "Pin capacitance"); for cmux2_x1's inputs the two
+  agree, their standing current being a base current; at 50 ps (signoff's slew for edges that only lead up to a
   measure) and 2 fF, in each of the 8 trials that move the pin's pair (both
   edges, every state of the other pairs); the mean. A's trials span 5.7 to
   8.2 fF (tt): the larger where its pair is selected and switches the
@@ -322,6 +331,12 @@ the 833 Ohm load, it falls through the switched tail current.
   +1.2 / -2.1 fJ for S0 (rise / fall, tt).
 
 ### signoff's verdict
+
+Re-run on 2026-12-20 with selbuf in the library and cmux2_x1 re-made with
+C1 (`signoff run signoff/bexlay.toml -j 4`, signoff 1.6c, commit 5c8bfa4
+and its docs): liberty 123 of 123, arcs 611 of 615; the four open items
+are selbuf's pin capacitances (signoff/pending, a `tool:` row;
+docs/cells/selbuf.md). The figures below are those of the run before C1:
 
 `signoff run signoff/bexlay.toml --only liberty,arcs -j 3` (this branch,
 signoff 1.6c, after `make views`; 56 s):

@@ -121,9 +121,11 @@ ngspice, pin capacitance, leakage, energy) and rebuilt pass for cmux2_x1.
 
 Measured by scripts/characterise.py on signoff's extraction (docs/liberty.md,
 "Measured tables", the run that made lib/char/cmux2_x1.json): at tt, 50 ps
-input slew, 10 fF on each output, A -> Y 9.5 ps rising and 16.6 ps falling,
-S0 -> Y 14.5 / 20.0 ps, Y's transitions 44.2 / 20.4 ps; input capacitance
-6.92 fF (A) and 11.97 fF (S0); standing power 976.9 uW. A rising output
+input slew, 10 fF on each output, A -> Y 11.3 ps rising and 15.6 ps
+falling, S0 -> Y 15.8 / 19.6 ps, Y's transitions 42.7 / 21.1 ps; input
+capacitance 7.19 fF (A) and 14.58 fF (S0); standing power 976.9 uW (the
+tables re-made on 2026-12-20 with C1; before C1: 9.5 / 16.6 ps, 14.5 /
+20.0 ps, 44.2 / 20.4 ps, 6.92 fF and 11.97 fF). A rising output
 is the slower: it rises through the 833 Ohm load and falls through the
 switched tail current.
 
@@ -132,7 +134,9 @@ node down far enough that the tail NMOS leaves saturation (T1 from 0.359 V
 to 0.256 V in the run of docs/liberty.md, the cell's VCC current from
 448 uA to 384 uA, the outputs' common mode up by 55 mV), so the rising
 output crosses 50 % up to 2.2 ps before its input. That swing of the
-supply current during a transition is what the quiet bench measures.
+supply current during a transition is what the quiet bench measures. In
+the tables re-made with C1 and the tails under their emitters the least
+delay is +0.3 ps; the tail node's excursion itself was not re-measured.
 
 ## Faults that guard it
 
