@@ -150,6 +150,8 @@ cli: tool cells
 	python3 scripts/hand_pincap.py --lef $(B)/lef/ringend.lef --lib $(B)/lib/bexlay_tt.lib
 	bash tests/cli/test_crosscheck.sh
 	bash tests/cli/test_headroom_post.sh
+	bash tests/cli/test_gen_quiet.sh
+	bash tests/cli/test_quiet_check.sh
 	bash tests/cli/test_hand_vbe.sh
 	bash tests/cli/test_run_headroom_decks.sh
 	bash tests/cli/test_rule_probe.sh
