@@ -2,7 +2,7 @@
 """The post of signoff's bench quiet (benches/quiet.sp): a second reading of
 its figures from the raw waveforms.
 
-    python3 scripts/quiet_check.py [--dir DIR]
+    python3 scripts/quiet_check.py [--dir DIR] [--peaks]
 
 Reads, in the run folder DIR (default $SIGNOFF_DIR, which signoff sets):
 
@@ -26,7 +26,12 @@ Prints one line per figure compared,
 
     quiet_check: NAME deck D raw R off P % (at most 2 %): agrees|DIFFERS
 
-(no "name = number" line: signoff judges those). Exits 1, with a line
+(no "name = number" line: signoff judges those). With --peaks it compares
+nothing and prints, for each trace, the time of its window's largest and
+least samples, the bit they fall in (bit k from k ns; the data edges and
+the clock_edge select edges start at k ns, clock_mid's at k + 0.5 ns) and
+the edges that came last before them: which data streams change (from
+scripts/gen_quiet.py's streams) and whether S0 rises or falls. Exits 1, with a line
 "quiet_check: error: ..." on stderr, when a figure differs from its second
 reading by over 2 % of the second reading (naming each such figure), and
 when the run folder, quiet.raw or run.log is missing, the raw file is cut
@@ -238,6 +243,38 @@ def second_reading(vectors):
     return out
 
 
+def peak_lines(vectors):
+    """Where each trace's largest and least samples of the window fall, against the data and select edges."""
+    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+    from gen_quiet import B_SHIFT, stream
+    a, b = stream(0), stream(B_SHIFT)
+    out = []
+    for mode in MODES:
+        for vector, what in [(v, w) for v, w in PP.values()]:
+            name = f"{vector}_{mode}"
+            if name not in vectors:
+                continue
+            time, values = vectors[name]
+            inside = (time >= WINDOW[0]) & (time <= WINDOW[1])
+            t, x = time[inside], values[inside]
+            words = []
+            for label, k in (("max", int(np.argmax(x))), ("min", int(np.argmin(x)))):
+                bit = min(int(math.floor(t[k] * 1e9 + 1e-9)), len(a) - 1)
+                ps = (t[k] * 1e9 - bit) * 1e3
+                # S0 rises at odd k (k ns, or k + 0.5 ns at mid-bit) and falls at even k
+                select = f"S0 {'rises' if bit % 2 else 'falls'}"
+                if mode == "clock_mid" and ps >= 500:
+                    edges, at = [select], f"{bit}.5 ns"
+                else:
+                    edges = [f"{n} {s[bit - 1]}->{s[bit]}" for n, s in (("A", a), ("B", b)) if s[bit] != s[bit - 1]]
+                    edges += [select] * (mode == "clock_edge")
+                    at = f"{bit} ns"
+                words.append(f"{label} {x[k] * 1e6:.1f} uA at {t[k] * 1e9:.4f} ns (bit {bit} + {ps:.1f} ps; "
+                             f"edges at {at}: {', '.join(edges) or 'none'})")
+            out.append(f"quiet_peak: {name} ({what}): " + "; ".join(words))
+    return out
+
+
 def figure_names():
     names = []
     for mode in MODES:
@@ -248,12 +285,17 @@ def figure_names():
 def main(argv=None):
     parser = argparse.ArgumentParser(description="second reading of the quiet bench's figures from its raw file")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="the run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--peaks", action="store_true",
+                        help="print where each trace's largest and least samples fall, and compare nothing")
     args = parser.parse_args(argv)
     try:
         if not args.dir:
             raise Fail("no run folder: give --dir or set SIGNOFF_DIR")
         if not os.path.isdir(args.dir):
             raise Fail(f"{args.dir}: no such folder")
+        if args.peaks:
+            print("\n".join(peak_lines(read_raw(os.path.join(args.dir, RAW)))))
+            return 0
         names = figure_names()
         printed = read_figures(os.path.join(args.dir, LOG), names)
         again = second_reading(read_raw(os.path.join(args.dir, RAW)))

@@ -13,6 +13,8 @@
 #   - the supply vector icc_cmux_held missing, a truncated raw file, a
 #     garbled header, no raw file, an unreadable or missing figure line, a
 #     time scale short of 254 ns: each fails with its message
+#   - --peaks names the time and the last edges of each trace's largest and
+#     least samples in the window, in both orders
 #   - the committed cases equal make_cases.py's output
 # Prints one line per case and a last line "N passed, M failed".
 set -u
@@ -73,6 +75,22 @@ fails no_raw "quiet.raw: no such file"
 fails bad_line "cannot read the figure ipp_ratio_held"
 fails no_line "no line 'ipp_kit_vss_clock_edge = number'"
 fails short_time "time scale ends at 200 ns"
+
+# --peaks: where the window's largest and least samples fall (max_first:
+# largest at 140.5 ns, least at 200.5 ns; min_first: the other way round;
+# the settling spike at 50.5 ns is left out); no raw file fails
+peaks() {
+  (cd "$ROOT" && python3 "$CHECK" --dir "$CASES/$1" --peaks) >"$TMP/out.txt" 2>"$TMP/err.txt"
+  st=$?
+  if [[ $st -ne 0 ]]; then fail "peaks $1" "exit $st: $(cat "$TMP/err.txt")"; return; fi
+  [[ $(grep -c '^quiet_peak: ' "$TMP/out.txt") -eq 12 ]] || { fail "peaks $1" "not 12 lines"; return; }
+  grep -qF -- "$2" "$TMP/out.txt" || { fail "peaks $1" "no line with '$2'"; return; }
+  pass "peaks $1"
+}
+peaks max_first "icc_cmux_held (cmux2_x1's VCC pin current): max -580.0 uA at 140.5000 ns (bit 140 + 500.0 ps; edges at 140 ns: B 1->0); min -630.0 uA at 200.5000 ns"
+peaks min_first "icc_cmux_clock_mid (cmux2_x1's VCC pin current): max -482.0 uA at 200.5000 ns (bit 200 + 500.0 ps; edges at 200.5 ns: S0 falls); min -762.0 uA at 140.5000 ns (bit 140 + 500.0 ps; edges at 140.5 ns: S0 falls)"
+(cd "$ROOT" && python3 "$CHECK" --dir "$CASES/no_raw" --peaks) >"$TMP/out.txt" 2>"$TMP/err.txt"
+[[ $? -eq 1 ]] && grep -qF "quiet.raw: no such file" "$TMP/err.txt" && pass "peaks no_raw" || fail "peaks no_raw" "$(cat "$TMP/err.txt")"
 
 # no run folder at all
 (cd "$ROOT" && env -u SIGNOFF_DIR python3 "$CHECK") >"$TMP/out.txt" 2>"$TMP/err.txt"
