@@ -75,6 +75,12 @@ its operating point, and cmux2_x1 twice in each strip; its post,
 scripts/headroom_post.py, finds each npn13G2 in ngspice's expanded listing
 of the run and prints the largest V(b) - V(c) and V(c) - V(e), and fails
 when the circuit has none (tests/cli/test_headroom_post.sh, in `make cli`).
+signoff's bench quiet (benches/quiet.sp, written by scripts/gen_quiet.py)
+holds cmux2_x1's supply-current peak-to-peak against the kit's
+sg13g2_mux2_1 (PRBS7 at 1 Gb/s, select held and as a clock, about
+15 minutes a corner); its post, scripts/quiet_check.py, reads the run's raw
+file again and holds every figure to it within 2 %
+(tests/cli/test_quiet_check.sh; docs/quiet.md).
 A cell whose layout does not exist yet can have signoff's logic run on
 its schematic alone: `make schematic-logic CELL_TOML=F`, with its [[cell]]
 entry held apart in F, writes a scratch configuration of kind models in
