@@ -219,9 +219,9 @@ def deck(form, tmax_ps):
         pair(lines, "q", "PULSE({s_v1} 1 {s_td} 20p 20p 980p 2n)")
         lines += ["", ".control", "set filetype=binary", "save i(VCC_q) i(VEE_q) i(VDD_q) i(VSS_q)"]
         plots = []
-        for n, (mode, _, select) in enumerate(MODES):
+        for n, (mode, _, _) in enumerate(MODES):
             if n:
-                td = "1n" if mode == "clock_edge" else "1.5n"
+                td = "1n" if mode == "clock_edge" else "1.5n"  # as MODES' PULSE delays
                 lines += ["alterparam s_v1=0", f"alterparam s_td={td}", "reset"]
             lines.append(tran)
             figures(lines, mode, "q")
