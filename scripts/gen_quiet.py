@@ -250,7 +250,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--out", help="the deck to write (default: stdout)")
     parser.add_argument("--form", choices=["sequential", "copies"], default="sequential")
-    parser.add_argument("--tmax", type=float, default=1.25, help="largest time step, ps (default 1.25)")
+    parser.add_argument("--tmax", type=float, default=2.5, help="largest time step, ps (default 2.5)")
     args = parser.parse_args(argv)
     text = deck(args.form, args.tmax)
     if args.out:
