@@ -77,10 +77,14 @@ of the run and prints the largest V(b) - V(c) and V(c) - V(e), and fails
 when the circuit has none (tests/cli/test_headroom_post.sh, in `make cli`).
 signoff's bench quiet (benches/quiet.sp, written by scripts/gen_quiet.py)
 holds cmux2_x1's supply-current peak-to-peak against the kit's
-sg13g2_mux2_1 (PRBS7 at 1 Gb/s, select held and as a clock, about
-15 minutes a corner); its post, scripts/quiet_check.py, reads the run's raw
+sg13g2_mux2_1 (PRBS7 at 1 Gb/s, select held and as a clock, 6 to
+7 minutes a corner); its post, scripts/quiet_check.py, reads the run's raw
 file again and holds every figure to it within 2 %
-(tests/cli/test_quiet_check.sh; docs/quiet.md).
+(tests/cli/test_quiet_check.sh; docs/quiet.md). signoff's bench strip
+(benches/strip.sp) simulates the first strip whole, ringend | bias |
+selbuf | cmux2_x1 | ringend, on signoff's extraction; its post,
+scripts/strip_post.py, prints the largest base-collector forward bias and
+VCE of any HBT over the run (tests/cli/test_strip_post.sh).
 A cell whose layout does not exist yet can have signoff's logic run on
 its schematic alone: `make schematic-logic CELL_TOML=F`, with its [[cell]]
 entry held apart in F, writes a scratch configuration of kind models in

@@ -5,6 +5,14 @@ signoff's bench `quiet` judges the locked rows quiet_held and quiet_clock
 binding) and their stretch rows (at most 0.1). This page says what the bench
 is, how it is built, and what it measured. Every figure names its run.
 
+The bench was built on cmux2_x1 as the selbuf issue found it, with no
+capacitor on its loads' common node NCM. Sections 4 to 6 report that cell:
+both binding rows missed (quiet_clock at every corner, up to 0.96). The
+section "Attempts" gives the change that followed, C1 (a cap_cmim of about
+360 fF from NCM to VEE), and the bench's figures with it: every row met at
+every corner, the stretch rows too (worst held 0.0361 and worst clock
+0.0675, both at ss_bcs_hot).
+
 ## 1. The definition
 
 Architecture, section 7, "Noise target, fixed before measuring" (locked in
@@ -67,7 +75,8 @@ signoff's run departs from the first point.
   vdd - 0.40 V, high vdd, S0_N its complement; the kit's S: 0 V to its VDD.
 - **Runs**: three transients one after another in .control (held, then
   `alterparam` and `reset` for each clock phase), 0 to 254 ns each (two
-  pattern periods), largest step 1.25 ps (section 4). `save` keeps the four
+  pattern periods), largest step 2.5 ps (section 4 and "Attempts"; the
+  runs of sections 4 to 6 were at 1.25 ps). `save` keeps the four
   pin currents only.
 - **Figures** (uA; ratios cmux2_x1's over the kit's), MODE = held,
   clock_edge, clock_mid: ipp_cmux_MODE (VCC pin), ipp_kit_MODE (VDD pin),
@@ -146,16 +155,22 @@ the one before:
 At 1.25 ps every figure is within 0.6 % of its value at 0.625 ps
 (ipp_cmux_held +0.56 %, ipp_ratio_held +0.49 %, ipp_ratio_clock_edge
 +0.19 %, ipp_ratio_clock_mid -0.01 %, the low-rail figures within 0.3 %);
-at 5 ps ipp_ratio_held read 8 % low. The deck runs at 1.25 ps. The held
-ratio still rises by about 0.5 % per halving, so its converged value at tt
-is near 0.249, against the bar's 0.25.
+at 5 ps ipp_ratio_held read 8 % low. On cmux2_x1 without C1 the deck ran
+at 1.25 ps: its held ratio at tt, still rising about 0.5 % per halving,
+converged near 0.249, against the bar's 0.25.
+
+With C1 the figures lie far under the bars, and the deck runs at 2.5 ps,
+half the time: at tt, 2.5 ps against 1.25 ps (the same run folder's deck,
+run by hand at 1.25 ps, plain ngspice 45, 2026-12-20, 897 s against
+signoff's 427 s at 2.5 ps) read ipp_ratio_held 0.02942 against 0.02969
+(0.9 % low) and ipp_ratio_clock 0.05481 against 0.05511 (0.6 % low).
 
 A run with ngspice's error control tightened instead (`.options trtol=1`,
 largest step 20 ps, 103 s) read ipp_ratio_held 0.229 and
 ipp_ratio_clock 0.730: the truncation-error estimate does not follow the
 current peaks, so the bench fixes the largest step.
 
-## 5. Results
+## 5. Results without C1
 
 Runs: `signoff sim signoff/bexlay.toml quiet --corner CORNER` (extraction,
 the default; CORNER other than tt with `--out build/signoff/quiet_CORNER`),
@@ -249,7 +264,7 @@ least sample is its largest draw):
   alone, and smaller (tt: 420.3 uA against 650.1 uA), while cmux2_x1's stay
   as large. Hence the mid-bit ratio is the worse.
 
-## 6. What is open
+## 6. What was open without C1
 
 ### The kit's mux: extracted layout, not its SPICE netlist
 
@@ -294,11 +309,11 @@ decision.
 
 ### Other items
 
-- **The binding rows miss**: quiet_held at ss_cold (0.3045) and ss_bcs_hot
-  (0.2951), quiet_clock at every corner (0.5994 to 0.9641); the stretch
-  rows everywhere. signoff/pending keeps its rows bexlay:spec:quiet_held
-  and bexlay:spec:quiet_clock, unchanged; their reasons still say that the
-  bench is not written.
+- **The binding rows missed**: quiet_held at ss_cold (0.3045) and
+  ss_bcs_hot (0.2951), quiet_clock at every corner (0.5994 to 0.9641); the
+  stretch rows everywhere. With C1 (section "Attempts") all are met, and
+  the rows bexlay:spec:quiet_held and bexlay:spec:quiet_clock left
+  signoff/pending.
 - **tt's held figure sits at the bar**: 0.2476 against 0.25, still rising
   about 0.5 % a halving of the step (0.2488 at 0.625 ps, section 4).
 - **A message of the VBIC model**: run.log at tt, ss_hot and ss_bcs_hot
@@ -316,11 +331,99 @@ decision.
 
 ## Attempts
 
-For the lead. No change to the circuit was made or tried with this bench
-(cells/ is as it was). The binding figures as measured (section 5, signoff's
-extraction of all three cells):
+Each change of cmux2_x1 made to meet the binding rows, with its figures
+and run. The bench and the limits stayed as they are.
+
+### 0. As built: no capacitor on NCM
+
+The figures of section 5 (1.25 ps step, signoff sim at each corner,
+2026-12-20, cmux2_x1 as the selbuf issue found it):
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_wcs_cold | ss_bcs_hot |
 |---|---|---|---|---|---|---|
 | ipp_ratio_held (max 0.25) | 0.2476 | 0.2349 | 0.3045 | 0.2123 | 0.1748 | 0.2951 |
 | ipp_ratio_clock (max 0.25) | 0.7422 | 0.7966 | 0.9641 | 0.6521 | 0.5994 | 0.8572 |
+
+Cause, from where the peaks fall (section 5, `quiet_check.py --peaks`): in
+clock mode cmux2_x1's largest and least draws come 20 ps after S0 rises
+and 8 ps after it falls, on select edges with no data edge at tt: the
+clamps' switching. Every current of the cell reaches VCC through RSH
+(333 Ohm) from NCM, and NCM held only its wiring, so the charge that a
+clamp moves as it turns on and off passed to the VCC pin unfiltered. The
+held peaks follow data edges (the loads charging the 10 fF through R1 and
+R2 from NCM) and pass the same way.
+
+### 1. An ideal capacitor on NCM (simulation only)
+
+The bench's tt run folder (signoff's extraction of the three cells, the
+deck at a 5 ps step), with one line added to cmux2_x1's extracted
+subcircuit, `Cncmx ncm VEE 100f` or `300f`, run by hand (plain ngspice 45,
+2026-12-20, 254 s each, not kept):
+
+| capacitor | ipp_ratio_held | ipp_ratio_clock_edge | ipp_ratio_clock_mid |
+|---|---|---|---|
+| none (the same deck, section 4, 5 ps) | 0.2281 | 0.4835 | 0.7209 |
+| 100 fF | 0.0835 | 0.1221 | 0.1602 |
+| 300 fF | 0.0349 | 0.0482 | 0.0599 |
+
+RSH and the capacitor make a low-pass on the clamps' charge (333 Ohm x
+300 fF = 100 ps). 100 fF meets the binding bar at tt with little room;
+300 fF meets the stretch bar. The capacitor goes to VEE, not VCC: a
+capacitor to VCC passes its current through the measured pin
+(architecture section 7).
+
+### 2. C1: a cap_cmim of 20 um x 12 um from NCM to VEE (the layout)
+
+Kind and place (docs/cells/cmux2_x1.md, "C1, the capacitor on NCM"): an
+lv gate does not stand NCM's 1.506 V at ff_cold; an hv gate has no room for
+300 fF in the MOS row; a cap_cmim of 240 um2 (362.6 fF at cap_typ) fits
+over the cell on Metal5 and TopMetal1. cmux2_x1 was re-synthesised with it
+(drc, lvs with C1 as cap_cmim w = 20 um, l = 12 um, pex, lef, abutment all
+pass; commit 5c8bfa4) and the bench run on the new extraction at a 2.5 ps
+step (`signoff sim signoff/bexlay.toml quiet --corner CORNER --out
+build/signoff/q25_CORNER`, 2026-12-20, two to six runs at a time):
+
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_wcs_cold | ss_bcs_hot |
+|---|---|---|---|---|---|---|
+| ipp_cmux_held / ipp_kit_held (uA) | 8.0 / 270.3 | 5.3 / 195.6 | 6.1 / 194.2 | 11.3 / 410.8 | 8.7 / 410.8 | 7.1 / 195.6 |
+| **ipp_ratio_held** (max 0.25) | 0.0294 | 0.0271 | 0.0316 | 0.0274 | 0.0212 | **0.0361** |
+| ipp_cmux / ipp_kit, clock_edge (uA) | 27.7 / 643.2 | 20.9 / 484.6 | 24.0 / 493.7 | 36.4 / 877.4 | 31.2 / 877.4 | 24.1 / 484.6 |
+| ipp_ratio_clock_edge | 0.0431 | 0.0432 | 0.0487 | 0.0415 | 0.0356 | 0.0497 |
+| ipp_cmux / ipp_kit, clock_mid (uA) | 22.9 / 417.1 | 17.9 / 304.0 | 20.5 / 313.2 | 29.8 / 575.5 | 25.2 / 575.5 | 20.5 / 304.0 |
+| ipp_ratio_clock_mid | 0.0548 | 0.0588 | 0.0655 | 0.0517 | 0.0438 | 0.0675 |
+| **ipp_ratio_clock** (max 0.25) | 0.0548 | 0.0588 | 0.0655 | 0.0517 | 0.0438 | **0.0675** |
+| low rail, held: ipp_cmux_vee / ipp_kit_vss (uA) | 122.9 / 349.1 | 92.6 / 266.2 | 110.3 / 269.9 | 151.8 / 470.5 | 147.3 / 470.5 | 98.5 / 266.2 |
+| low rail, clock_edge (uA) | 334.2 / 798.8 | 294.4 / 575.4 | 347.7 / 592.0 | 394.4 / 1059.5 | 370.9 / 1059.5 | 299.7 / 575.4 |
+| low rail, clock_mid (uA) | 334.2 / 531.3 | 294.4 / 367.1 | 346.1 / 378.5 | 367.7 / 706.0 | 357.4 / 706.0 | 299.7 / 367.1 |
+| run time | 427 s | 423 s | 366 s | 371 s | 368 s | 391 s |
+
+Every row is met at every corner, the stretch rows (at most 0.1) too: the
+worst held ratio is 0.0361 and the worst clock ratio 0.0675, both at
+ss_bcs_hot. In each run the post agreed with all 16 figures to 0.000 %.
+
+The low rail: C1 returns the clamps' charge into VEE, so cmux2_x1's VEE
+pin now carries what its VCC pin no longer does (tt, clock at mid-bit:
+VCC 311.9 uA before C1 and 22.9 uA with it, VEE 211.9 uA before and
+334.2 uA with it). That figure is printed beside the binding one, as the
+specification asks, and judged by no row; in clock mode it is 0.35
+(ff_wcs_cold, edge phase) to 0.91 (ss_cold, mid-bit) of the kit mux's VSS
+peak-to-peak at the same corner.
+
+The planning runs (architecture section 7) put the cell at 0.037 held and
+0.061 clock with about 100 fF on NCM, on the schematic with ideal
+references. With 362.6 fF on the extraction it reads 0.0294 and 0.0548 at
+tt; the planning's 100 fF reading was not reproduced here (attempt 1 gave
+0.0835 and 0.1602 with 100 fF on the extraction).
+
+### The kit's netlist, with C1
+
+The tt run folder of attempt 2, with the extracted sg13g2_mux2_1 replaced by
+an `.include` of the kit's sg13g2_stdcell.spice, run by hand (plain
+ngspice 45, 2.5 ps, 2026-12-20, 263 s): ipp_kit_held 297.8 uA,
+ipp_kit_clock_edge 742.0 uA, ipp_kit_clock_mid 508.6 uA (the architecture's
+planning runs gave the kit's netlist 308, 746 and 509 uA); ratios 0.0267
+held, 0.0374 and 0.0449 clock, against 0.0294, 0.0431 and 0.0548 on
+signoff's extraction of the kit's layout. Both meet every bar. signoff
+judges the rows on its extraction; signoff/pending keeps a `tool:` row,
+quiet:kit_netlist, since the specification names the kit's SPICE netlist
+and signoff cannot be given it.
