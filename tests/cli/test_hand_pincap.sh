@@ -2,12 +2,13 @@
 # scripts/hand_pincap.py, the hand calculation of ringend's S0 pin
 # capacitance (docs/liberty.md), on the kit's Magic tech file, the committed
 # lef/ringend.lef and hand-written Liberty cases (tests/cases/hand_pincap):
-#   - the band on this kit is 110.12 .. 130.97 aF, as docs/liberty.md gives it
-#   - 119 aF passes; 111 and 130 aF (just inside) pass; 110 and 131 aF (just
+#   - the band on this kit is 144.97 .. 161.28 aF, as docs/liberty.md gives it
+#   - 152 aF passes; 145 and 161 aF (just inside) pass; 144 and 162 aF (just
 #     outside) fail, as do twice and half the figure; the same figure in ff
 #     passes
 #   - the nearest Metal3 neighbour is the one that counts, whichever order
-#     the LEF lists them in (extra_track.lef: X at 0.30 um, before and after)
+#     the LEF lists them in (extra_track.lef: X 0.30 um above S0, between it
+#     and S0_N, listed before and after)
 #   - each of these fails with a message: a coefficient missing from the
 #     nominal style, one that is no number, one given twice with two values,
 #     no sidehalo, a variant the style lacks, a missing tech file; a LEF with
@@ -57,21 +58,22 @@ if [[ ! -f $KIT_TECH ]]; then
 fi
 
 setup
-if run --print-only && grep -qF "band 110.12 .. 130.97 aF" "$TMP/out.txt"; then
-  pass "band on this kit 110.12 .. 130.97 aF"
+if run --print-only && grep -qF "band 144.97 .. 161.28 aF" "$TMP/out.txt"; then
+  pass "band on this kit 144.97 .. 161.28 aF"
 else
   fail "band on this kit" "$(excerpt)"
 fi
-setup; expect_pass "119 aF inside" --lib "$TMP/s0.lib"
-setup; with_value 0.000111; expect_pass "111 aF just inside the low end" --lib "$TMP/s0.lib"
-setup; with_value 0.000130; expect_pass "130 aF just inside the high end" --lib "$TMP/s0.lib"
-setup; with_value 0.000110; expect_fail "110 aF just below the band" "outside the band" --lib "$TMP/s0.lib"
-setup; with_value 0.000131; expect_fail "131 aF just above the band" "outside the band" --lib "$TMP/s0.lib"
-setup; with_value 0.000238; expect_fail "twice the figure, 238 aF" "outside the band" --lib "$TMP/s0.lib"
-setup; with_value 0.0000595; expect_fail "half the figure, 59.5 aF" "outside the band" --lib "$TMP/s0.lib"
-setup; with_value 0.119; sed -i 's/(1, pf)/(1, ff)/' "$TMP/s0.lib"; expect_pass "the same figure in ff" --lib "$TMP/s0.lib"
+setup; expect_pass "152 aF inside" --lib "$TMP/s0.lib"
+setup; with_value 0.000145; expect_pass "145 aF just inside the low end" --lib "$TMP/s0.lib"
+setup; with_value 0.000161; expect_pass "161 aF just inside the high end" --lib "$TMP/s0.lib"
+setup; with_value 0.000144; expect_fail "144 aF just below the band" "outside the band" --lib "$TMP/s0.lib"
+setup; with_value 0.000162; expect_fail "162 aF just above the band" "outside the band" --lib "$TMP/s0.lib"
+setup; with_value 0.000304; expect_fail "twice the figure, 304 aF" "outside the band" --lib "$TMP/s0.lib"
+setup; with_value 0.000076; expect_fail "half the figure, 76 aF" "outside the band" --lib "$TMP/s0.lib"
+setup; with_value 0.152; sed -i 's/(1, pf)/(1, ff)/' "$TMP/s0.lib"; expect_pass "the same figure in ff" --lib "$TMP/s0.lib"
 
-# The nearest neighbour above counts, listed before or after S0_N.
+# The nearest neighbour above counts, listed before or after S0_N: X lies
+# between S0 and S0_N.
 setup
 awk -v f="$CASES/extra_track.lef" '/^  PIN S0$/ { while ((getline l < f) > 0) print l } { print }' "$ROOT/lef/ringend.lef" >"$TMP/ringend.lef"
 if run --print-only && grep -q "S0-X sidewall" "$TMP/out.txt" && ! grep -q "S0-S0_N sidewall" "$TMP/out.txt"; then

@@ -3,6 +3,6 @@
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 5.730 0.960 5.930 ;
+        RECT 0.000 6.690 0.960 6.890 ;
     END
   END X

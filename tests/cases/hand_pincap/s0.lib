@@ -11,7 +11,7 @@ library (bexlay_tt) {
     pin (S0) {
       direction : input;
       related_power_pin : VCC;
-      capacitance : 0.000119;
+      capacitance : 0.000152;
     }
   }
 }

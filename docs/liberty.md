@@ -69,7 +69,7 @@ setting is not applied to the pin capacitance. The kit's Magic tech file does ho
 variants (hrhc),(lrhc) "maximum corner capacitances" and (hrlc),(lrlc)
 "minimum corner capacitances" (Metal3 sidewall 41.742 and 32.701 aF/um
 against 37.679). With them the hand band of ringend's S0 below moves from
-110.12 .. 130.97 aF to 122.48 .. 146.53 aF and 96.90 .. 114.24 aF
+144.97 .. 161.28 aF to 160.74 .. 179.56 aF and 128.07 .. 141.17 aF
 (`python3 scripts/hand_pincap.py --print-only --variant hrhc`, `lrlc`):
 the corner files' pin capacitance may be about 12 % off at the capacitance
 corners. Extracting per corner is left open; it needs signoff to run Magic
@@ -137,29 +137,32 @@ Metal1's fringe coefficient (high).
 | term | formula | low aF | high aF |
 |---|---|---|---|
 | S0-S0_N sidewall | 37.679 x 0.96 / (0.66 - 0.040 .. 0.045) | 58.34 | 58.82 |
-| S0-BIAS sidewall | 37.679 x 0.96 / (2.10 - 0.040 .. 0.045) | 17.56 | 17.60 |
-| fringe into the 0.66 um gap | 31.352 x 0.96 x F(0.66) .. 37.009 x 0.96 x F(0.66) | 3.01 | 6.70 |
-| fringe into the 2.10 um gap | 31.352 x 0.96 x F(2.10) .. 37.009 x 0.96 x F(2.10) | 8.94 | 17.43 |
+| S0-S1 sidewall | 37.679 x 0.96 / (0.66 - 0.040 .. 0.045) | 58.34 | 58.82 |
+| fringe into the 0.66 um gap to S0_N | 31.352 x 0.96 x F(0.66) .. 37.009 x 0.96 x F(0.66) | 3.01 | 6.70 |
+| fringe into the 0.66 um gap to S1 | the same | 3.01 | 6.70 |
 | area | 11.994 .. 23.122 x 0.30 x 0.96 | 3.45 | 6.66 |
 | the two ends | 31.352 .. 37.009 x 2 x 0.30 | 18.81 | 22.21 |
-| Metal1 edges up onto S0 | 17.349 x L x (F(far) - F(near)), each edge | 0 | 1.56 |
-| **S0 in all** | | **110.12** | **130.97** |
+| Metal1 edges up onto S0 | 17.349 x L x (F(far) - F(near)), each edge | 0 | 1.38 |
+| **S0 in all** | | **144.97** | **161.28** |
 
-The band is 120.5 aF +- 9 %. A factor of 2 either way (about 60 or 240 aF)
-lies far outside it; so would a missed coupling to S0_N (-58 aF). The
-script's tests put 110 and 131 aF just outside, 111 and 130 aF just inside.
-(The figures are those of ringend as drawn since cmux2_x1 landed: its
-vertical ring strap is 0.50 um of Metal1, was 0.40 um, which moved the
-high end from 131.30 aF.)
+These are the figures since the select tracks were reordered (S1, S0,
+S0_N, S1_N from y 5.28 um; docs/frame.md, "Select track order"): S0 now
+has S1 0.96 um below, where BIAS lay 2.40 um away before, so its band moved
+from 110.12 .. 130.97 aF to 144.97 .. 161.28 aF (`python3
+scripts/hand_pincap.py --print-only`, 2026-12-20). The band is 153.1 aF
++- 5.3 %. A factor of 2 either way (about 76 or 304 aF) lies far outside
+it; so would a missed coupling to S0_N or to S1 (-58 aF). The script's
+tests put 144 and 162 aF just outside, 145 and 161 aF just inside.
 
 **Built figure.** build/extracted/ringend.spice gives S0 58.34 aF to S0_N,
-17.56 aF to BIAS and 44.76 aF to VEE (substrate included): 120.66 aF, and
-build/lib/bexlay_tt.lib writes 0.000121 pF. The command above prints
-`PASS ... 121.00 aF, inside the band 110.12 .. 130.97 aF` (`make check`,
-this issue's run). Magic's two couplings equal the sidewall formula with
-the offset cut to -0.040 um to 0.01 aF; its 44.76 aF to VEE lies inside
-the 34.22 .. 54.56 aF that the band gives to S0-VEE, with the two ends'
-18.81 aF in it.
+58.34 aF to S1 and 35.09 aF to VEE (substrate included): 151.77 aF, and
+build/lib/bexlay_tt.lib writes 0.000152 pF. The command above prints
+`PASS ... 152.00 aF, inside the band 144.97 .. 161.28 aF` (run by hand on
+2026-12-20; `make check` runs it). Magic's two couplings equal the
+sidewall formula with the offset cut to -0.040 um to 0.01 aF; its
+35.09 aF to VEE lies inside the 28.28 .. 43.65 aF that the band gives to
+S0-VEE, with the two ends' 18.81 aF in it. (Before the reorder: 58.34 aF
+to S0_N, 17.56 aF to BIAS, 44.76 aF to VEE, 121.00 aF.)
 
 ## Measured tables
 
