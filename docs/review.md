@@ -33,7 +33,7 @@ not exist yet; listed in signoff/pending).
 | F3 | N+ Activ too close to TRANS | hbt.n_activ_top = 3.49 in frames/tall.json; synth refuses a MOS whose Activ reaches above it (src/place/place.cpp), though today the gate strap above the Activ (0.48 with Gat.c) and the MOS row's top (3.80) keep it at 3.32 or lower, so no netlist reaches that refusal; the frame reader refuses a limit above the MOS row (tests/unit/test_lef.cpp, 3.80 read, 3.805 refused); cmux2_x1's N+ Activ tops at 2.80 (klayout.db on its GDS) | covered: signoff drc of cmux2_x1 (npnG2.d.N_Activ clean) |
 | F4 | the ring's inset from the cell side is undefined | the first PCell's ring Activ starts at x = 0 and the last ring side runs to the cell's right side, pSD 0.20 past both (src/synth/synth.cpp draw_hbt_ring) | covered: signoff abutment (cmux2_x1 beside itself and the other cells, both flips) |
 | ring | every npn13G2 in a closed ptap ring (architecture section 7, own checks) | `bexlay ring` (src/ring, docs/ring.md): the loop of Activ AND pSD AND Metal1 at least the frame's ring width around each TRANS, Cont on four sides, on VEE, HBT count against the netlist; tests/unit/test_ring.cpp (at width, one grid step narrower, a one-step gap on each side, two HBTs sharing a side, missing and garbled GDS, another net) and tests/cli/test_ring.sh; `make ring` on every built cell; signoff [[fault]] ring_gap | covered: `make ring` passes on cmux2_x1 (6 HBTs) and finds none in bias and ringend; ring_gap caught (the command exits 2 and prints OPEN) |
-| N1 | the paper's clamp return makes the clock-mode supply peak | the quiet bench on cmux2_x1 | not built yet (bexlay:spec:quiet_clock) |
+| N1 | the paper's clamp return makes the clock-mode supply peak | the quiet bench (benches/quiet.sp) on cmux2_x1's extraction at six corners: with the clamp collectors on NCM alone the clock ratio was 0.60 to 0.96 (every corner missed 0.25); with C1, a cap_cmim of about 360 fF from NCM to VEE, 0.044 to 0.068 and the held ratio 0.021 to 0.036, every row met, stretch included (docs/quiet.md, "Attempts") | covered |
 | N2 | the level plan sits on the base-collector limit | the headroom study's levels: swing 0.25 V, so VBC = swing = 0.315 V DC and 0.351 V with overshoot at ff_cold (the paper's 0.4 V gives 0.494 V and 0.550 V there; docs/headroom.md section 6); the headroom rows on built cells | study covered (`make headroom`); rows not met yet: no built cell has an HBT (bexlay:spec:vbc_forward) |
 | R1 | parallel KLayout runs collide | every KLayout run goes through scripts/klayout_run.sh (its own TMPDIR in its run folder): make's PCell export, the unit test's export, the CLI tests; tests/cli/test_klayout_parallel.sh starts four exports at once, five rounds | covered: tests/cli/test_klayout_parallel.sh in `make check` |
 
