@@ -78,24 +78,27 @@ def _lines(data, pos):
         pos = end + 1
 
 
-def read_raw(path):
+def read_raw(path, plotname=None, bare=True):
     """{vector name: (time, values)} of every plot of an ngspice raw file (real data, binary or ASCII).
 
-    A vector written as i(name) or v(name) is named name; names are lower case."""
+    Names are lower case; with bare (the default) a vector written as i(name)
+    or v(name) is named name, else as written (v(vcc) and i(vcc) apart).
+    With plotname, every plot's Plotname must hold it (scripts/strip_post.py
+    asks for "Transient"). The one raw reader of the project's posts."""
     try:
         data = open(path, "rb").read()
     except FileNotFoundError:
-        raise Fail(f"{path}: no such file (the deck writes it with 'write quiet.raw ...')") from None
+        raise Fail(f"{path}: no such file (the deck writes it with 'write ...')") from None
     if not data:
         raise Fail(f"{path}: empty file")
     vectors, pos, plot = {}, 0, 0
     while pos < len(data):
         plot += 1
-        pos = _read_plot(data, pos, path, plot, vectors)
+        pos = _read_plot(data, pos, path, plot, vectors, plotname, bare)
     return vectors
 
 
-def _read_plot(data, pos, path, plot, vectors):
+def _read_plot(data, pos, path, plot, vectors, plotname=None, bare=True):
     where = f"{path}, plot {plot}"
     header, names, nvars, npoints, form = {}, [], None, None, None
     lines = _lines(data, pos)
@@ -136,6 +139,8 @@ def _read_plot(data, pos, path, plot, vectors):
     for key in ("Plotname", "Flags", "No. Variables", "No. Points"):
         if key not in header:
             raise Fail(f"{where}: garbled header: no '{key}:' line")
+    if plotname is not None and plotname not in header["Plotname"]:
+        raise Fail(f"{where} holds no {plotname.lower()} (Plotname: {header['Plotname']})")
     if "complex" in header["Flags"].lower() or "real" not in header["Flags"].lower():
         raise Fail(f"{where}: Flags: {header['Flags']!r}: only real data is read")
     if nvars < 2 or len(names) != nvars:
@@ -156,7 +161,7 @@ def _read_plot(data, pos, path, plot, vectors):
     if npoints and np.any(np.diff(time) < 0):
         raise Fail(f"{where}: time goes backwards")
     for k, name in enumerate(names[1:], 1):
-        key = re.sub(r"^[iv]\((.*)\)$", r"\1", name.lower())
+        key = re.sub(r"^[iv]\((.*)\)$", r"\1", name.lower()) if bare else name.lower()
         if key in vectors:
             raise Fail(f"{where}: the vector {key} appears twice in the file")
         vectors[key] = (time, table[:, k])
@@ -164,12 +169,17 @@ def _read_plot(data, pos, path, plot, vectors):
 
 
 def _ascii_values(data, pos, npoints, nvars, where):
+    """ngspice writes each point as 'index<TAB>scale' and one '<TAB>value' line
+    per vector, with a blank line after the point; the blank line is taken
+    where it stands, not asked for."""
     table = np.empty((npoints, nvars))
     lines = _lines(data, pos)
     for point in range(npoints):
         for var in range(nvars):
             try:
                 line, pos = next(lines)
+                while var == 0 and point > 0 and not line.strip():
+                    line, pos = next(lines)
             except StopIteration:
                 raise Fail(f"{where}: cut short: it ends in point {point} of {npoints}") from None
             words = line.split()

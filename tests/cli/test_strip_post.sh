@@ -92,14 +92,14 @@ good=dev1_vbc
 copy() { rm -rf "$TMP/$1" && cp -r "$TMP/$good" "$TMP/$1"; }
 if [[ -f $TMP/$good/strip_tran.raw ]]; then
   post no_such_folder; expect_fail "missing run folder fails" "no run folder"
-  copy no_raw; rm "$TMP/no_raw/strip_tran.raw"; post no_raw; expect_fail "missing raw file fails" "no raw file"
+  copy no_raw; rm "$TMP/no_raw/strip_tran.raw"; post no_raw; expect_fail "missing raw file fails" "strip_tran.raw: no such file"
   copy no_list; rm "$TMP/no_list/strip_list.txt"; post no_list; expect_fail "missing listing fails" "no listing"
   copy cut; size=$(stat -c %s "$TMP/$good/strip_tran.raw"); head -c $((size - 8)) "$TMP/$good/strip_tran.raw" >"$TMP/cut/strip_tran.raw"
   post cut; expect_fail "binary raw file cut short by one value fails" "cut short"
   if [[ -f $TMP/ascii/strip_tran.raw ]]; then
     rm -rf "$TMP/cut_ascii" && cp -r "$TMP/ascii" "$TMP/cut_ascii"
     python3 -c "import sys; t=open(sys.argv[1]).read().rstrip().rsplit(None,1)[0]; open(sys.argv[1],'w').write(t+'\n')" "$TMP/cut_ascii/strip_tran.raw"
-    post cut_ascii; expect_fail "ASCII raw file cut short by one value fails" "cut short or garbled"
+    post cut_ascii; expect_fail "ASCII raw file cut short by one value fails" "cut short"
   fi
   copy garbled; python3 -c "import sys; p=sys.argv[1]; d=open(p,'rb').read(); open(p,'wb').write(d.replace(b'No. Points:', b'No. Pints:', 1))" "$TMP/garbled/strip_tran.raw"
   post garbled; expect_fail "garbled header fails" "No. Points"

@@ -135,8 +135,9 @@ def ascii_plot(case, names, columns):
     ts = columns[0]
     out = header(case, names, len(ts), "Values").decode()
     for k in range(len(ts)):
-        out += f" {k}\t{columns[0][k]:.15e}\n" + "".join(f"\t{col[k]:.15e}\n" for col in columns[1:])
-    return (out + "\n").encode()
+        # a blank line after each point, as ngspice writes it
+        out += f" {k}\t{columns[0][k]:.15e}\n" + "".join(f"\t{col[k]:.15e}\n" for col in columns[1:]) + "\n"
+    return out.encode()
 
 
 def one_plot_columns(shapes, up_first, end=254, leave_out=()):

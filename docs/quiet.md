@@ -304,8 +304,10 @@ At its VDD pin the kit's SPICE netlist reads 9 % to 24 % more
 peak-to-peak than its extraction (its VSS pin at tt 5 % less), so every
 ratio is lower, but each row's verdict at each corner
 is the same: quiet_held misses at ss_cold and ss_bcs_hot, quiet_clock at
-every corner. Which of the two the rows should be judged on is the lead's
-decision.
+every corner. signoff judges the rows on its extraction, which it supplies
+itself; the kit's netlist stands in as a second reading (section
+"Attempts", "The kit's netlist, with C1", and signoff/pending,
+quiet:kit_netlist).
 
 ### Other items
 
