@@ -322,15 +322,14 @@ void draw_cmim(Drawing& d, Built& b, const device::PCellUse& u, const frame::Fra
   auto snap_up = [&](Coord x) { return x_off + ((x - x_off + grid - 1) / grid) * grid; };
 
   // Bottom plate to VEE: a stack at the first grid x inside the plate's
-  // left part, its Via1 at the middle of the rail's half inside the cell.
+  // left part. Its pads span the first routing row from the cell's bottom
+  // edge (0 to 0.48 um), so that a row flipped about X puts its own stack
+  // against this one and the two join, where a gap under Mn_b would be a
+  // notch; its cuts sit at the row's middle (0.24 um, inside the VEE rail),
+  // so that a flipped neighbour's cuts lie a row apart, over the cuts'
+  // spacing (V1_b, Vn_b).
   const auto* rail = f.rail(vee);
   if (!rail) fail("frame " + f.name + ": no rail for " + vee);
-  // The pads start at the cell's bottom edge: a row flipped about X puts
-  // its own stack against this one, and the two join, where a gap under
-  // Mn_b would be a notch.
-  // The cuts sit one routing row up from the edge, their centres at half a
-  // row: a flipped neighbour's cuts then lie a row apart, over the cuts'
-  // spacing (Vn_b).
   const Coord xs = snap_up(P.x0 + pad / 2), ys = row / 2;
   if (rail->y1() < row || std::max<Coord>(0, rail->y0()) > ys - cut_1 / 2 - rules.nm("V1_c"))
     fail("frame " + f.name + ": the " + vee + " rail does not hold a Via1 at y " + std::to_string(ys) + " nm");
