@@ -1,10 +1,12 @@
 #!/usr/bin/env bash
 # scripts/xschem_netlist.sh: the port check against each cell's own list.
-#   - the project's cells bias, ringend (seven ports), selbuf (nine) and
-#     cmux2_x1 (thirteen) netlist with the ports of their cells/CELL.sp, in
-#     that order; the device cards of cmux2_x1's and selbuf's schematic
-#     netlists equal those of cells/CELL.sp (names, nets, model, sizes after
-#     SI units are read, m=1 dropped), and a copy with one Nx changed does not
+#   - the project's cells bias, ringend (seven ports), selbuf (nine),
+#     cmux2_x1 (thirteen), trid_x1 (twelve) and busload (ten) netlist with
+#     the ports of their cells/CELL.sp, in that order; the device cards of
+#     cmux2_x1's, selbuf's, trid_x1's and busload's schematic netlists equal
+#     those of cells/CELL.sp (names, nets, model, sizes after SI units are
+#     read, m=1 dropped), and a copy with one size changed does not (an
+#     npn13G2's Nx=2; busload, which has no npn13G2, RSH's l)
 #   - a test cell (tests/cases/xschem_netlist/tcell.sch, ports A B Y) in a
 #     tree laid out as the project's, against cells/tcell.sp:
 #       passes: the same ports; ports split over a + line; ports followed by
@@ -37,7 +39,9 @@ ports() { sed -n "s/^\.subckt $2 //p" "$1"; }
 want7="VCC VEE BIAS S0 S0_N S1 S1_N"
 want13="VCC VEE BIAS S0 S0_N S1 S1_N A A_N B B_N Y Y_N"
 want9="VCC VEE BIAS S0 S0_N S1 S1_N A A_N"
-for spec in "bias:$want7" "ringend:$want7" "selbuf:$want9" "cmux2_x1:$want13"; do
+want12="VCC VEE BIAS S0 S0_N S1 S1_N A A_N Y Y_N YSH"
+want10="VCC VEE BIAS S0 S0_N S1 S1_N Y Y_N YSH"
+for spec in "bias:$want7" "ringend:$want7" "selbuf:$want9" "cmux2_x1:$want13" "trid_x1:$want12" "busload:$want10"; do
   cell=${spec%%:*}; want=${spec#*:}
   if ! (unset BEXLAY_PORTS; bash "$SCRIPT" "$cell" "$TMP/project") >"$TMP/out.txt" 2>&1; then
     fail "$cell netlists" "$(tail -c 300 "$TMP/out.txt")"
@@ -82,10 +86,11 @@ if not out:
 print("\n".join(sorted(out)))
 EOF
 }
-# same_cards CELL N XQ: CELL's schematic netlist has the device cards of
-# cells/CELL.sp (N of them); a copy with XQ at Nx=2 differs.
+# same_cards CELL N DEV [FROM TO]: CELL's schematic netlist has the device
+# cards of cells/CELL.sp (N of them); a copy with FROM changed to TO in DEV's
+# card (default Nx=1 to Nx=2) differs.
 same_cards() {
-  local cell=$1 n=$2 q=$3
+  local cell=$1 n=$2 q=$3 from=${4:-Nx=1} to=${5:-Nx=2}
   [[ -f $TMP/project/$cell.spice ]] || { fail "$cell devices equal cells/$cell.sp" "no schematic netlist"; return; }
   if ! cards "$TMP/project/$cell.spice" "$cell" >"$TMP/sch.txt" 2>&1 || ! cards "$ROOT/cells/$cell.sp" "$cell" >"$TMP/sp.txt" 2>&1; then
     fail "$cell devices equal cells/$cell.sp" "$(cat "$TMP/sch.txt" "$TMP/sp.txt" | tail -c 300)"
@@ -96,15 +101,19 @@ same_cards() {
   else
     pass "$cell devices equal cells/$cell.sp ($n cards)"
   fi
-  sed "s/^\($q .*\)Nx=1/\1Nx=2/" "$TMP/project/$cell.spice" >"$TMP/nx2.spice"
-  if cards "$TMP/nx2.spice" "$cell" >"$TMP/nx2.txt" 2>&1 && ! diff -q "$TMP/nx2.txt" "$TMP/sp.txt" >/dev/null; then
-    pass "a copy of $cell with $q at Nx=2 differs from cells/$cell.sp"
+  sed "s/^\($q .*\)$from/\1$to/" "$TMP/project/$cell.spice" >"$TMP/nx2.spice"
+  if cmp -s "$TMP/nx2.spice" "$TMP/project/$cell.spice"; then
+    fail "a copy of $cell with $q at $to differs" "no $from in $q's card to change"
+  elif cards "$TMP/nx2.spice" "$cell" >"$TMP/nx2.txt" 2>&1 && ! diff -q "$TMP/nx2.txt" "$TMP/sp.txt" >/dev/null; then
+    pass "a copy of $cell with $q at $to differs from cells/$cell.sp"
   else
-    fail "a copy of $cell with $q at Nx=2 differs" "the comparison saw no difference"
+    fail "a copy of $cell with $q at $to differs" "the comparison saw no difference"
   fi
 }
 same_cards cmux2_x1 12 XQ3
 same_cards selbuf 11 XQ3
+same_cards trid_x1 5 XQ3
+same_cards busload 3 XRSH l=1.025e-6 l=1.365e-6
 
 # A tree laid out as the project's, holding tcell.
 #   tree NETLIST-TEXT: cells/tcell.sp holds NETLIST-TEXT ("" leaves it out)
