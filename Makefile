@@ -21,7 +21,7 @@ KLAYOUT ?= klayout
 JOBS ?= $(shell nproc)
 
 CELLS ?= core
-CELLS_core := bias ringend selbuf cmux2_x1
+CELLS_core := bias ringend selbuf cmux2_x1 trid_x1 busload
 cell_list = $(if $(CELLS_$(CELLS)),$(CELLS_$(CELLS)),$(CELLS))
 CELL_NAMES := $(call cell_list)
 

@@ -11,8 +11,8 @@
 .param t2_low_drop = 0.45
 *
 * Every built strip cell ([library] cells of signoff/bexlay.toml: bias,
-* ringend, selbuf, cmux2_x1) stands in each of two strips, one for each
-* select state: strip A with S0 and S1 high, strip B with S0_N and S1_N
+* ringend, selbuf, cmux2_x1, trid_x1; busload, a bus's one set of loads,
+* once) stands in each of two strips, one for each select state: strip A with S0 and S1 high, strip B with S0_N and S1_N
 * high. Each strip has its own bias cell on its own BIAS track and its own
 * selbuf, which makes the strip's S0/S0_N from an ideal Type II pair at the
 * plan (strip A: A high; strip B: A low), as a real strip does. A cell built
@@ -20,6 +20,12 @@
 * cell of [library] cells has no instance in this deck. signoff supplies
 * the models, temperature and the cells (extracted, or the schematic
 * netlists with --schematic); VCC is {vdd}, VEE is 0 V.
+*
+* trid_x1 stands once in each strip, both on one bus (BY, BYN, BYSH) whose
+* loads are one busload in strip A: a bus of two drivers, busload's count,
+* with the driver of strip A enabled (S0 high) and that of strip B idle, so
+* both states of the driver and the bus's levels are measured. Driver A
+* takes A = 1, driver B A = 0.
 *
 * cmux2_x1 stands twice in each strip, so that its HBTs see the levels they
 * see in a strip: the first (XcmuxA1, XcmuxB1) driven by ideal Type II
@@ -56,6 +62,8 @@ XringendA VCC 0 BIASA S0A S0NA S1A S1NA ringend
 XselbufA VCC 0 BIASA S0A S0NA S1A S1NA SELA SELNA selbuf
 XcmuxA1 VCC 0 BIASA S0A S0NA S1A S1NA DA1 DAN1 DB1 DBN1 YA1 YNA1 cmux2_x1
 XcmuxA2 VCC 0 BIASA S0A S0NA S1A S1NA YA1 YNA1 YNA1 YA1 YA2 YNA2 cmux2_x1
+XtridA VCC 0 BIASA S0A S0NA S1A S1NA DA1 DAN1 BY BYN BYSH trid_x1
+XbusloadA VCC 0 BIASA S0A S0NA S1A S1NA BY BYN BYSH busload
 
 * Strip B: S0_N and S1_N high.
 VSELB SELB 0 {vdd - t2_low_drop}
@@ -67,6 +75,7 @@ XringendB VCC 0 BIASB S0B S0NB S1B S1NB ringend
 XselbufB VCC 0 BIASB S0B S0NB S1B S1NB SELB SELNB selbuf
 XcmuxB1 VCC 0 BIASB S0B S0NB S1B S1NB DA1 DAN1 DB1 DBN1 YB1 YNB1 cmux2_x1
 XcmuxB2 VCC 0 BIASB S0B S0NB S1B S1NB YB1 YNB1 YNB1 YB1 YB2 YNB2 cmux2_x1
+XtridB VCC 0 BIASB S0B S0NB S1B S1NB DB1 DBN1 BY BYN BYSH trid_x1
 
 .control
 op

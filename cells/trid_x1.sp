@@ -12,15 +12,19 @@
 *     and in busload: an idle driver's tail still passes Rsh, so a bus with
 *     every driver off idles at a Type II high, VCC - 0.20 V, and never
 *     floats to VCC (second review case 1; docs/cells/trid_x1.md).
-*   RE: 333 Ohm (rppd w = 1u, l = 1.025u) between the pair's emitters E
-*     and the tail T. The pair's current drops I * RE = 0.10 V across it at
-*     tt, so the clamp takes the tail at a lower base voltage than the
-*     pair's high base: the clamp of a driver going off wins before the
-*     clamp of a driver coming on lets go, and a handover between two
-*     drivers breaks before it makes (docs/cells/trid_x1.md, "Handover").
-*     Without RE both drivers conduct together for a few ps with equal data,
-*     and 600 uA through one load put 0.42 V of base-collector forward bias
-*     on the pair at ff_cold in a schematic run, over the 0.40 V limit.
+*   RE: 667 Ohm (rppd w = 0.5u, l = 1.04u) between the pair's emitters E
+*     and the tail T, so that a handover between two drivers breaks before
+*     it makes. Between the clamp taking all of the tail and the pair
+*     taking all of it, the pair's current is about (V(A) - V(S0_N)) / RE.
+*     At a handover one driver's S0_N rises while the other's falls; the
+*     two cross at the middle of the Type I swing, m, and the two pairs
+*     then carry together about 2 (V(A) - m) / RE: 0.2 V / RE at ff_cold,
+*     where the Type II high V(A) sits 0.10 V over m. RE = 667 Ohm keeps
+*     that to 300 uA, under one tail's 390 uA there. With RE = 0 or 333
+*     Ohm the two pairs overlapped on the bus's extraction, and with equal
+*     data the pair's base-collector forward bias reached 0.437 V (333
+*     Ohm, ff_cold), over the 0.40 V limit (docs/cells/trid_x1.md,
+*     "Handover"). The cost is I * RE of tail headroom: 0.20 V at tt.
 *   Tail XM1: a k = 1 copy of the bias cell's M1 (w = 16u, l = 1u, ng = 8)
 *     on BIAS, 300 uA at tt.
 *   Every npn13G2 Nx = 1 (le = 0.9u, we = 0.07u).
@@ -34,6 +38,6 @@
 XQ3 YSH S0_N T VEE npn13G2 Nx=1 le=0.9u we=0.07u
 XQ1 Y_N A E VEE npn13G2 Nx=1 le=0.9u we=0.07u
 XQ2 Y A_N E VEE npn13G2 Nx=1 le=0.9u we=0.07u
-XRE E T VEE rppd w=1u l=1.025u b=0
+XRE E T VEE rppd w=0.5u l=1.04u b=0
 XM1 T BIAS VEE VEE sg13_lv_nmos w=16u l=1u ng=8
 .ends trid_x1

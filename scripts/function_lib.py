@@ -269,7 +269,41 @@ def balanced(text):
 
 def verilog_functions(path, cell, pins):
     """{output pin: Liberty function} from the assign statements of module
-    CELL in the Verilog file; its ports and directions must be the netlist's."""
+    CELL in the Verilog file; its ports and directions must be the netlist's.
+    A three-state output's function is its value when enabled."""
+    return verilog_views(path, cell, pins)[0]
+
+
+HIGH_Z = re.compile(r"1'b[zZ]")
+
+
+def three_state_parts(text, where):
+    """(enable, value) of `ENABLE ? VALUE : 1'bz` or (its negation) of
+    `ENABLE ? 1'bz : VALUE`; None when the text holds no 1'bz. Any other
+    place of 1'bz is not understood."""
+    if not HIGH_Z.search(text):
+        return None
+    m = re.fullmatch(r"(.+?)\?\s*(.+?)\s*:\s*1'b[zZ]\s*", text)
+    if m and not HIGH_Z.search(m.group(1) + m.group(2)):
+        return m.group(1), m.group(2), False
+    m = re.fullmatch(r"(.+?)\?\s*1'b[zZ]\s*:\s*(.+?)\s*", text)
+    if m and not HIGH_Z.search(m.group(1) + m.group(2)):
+        return m.group(1), m.group(2), True
+    fail(f"{where}: 1'bz is understood only as ENABLE ? VALUE : 1'bz or ENABLE ? 1'bz : VALUE, not in '{text}'")
+
+
+def negate(function):
+    """Liberty negation of a function, in parentheses unless it is one name."""
+    if re.fullmatch(r"!?[A-Za-z_][A-Za-z0-9_$]*", function):
+        return function[1:] if function.startswith("!") else "!" + function
+    return f"!({function})"
+
+
+def verilog_views(path, cell, pins):
+    """({output pin: Liberty function}, {output pin: Liberty three_state})
+    from the assign statements of module CELL. `assign Y = EN ? A : 1'bz;`
+    gives Y the function A and the three_state !EN (the state in which Y is
+    high-impedance); `EN ? 1'bz : A` gives the three_state EN."""
     text = read(path)
     text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
     text = re.sub(r"//[^\n]*", " ", text)
@@ -317,12 +351,20 @@ def verilog_functions(path, cell, pins):
         if directions[key] != netlist_direction[key]:
             fail(f"{path}: module {cell}: port {pin} is {directions[key]} here and {netlist_direction[key]} in the netlist's *.PININFO")
     inputs = {key: spelling[key] for key, d in directions.items() if d == "I"}
-    functions = {}
+    functions, three_state = {}, {}
     for key, (name, text) in assigns.items():
         if directions.get(key) != "O":
             fail(f"{path}: module {cell}: assign to {name}, which is no output")
-        functions[spelling[key]] = expression(text, f"{path}: module {cell}: assign {name}", inputs)
-    return functions
+        where = f"{path}: module {cell}: assign {name}"
+        parts = three_state_parts(text, where)
+        if parts is None:
+            functions[spelling[key]] = expression(text, where, inputs)
+            continue
+        enable, value, inverted = parts
+        condition = expression(enable, where, inputs)
+        functions[spelling[key]] = expression(value, where, inputs)
+        three_state[spelling[key]] = condition if inverted else negate(condition)
+    return functions, three_state
 
 
 # ---------------------------------------------------------------------------
@@ -653,14 +695,14 @@ def read_cells(a, config, corners, cells):
     for cell in cells:
         pins = pininfo(cell)
         path = verilog_path(config, cell)
-        functions = verilog_functions(path, cell, pins) if path else {}
+        functions, three_state = verilog_views(path, cell, pins) if path else ({}, {})
         if cell in a.no_layout:
-            found.append((cell, None, pins, {}, functions, None))
+            found.append((cell, None, pins, {}, functions, None, three_state))
             continue
         caps = pin_caps(cell, a.extracted)
         loads = {}
         for pin, d in pins:
-            if pin.upper() in RAILS or d == "O":
+            if pin.upper() in RAILS or (d == "O" and pin not in three_state):
                 continue
             total = caps.get(pin.casefold(), 0.0)
             if total <= 0:
@@ -668,7 +710,7 @@ def read_cells(a, config, corners, cells):
             loads[pin] = total
         data = Path(a.char_dir) / f"{cell}.json"
         char = read_char(data, cell, config, corners, pins, functions, a.extracted) if data.exists() else None
-        found.append((cell, area(cell), pins, loads, functions, char))
+        found.append((cell, area(cell), pins, loads, functions, char, three_state))
     return found
 
 
@@ -723,8 +765,8 @@ def table_lines(kind, template, rows, indent):
 
 def write_lib(corner, vdd, temp, cap, cells, path):
     name = f"bexlay_{corner}"
-    measured = [(cell, char) for cell, size, pins, loads, functions, char in cells if char]
-    unmeasured = [cell for cell, size, pins, loads, functions, char in cells if not char]
+    measured = [(cell, char) for cell, size, pins, loads, functions, char, _ in cells if char]
+    unmeasured = [cell for cell, size, pins, loads, functions, char, _ in cells if not char]
     out = header(name, corner, vdd, temp, cap, [cell for cell, size, *_ in cells if size is None], measured, unmeasured)
     w = out.append
     w(f"library ({name}) {{")
@@ -755,7 +797,7 @@ def write_lib(corner, vdd, temp, cap, cells, path):
             w(f'    index_1 ("{number_list(char["slews"])}");')
             w(f'    index_2 ("{number_list(char["loads"])}");')
             w("  }")
-    for cell, size, pins, loads, functions, char in cells:
+    for cell, size, pins, loads, functions, char, three_state in cells:
         data = char["corners"][corner] if char else None
         w(f"  cell ({cell}) {{")
         if size is not None:
@@ -789,6 +831,8 @@ def write_lib(corner, vdd, temp, cap, cells, path):
                 w(f"      capacitance : {loads[pin] * 1e12:.6f};")
             if pin in functions:
                 w(f'      function : "{functions[pin]}";')
+            if pin in three_state:
+                w(f'      three_state : "{three_state[pin]}";')
             if data and pin in data["input_power"]:
                 rise, fall = data["input_power"][pin]
                 w("      internal_power () {")

@@ -8,8 +8,8 @@ T {bexlay trid_x1: current-mode tri-state driver of a shared CML bus. Y = A, Y_N
 else no current in Y or Y_N (z). Pair Q1 (base A, collector Y_N) and Q2 (base A_N, collector Y), emitters on E.
 No loads in the cell: they are busload's, one set a bus. Clamp Q3 (base S0_N, emitter T) takes the tail when S0_N is high;
 its collector returns to YSH, the bus's Rsh node, so an idle driver's tail still passes Rsh.
-RE 333 Ohm from E to T: the pair's 300 uA drops 0.10 V across it, so a handover between two drivers breaks before it makes.
-rppd w x l: RE 1u x 1.025u. Every npn13G2 Nx=1 le=0.9u we=0.07u, substrate on VEE;
+RE 667 Ohm from E to T: the pair's 300 uA drops 0.20 V across it, so a handover between two drivers breaks before it makes.
+rppd w x l: RE 0.5u x 1.04u. Every npn13G2 Nx=1 le=0.9u we=0.07u, substrate on VEE;
 the kit symbol's SPICE format writes Nx only, so each instance writes le and we.
 Tail XM1 (T): the bias cell's M1 (k = 1), w=16u l=1u ng=8, 300 uA at tt. No device on VCC.
 S0, S1, S1_N pass through. LVS reference.} -420 -860 0 0 0.3 0.3 {}
@@ -85,8 +85,8 @@ we=0.07u
 format="@spiceprefix@name @pinlist @model Nx=@Nx le=@le we=@we"
 }
 C {sg13g2_pr/rppd.sym} 260 -80 0 0 {name=RE
-w=1e-6
-l=1.025e-6
+w=0.5e-6
+l=1.04e-6
 model=rppd
 body=VEE
 spiceprefix=X
