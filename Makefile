@@ -151,6 +151,7 @@ cli: tool cells
 	bash tests/cli/test_crosscheck.sh
 	bash tests/cli/test_headroom_post.sh
 	bash tests/cli/test_strip_post.sh
+	bash tests/cli/test_bus_post.sh
 	bash tests/cli/test_gen_quiet.sh
 	bash tests/cli/test_quiet_check.sh
 	bash tests/cli/test_hand_vbe.sh

@@ -31,6 +31,16 @@
 #     expression cut short or with a token not read (a constant, a bit
 #     select), an assign to an input, an output assigned twice, a statement
 #     not read (wire)
+#   - three-state outputs: B ? A : 1'bz gives Y the function "A" and the
+#     three_state "!B", B ? 1'bz : A the three_state "B", ~b ? A : 1'bz
+#     "B"; a three-state Y gets its capacitance from the extraction (3 fF)
+#     like an input; a compound enable (tri.sp, tri_and.v): (S0 & S1) ? A :
+#     1'bz gives "!(S0 & S1)", !(S0 & S1) ? 1'bz : ~A the function "!A" and
+#     "!(S0 & S1)", (S0 & S1) ? 1'bz : A "S0 & S1", each checked against
+#     the enable's truth table
+#   - each of these fails with a message and writes no Liberty: 1'bz & A,
+#     A ? 1'bz : 1'bz, A ? B : 1'bz | A, a bare 1'bz; a three-state output
+#     with no capacitor or a total of 0 (as an input does)
 #   - --no-layout tcell: no area, no pin capacitance, with no LEF and no
 #     extraction, and the header names the cell; --no-layout of a cell that
 #     is not listed fails
@@ -230,6 +240,73 @@ vsetup 's/A ? B : ~B/A[0] \& B/'; expect_fail "a bit select in an expression" "e
 vsetup 's/assign Y = /assign A = /'; expect_fail "an assign to an input" "assign to A, which is no output"
 vsetup 's/^\(  assign Y = .*\)$/\1\n  assign Y = A;/'; expect_fail "an output assigned twice" "Y assigned twice"
 vsetup 's/^  output Y;$/  output Y;\n  wire n1;/'; expect_fail "a statement not read" "statement not understood: wire n1"
+# Three-state outputs: ENABLE ? VALUE : 1'bz and ENABLE ? 1'bz : VALUE.
+three_state_of() { sed -n "/ pin ($1)/,/}/p" "$LIB" | sed -n 's/.*three_state : "\(.*\)";/\1/p'; }
+good_three_state() {  # NAME PIN FUNCTION THREE_STATE CAPACITANCE
+  if ! run; then
+    fail "$1" "$(head -c 300 "$TMP/out.txt")"
+  elif [[ $(function_of "$2") != "$3" || $(three_state_of "$2") != "$4" ]]; then
+    fail "$1" "$2: function '$(function_of "$2")' (want '$3'), three_state '$(three_state_of "$2")' (want '$4')"
+  elif [[ $(value "$2") != "$5" || $(direction "$2") != output ]]; then
+    fail "$1" "$2: capacitance '$(value "$2")' (want $5), direction '$(direction "$2")'"
+  else
+    pass "$1"
+  fi
+}
+# Is THREE_STATE (a Liberty function of ! & | and parentheses) 1 exactly
+# where WANT (a Python expression over the same names) is?
+same_truth() {  # THREE_STATE WANT NAME...
+  python3 - "$@" <<'PY'
+import itertools, re, sys
+liberty, want, names = sys.argv[1], sys.argv[2], sys.argv[3:]
+if not liberty or re.search(r"[^A-Za-z0-9_!&|() ]", liberty):
+    sys.exit(1)
+python = liberty.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+for levels in itertools.product((False, True), repeat=len(names)):
+    env = dict(zip(names, levels))
+    if bool(eval(python, {}, env)) != bool(eval(want, {}, env)):
+        sys.exit(1)
+PY
+}
+setup cell.sp cell.spice config_v.toml tcell_tri.v
+good_three_state "B ? A : 1'bz: function A, three_state !B, Y's capacitance 3 fF" Y "A" "!B" 0.003000
+if [[ -f $LIB && $(value A) == 0.003000 && $(value B) == 0.002000 && -z $(three_state_of A)$(three_state_of B) ]]; then
+  pass "three-state cell: the inputs keep their capacitance and have no three_state"
+else
+  fail "three-state cell: the inputs" "A '$(value A)', B '$(value B)', three_state '$(three_state_of A)$(three_state_of B)'"
+fi
+setup cell.sp cell.spice config_v.toml tcell_tri_n.v
+good_three_state "B ? 1'bz : A: function A, three_state B" Y "A" "B" 0.003000
+vsetup "s/A ? B : ~B/~b ? A : 1'bz/"
+good_three_state "~b ? A : 1'bz: three_state B (spelt as the netlist does)" Y "A" "B" 0.003000
+vsetup "s/A ? B : ~B/B ? (A ^ B) : 1'bz/"
+good_three_state "B ? (A ^ B) : 1'bz: function A ^ B, three_state !B" Y "A ^ B" "!B" 0.003000
+setup tri.sp tri.spice config_v.toml tri_and.v
+good_three_state "(S0 & S1) ? A : 1'bz: three_state !(S0 & S1)" Y "A" "!(S0 & S1)" 0.004000
+good_three_state "!(S0 & S1) ? 1'bz : ~A: function !A, three_state !(S0 & S1)" Y_N "!A" "!(S0 & S1)" 0.005000
+if [[ -f $LIB ]] && same_truth "$(three_state_of Y)" "not (S0 and S1)" S0 S1 && same_truth "$(three_state_of Y_N)" "not (S0 and S1)" S0 S1; then
+  pass "three_state of Y and Y_N is 1 exactly where S0 & S1 is 0 (all four levels)"
+else
+  fail "three_state of the compound enable" "Y '$(three_state_of Y)', Y_N '$(three_state_of Y_N)'"
+fi
+setup tri.sp tri.spice config_v.toml tri_and.v; sed -i "s/(S0 \& S1) ? A : 1'bz/(S0 \& S1) ? 1'bz : A/" "$TMP/w/verilog/tcell.v"
+good_three_state "(S0 & S1) ? 1'bz : A: three_state S0 & S1" Y "A" "S0 & S1" 0.004000
+if [[ -f $LIB ]] && same_truth "$(three_state_of Y)" "S0 and S1" S0 S1; then
+  pass "three_state S0 & S1 is 1 exactly where S0 and S1 are both 1"
+else
+  fail "three_state S0 & S1" "Y '$(three_state_of Y)'"
+fi
+vsetup "s/A ? B : ~B/1'bz \& A/"; expect_fail "1'bz & A fails" "1'bz is understood only as ENABLE ? VALUE : 1'bz or ENABLE ? 1'bz : VALUE"
+vsetup "s/A ? B : ~B/A ? 1'bz : 1'bz/"; expect_fail "A ? 1'bz : 1'bz fails" "1'bz is understood only as ENABLE ? VALUE : 1'bz or ENABLE ? 1'bz : VALUE"
+vsetup "s/A ? B : ~B/A ? B : 1'bz | A/"; expect_fail "A ? B : 1'bz | A fails" "1'bz is understood only as"
+vsetup "s/A ? B : ~B/1'bz/"; expect_fail "a bare 1'bz fails" "1'bz is understood only as"
+setup cell.sp cell.spice config_v.toml tcell_tri.v; sed -i '/^Cw2/d' "$TMP/w/build/extracted/tcell.spice"
+expect_fail "three-state output with no capacitor fails as an input does" "tcell.spice: no capacitance on pin Y"
+setup cell.sp cell.spice config_v.toml tcell_tri.v; sed -i 's/^Cw2 .*/Cw2 Y VEE 0/' "$TMP/w/build/extracted/tcell.spice"
+expect_fail "three-state output whose capacitors add up to 0 fails as an input does" "tcell.spice: no capacitance on pin Y"
+setup tri.sp tri.spice config_v.toml tri_and.v; sed -i '/^Cw4/d' "$TMP/w/build/extracted/tcell.spice"
+expect_fail "the second three-state output (Y_N) with no capacitor fails" "tcell.spice: no capacitance on pin Y_N"
+
 setup
 if (cd "$TMP/w" && python3 "$ROOT/scripts/function_lib.py" --config "$CONFIG" --out-dir out --no-layout other >"$TMP/out.txt" 2>&1); then
   fail "--no-layout of a cell not listed" "exit status 0"
