@@ -12,7 +12,7 @@ not exist yet; listed in signoff/pending).
 | finding | what | covered by | state |
 |---|---|---|---|
 | O1 | selbuf's emitter follower cannot make Type I | selbuf (cells/selbuf.sp) in Fig. 8's arrangement: followers into common-base transistors whose loads sit on VCC (Rsh = 0), bias recovered from the inputs; no follower drives a base. signoff logic of selbuf on its extraction, Type II in and Type I out, at all six corners, ss_cold included (24 of 24 items); the strip bench (benches/strip.sp: ringend, bias, selbuf, cmux2_x1, ringend on signoff's extraction) passes A and B at all six corners with Type I from selbuf: rows strip_pass_a, strip_pass_b, strip_swing (at least 0.17 V; least 0.187 V at ss_bcs_hot), S0 high 0.002 V and low 0.374 V below VCC at ss_cold (docs/cells/selbuf.md, `make check`) | covered |
-| O2 | trid_x1's disabled state is not a float | trid_x1 under `signoff sim` and `--only logic` before layout; the two-driver bus bench | not built yet (plan:cell:trid_x1, plan:bench:bus); the route for logic before layout is `make schematic-logic` (a scratch configuration of kind models, which simulates schematics; kind cells needs a layout), tried on cmux2_x1 (docs/cells/cmux2_x1.md) |
+| O2 | trid_x1's disabled state is not a float | trid_x1's three-state view (Verilog `S0 ? A : 1'bz`, Liberty three_state !S0 by scripts/function_lib.py) run first on its schematic with `make schematic-logic`: signoff judges z as a line that reads 0 under a pull to VEE and 1 under a pull to VCC; with one busload on the cell's VCC source as fixture and Y judged in [vdd - 0.24, vdd - 0.18], 24 of 24 items at six corners (the plan's window failed the z steps at the ff corners: docs/cells/trid_x1.md, "Logic before layout"); on the layout signoff's logic passes trid_x1 on its extraction at six corners; the two-driver bus bench (benches/bus.sp) holds the idle bus at a Type II high (rows bus_idle_high, bus_idle_low) | covered: signoff logic and spec in `make check`; the three-state timing arcs are not characterised (plan:liberty:tables) |
 | O3 | energy of a constant-current cell | Liberty energy and leakage by signoff's own definition on the same netlist: scripts/characterise.py on signoff's extraction of cmux2_x1 (docs/liberty.md, "Measured tables"); the standing power of both tails is its leakage (976.9 uW at tt, 977 fJ each ns), against a switching energy of +-0.05 fJ an edge of A and +1.2 / -2.1 fJ of S0 beyond it (tt), and about -C vdd^2 / 2 an output edge by signoff's definition, which subtracts a full-rail swing from a 0.25 V one | covered for cmux2_x1: signoff arcs compares leakage and energy (681 of 681 items, `make check`); the cells to come not built yet |
 | O4 | rebuilt views written onto their committed paths | the Makefile writes build/ only; `make views` copies; signoff `[[rebuilt]]` compares lef/, lib/ and rules/sg13g2.json with build/ | covered: signoff's rebuilt check in `make check` |
 | O5 | kpex netlist names | kpex used as `extracted` only if it matches ports and names | not built yet (plan:measure) |
@@ -36,6 +36,11 @@ not exist yet; listed in signoff/pending).
 | N1 | the paper's clamp return makes the clock-mode supply peak | the quiet bench (benches/quiet.sp) on cmux2_x1's extraction at six corners: with the clamp collectors on NCM alone the clock ratio was 0.60 to 0.96 (every corner missed 0.25); with C1, a cap_cmim of about 360 fF from NCM to VEE, 0.044 to 0.068 and the held ratio 0.021 to 0.036, every row met, stretch included (docs/quiet.md, "Attempts") | covered |
 | N2 | the level plan sits on the base-collector limit | the headroom study's levels: swing 0.25 V, so VBC = swing = 0.315 V DC and 0.351 V with overshoot at ff_cold (the paper's 0.4 V gives 0.494 V and 0.550 V there; docs/headroom.md section 6); the headroom rows on built cells | study covered (`make headroom`); rows not met yet: no built cell has an HBT (bexlay:spec:vbc_forward) |
 | R1 | parallel KLayout runs collide | every KLayout run goes through scripts/klayout_run.sh (its own TMPDIR in its run folder): make's PCell export, the unit test's export, the CLI tests; tests/cli/test_klayout_parallel.sh starts four exports at once, five rounds | covered: tests/cli/test_klayout_parallel.sh in `make check` |
+| S1 | a device parameter is dropped without a word | SYNTH_S1 | covered |
+| S2 | an off-grid length is refused late | SYNTH_S2 | covered |
+| S3 | the paper's own form cannot be drawn | SYNTH_S3 | covered |
+| T1 | two drivers of one bus cannot share a strip, and a handover overlaps | the bus bench (benches/bus.sp): each driver in a strip of its own, enabled through its own selbuf; at 4 ns driver 1 goes off and driver 2 on at the same instant with equal data. Without RE (schematic) or with RE = 333 Ohm (extraction) the two pairs overlapped and the pair's base-collector forward bias reached 0.421 V and 0.449 V (ff corners); trid_x1 now carries RE = 667 Ohm in its pair's emitters, so the handover breaks before it makes: row bus_handover_vbc, 0.361 V at most (ff_wcs_cold), and the bus settles within 2 % in 247 to 565 ps (docs/cells/trid_x1.md, "Handover") | covered; the bench's whole-run row bus_vbc_forward is open at ff_wcs_cold (0.4018 V, in cmux2_x1 at its own select edge: bexlay:spec:bus_vbc_forward) |
+| T2 | trid_x1 draws nothing from its own VCC pin | signoff's fixture for trid_x1 is its busload on the cell's own VCC source, so its power and leakage are counted there; the bus bench reads the bus's supply current at busload's VCC pin (598 uA with a driver on, 622 uA idle, 50 uA peak-to-peak over the handover at tt; docs/cells/trid_x1.md) | covered for the fixture and the bench; trid_x1's Liberty carries no power yet (plan:liberty:tables) |
 
 ## Second review of the plan
 
@@ -44,7 +49,7 @@ they held for the plan.
 
 | case | what | state |
 |---|---|---|
-| 1 | An idle tri-state bus floats to VCC and defeats the clamp of a deselected mux input: with every trid_x1 off, no current flows in the shared loads, so both lines sit at VCC, a level no Type II driver makes; a cmux2_x1 fed from it then splits its tail three ways and saturates. Rule for trid_x1 and the bus: an idle bus line sits at a Type II high (the suggested way: clamp collector to the bus loads' Rsh node, Rsh sized for the driver count); the bus bench drives an all-off bus into a deselected cmux2_x1. | not built yet (plan:cell:trid_x1, plan:bench:bus) |
-| 2 | No cell holds the loads that trid_x1 needs: a routed bus of trid_x1 outputs has no path to VCC, and loads inside each driver halve with each driver added. Rule: a core cell `busload` holds one set of bus loads; each bus has exactly one; the two-driver bench and the routed block use it. | not built yet (plan:cell:busload) |
+| 1 | An idle tri-state bus floats to VCC and defeats the clamp of a deselected mux input: with every trid_x1 off, no current flows in the shared loads, so both lines sit at VCC, a level no Type II driver makes; a cmux2_x1 fed from it then splits its tail three ways and saturates. Rule for trid_x1 and the bus: an idle bus line sits at a Type II high (the suggested way: clamp collector to the bus loads' Rsh node, Rsh sized for the driver count); the bus bench drives an all-off bus into a deselected cmux2_x1. | fixed: trid_x1's clamp collector returns to YSH, busload's Rsh node; the bus bench drives an idle bus into cmux2_x1's deselected input A: both lines 0.162 V to 0.258 V under vdd over six corners (rows bus_idle_high, bus_idle_low) and the mux passes B with 0.189 V at least (bus_pass_b, bus_swing_b); the planted fault trid_clamp_vcc (clamp collector on VCC) must fail bus_idle_high |
+| 2 | No cell holds the loads that trid_x1 needs: a routed bus of trid_x1 outputs has no path to VCC, and loads inside each driver halve with each driver added. Rule: a core cell `busload` holds one set of bus loads; each bus has exactly one; the two-driver bench and the routed block use it. | fixed: the core cell busload (docs/cells/busload.md) holds R1, R2 and RSH, sized for two drivers; the bus bench and the headroom bench each hold one busload for their two trid_x1 |
 | 3 | Nothing drives S1/S1_N, so cmux4_x1 cannot be used in a strip: a second selbuf lands on the same abutted S0 tracks. Rule: a selbuf variant `selbuf_s1` drives S1/S1_N and goes in strips that hold cmux4_x1; one such strip is simulated through all four selections. | not built yet (plan:cell:selbuf_s1, plan:cell:cmux4_x1) |
 | 4 | The corner said to bound the largest swing uses low-resistance loads. Simulated with the bias cell, a replica tail and an rppd load (benches/case_corners.sp, docs/corners_case.md): with the resistor-fed bias the resistor corner cancels to first order, and the extremes are 502.4 mV at ff MOS with wcs resistors and 302.6 mV at ss MOS with bcs resistors, 125 C, against 495.0 mV (ff_cold) and 312.6 mV (ss_hot). The gap is 1.5 % and 3.2 %, not the 22 % of a load-independent reference. | fixed: corners ff_wcs_cold and ss_bcs_hot in signoff/bexlay.toml |
