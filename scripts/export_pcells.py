@@ -24,12 +24,23 @@ import sys
 import pya
 
 PCELL_DEVICES = ("npn13G2", "rppd", "rsil", "cap_cmim")
-# Parameters that change the drawing; every other netlist parameter is left to the PCell default.
+# The parameters drawn: passed to the PCell and kept in the variant's name.
 DRAWN = {
     "npn13G2": ("Nx",),
     "rppd": ("w", "l", "b"),
     "rsil": ("w", "l", "b"),
     "cap_cmim": ("w", "l"),
+}
+# Every other parameter the kit's model takes, with the one value that may
+# pass (the PCell's default, so the drawing has it). Any other value is
+# refused here and by bexlay synth, which gives the reason; neither drops it.
+# The same table as src/device/params.cpp (tests/unit/test_params.cpp holds
+# the two equal).
+NOT_DRAWN = {
+    "npn13G2": {"le": "0.9u", "we": "0.07u", "Ny": "1", "m": "1", "dtemp": "0", "selft": "1", "sw_nqs": "0"},
+    "rppd": {"m": "1", "ps": "0.18u", "trise": "0", "sw_et": "0", "mm_ok": "1"},
+    "rsil": {"m": "1", "ps": "0.18u", "trise": "0", "sw_et": "0", "mm_ok": "1"},
+    "cap_cmim": {"m": "1", "mm_ok": "0"},
 }
 PCELL_NAME = {"npn13G2": "npn13G2", "rppd": "rppd", "rsil": "rsil", "cap_cmim": "cmim"}
 
@@ -47,36 +58,84 @@ def cell_name(variant):
     return variant.replace("=", "").replace(".", "p")
 
 
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+def spice_value(text):
+    """A SPICE number as bexlay's netlist reader takes it (0.9u, 900n, 9e-7); None if it is none."""
+    m = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[fpnumkgt])?", text, re.I)
+    if not m:
+        return None
+    return float(m.group(1)) * SUFFIX.get((m.group(2) or "").lower(), 1.0)
+
+
+def same_value(a, b):
+    return a is not None and b is not None and abs(a - b) <= 1e-9 * max(abs(a), abs(b))
+
+
+def statements(text):
+    """-> [[(word, physical line), ...]] a statement each: '+' lines continue
+    the statement before (comment lines between do not end it), '$' at a
+    word's start ends a line, and "key = value" is one word."""
+    out = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        words = []
+        for w in (line[1:] if line.startswith("+") else line).split():
+            if w.startswith("$"):
+                break
+            words.append((w, number))
+        if line.startswith("+") and out:
+            out[-1].extend(words)
+        elif not line.startswith("+"):
+            out.append(words)
+    for words in out:
+        joined = []
+        for w, n in words:
+            if joined and (w.startswith("=") or joined[-1][0].endswith("=")):
+                joined[-1] = (joined[-1][0] + w, joined[-1][1])
+            else:
+                joined.append((w, n))
+        words[:] = joined
+    return out
+
+
 def variants_from_netlist(path):
     found = []
     try:
         text = open(path).read()
     except OSError as error:
         fail("cannot read %s: %s" % (path, error))
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        if not words or not words[0][0] in "XxQqRrCc":
+    for words in statements(text):
+        if not words or not words[0][0][0] in "XxQqRrCc":
             continue
-        device = next((w for w in words[1:] if w in PCELL_DEVICES), None)
+        name, number = words[0]
+        device = next((w for w, _ in words[1:] if w in PCELL_DEVICES), None)
         if device is None:
             continue
         # Keys in the kit's spelling whatever case the netlist wrote (W= is w=),
         # as bexlay's netlist reader does, so that both name the same file.
-        spelling = {k.lower(): k for k in DRAWN[device]}
-        params = {}
-        for w in words:
+        spelling = {k.lower(): k for k in DRAWN[device] + tuple(NOT_DRAWN[device])}
+        params, lines = {}, {}
+        for w, n in words:
             if "=" in w:
                 k, v = w.split("=", 1)
-                params[spelling.get(k.lower(), k)] = v
+                k = spelling.get(k.lower(), k)
+                params[k], lines[k] = v, n
         missing = [k for k in DRAWN[device] if k not in params]
         if missing:
             fail("%s: %s line %d lacks %s" % (path, device, number, ", ".join(missing)))
+        # A parameter that is not drawn passes at its default only (at its own line).
+        for k, v in params.items():
+            if k in DRAWN[device]:
+                continue
+            if k not in NOT_DRAWN[device]:
+                fail("%s:%d: %s: %s has no parameter %s" % (path, lines[k], name, device, k))
+            if not same_value(spice_value(v), spice_value(NOT_DRAWN[device][k])):
+                fail("%s:%d: %s: %s %s=%s is not drawn (only %s=%s); bexlay synth gives the reason"
+                     % (path, lines[k], name, device, k, v, k, NOT_DRAWN[device][k]))
         found.append((device, {k: params[k] for k in DRAWN[device]}))
     return found
 

@@ -5,15 +5,17 @@
 #include <map>
 #include <stdexcept>
 
+#include "device/params.hpp"
+
 namespace bx::device {
 
 const std::vector<std::string>& drawn_params(const std::string& model) {
-  static const std::map<std::string, std::vector<std::string>> table = {
-      {"npn13G2", {"Nx"}},
-      {"rppd", {"w", "l", "b"}},
-      {"rsil", {"w", "l", "b"}},
-      {"cap_cmim", {"w", "l"}},
-  };
+  // The drawn rows of src/device/params.cpp's table, for the PCell devices.
+  static const std::map<std::string, std::vector<std::string>> table = [] {
+    std::map<std::string, std::vector<std::string>> t;
+    for (const char* m : {"npn13G2", "rppd", "rsil", "cap_cmim"}) t[m] = drawn_keys(m);
+    return t;
+  }();
   auto it = table.find(model);
   if (it == table.end()) throw std::runtime_error(model + " is not a PCell device");
   return it->second;

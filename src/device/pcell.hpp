@@ -12,7 +12,8 @@ namespace bx::device {
 using geom::Coord;
 using geom::Rect;
 
-// The drawn parameters of each PCell device, as scripts/export_pcells.py names them.
+// The drawn parameters of each PCell device (src/device/params.cpp's table),
+// as scripts/export_pcells.py names them.
 const std::vector<std::string>& drawn_params(const std::string& model);
 
 // "rppd_b=0_l=8u_w=0.5u": the model and its drawn parameters sorted by key,

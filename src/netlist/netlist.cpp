@@ -256,6 +256,7 @@ void check_kit_device(Device& d, const KitSpec& spec, const std::vector<Tok>& pa
     if (!canon.count(r))
       fail(d.file, d.line, d.name + ": " + spec.model + " requires parameter '" + r + "'");
   d.params = canon;
+  d.param_line = key_line;
 }
 
 }  // namespace

@@ -60,6 +60,9 @@ struct Device {
   // kit's model (w, l, ng, m, Nx, le, we, b, ...) whatever case was written;
   // for subckt calls the key is kept as written.
   std::map<std::string, std::string> params;
+  // Kit devices: the physical line of each parameter's token (a '+'
+  // continuation line may hold it), keyed as params.
+  std::map<std::string, int> param_line;
   int line = 0;                      // first physical line of the statement
   std::string file;                  // netlist path, for messages
   bool is_subckt_call = false;

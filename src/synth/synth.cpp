@@ -11,6 +11,7 @@
 #include <stdexcept>
 
 #include "device/mos.hpp"
+#include "device/params.hpp"
 #include "device/pcell.hpp"
 #include "gds/gds.hpp"
 #include "frame/frame.hpp"
@@ -396,6 +397,10 @@ void build(Built& b, const netlist::Subckt& sc, const rules::Table& rules, const
   const auto m1key = rules.layer("Metal1");
   const auto m2key = rules.layer("Metal2");
   const auto activ_key = rules.layer("Activ");
+  // Every parameter drawn or refused, and drawn lengths on the 5 nm grid,
+  // at the parameter's own line, before any device is drawn or any PCell
+  // variant is looked up (src/device/params.cpp).
+  for (const auto& dev : sc.devices) device::check_params(dev);
   for (const auto& dev : sc.devices) {
     const std::string at = where(dev.line) + dev.name;
     if (is_mos(dev)) {
@@ -406,7 +411,6 @@ void build(Built& b, const netlist::Subckt& sc, const rules::Table& rules, const
       m.w = to_nm(dev.num("w"), at + " w");
       m.l = to_nm(dev.num("l"), at + " l");
       m.ng = dev.count("ng", 1);
-      if (dev.count("m", 1) != 1) fail(at + ": m other than 1 is not drawn; use ng");
       m.d = dev.nets[0];
       m.g = dev.nets[1];
       m.s = dev.nets[2];
@@ -418,7 +422,6 @@ void build(Built& b, const netlist::Subckt& sc, const rules::Table& rules, const
       mos.push_back(m);
     } else if (is_res(dev)) {
       if (dev.nets[2] != vee) fail(at + ": resistor body on " + dev.nets[2] + "; it is the substrate, tied to " + vee);
-      if (dev.count("m", 1) != 1) fail(at + ": m other than 1 is not drawn");
       auto u = device::load_pcell(dev, o.pcells, sc.file, at, {m1key.first, m1key.second});
       if (u.metal1.size() != 2) fail(at + ": PCell " + u.variant + " has " + std::to_string(u.metal1.size()) + " Metal1 terminals, not 2");
       for (int k = 0; k < 2; ++k)
@@ -430,7 +433,6 @@ void build(Built& b, const netlist::Subckt& sc, const rules::Table& rules, const
       if (dev.nets[1] != vee) fail(at + ": the bottom plate (MINUS) on " + dev.nets[1] + "; it is drawn on " + vee + " only");
       if (rail_nets.count(dev.nets[0]) || track_nets.count(dev.nets[0]))
         fail(at + ": the top plate (PLUS) on " + dev.nets[0] + ", a rail or track of frame " + f.name + ", is not drawn");
-      if (dev.count("m", 1) != 1) fail(at + ": m other than 1 is not drawn");
       if (!caps.empty()) fail(at + ": a second cap_cmim in one cell is not drawn");
       caps.push_back(device::load_pcell(dev, o.pcells, sc.file, at, {m1key.first, m1key.second}));
     } else if (dev.model == "npn13G2") {
@@ -441,7 +443,6 @@ void build(Built& b, const netlist::Subckt& sc, const rules::Table& rules, const
         if (rail_nets.count(dev.nets[k]))
           fail(at + ": " + std::string(k == 0 ? "collector" : k == 1 ? "base" : "emitter") + " on rail " + dev.nets[k] +
                " is not drawn yet");
-      if (dev.count("m", 1) != 1) fail(at + ": m other than 1 is not drawn; use Nx");
       Hbt h;
       h.u = device::load_pcell(dev, o.pcells, sc.file, at, {m1key.first, m1key.second});
       auto layers = h.u.lib.flatten(h.u.cell, {{activ_key.first, activ_key.second}, {m2key.first, m2key.second}});

@@ -3,6 +3,8 @@
 #   - the PCell variants of cells/bias.sp, cells/cmux2_x1.sp and the synth_ok
 #     cases, exported here by scripts/export_pcells.py (through
 #     scripts/klayout_run.sh, KLayout's own TMPDIR)
+#   - the export refuses npn13G2 le=0.7u (tests/cases/synth/npn_le.sp) at its
+#     own line and writes nothing
 #   - determinism: two runs on bias, ringend and cmux2_x1 give the same GDS bytes
 #   - a missing PCell variant: the error names export_pcells.py and the file
 #   - a failed run deletes an older output at --out
@@ -73,6 +75,27 @@ else
     fail "$name" "no $TMP/pcells/$VARIANT.gds: $(excerpt "$TMP/export.log")"
   elif ! grep -qaF "$VARIANT_CELL" "$TMP/pcells/$VARIANT.gds"; then
     fail "$name" "$VARIANT.gds holds no cell named $VARIANT_CELL"
+  else
+    pass "$name"
+  fi
+fi
+
+# A parameter that is not drawn, off its default, is refused by the export
+# too, at its own line (a continuation line here), and nothing is written.
+name="export_pcells.py refuses npn13G2 le=0.7u at tests/cases/synth/npn_le.sp:10"
+if ! command -v klayout >/dev/null 2>&1; then
+  fail "$name" "klayout not on PATH"
+else
+  PDK_ROOT=$PDK_ROOT bash scripts/klayout_run.sh "$TMP/pcells_le" -zz -r scripts/export_pcells.py \
+    -rd out="$TMP/pcells_le" -rd netlists="tests/cases/synth/npn_le.sp" >"$TMP/export_le.log" 2>&1
+  rc=$?
+  want="tests/cases/synth/npn_le.sp:10: XQ1: npn13G2 le=0.7u is not drawn (only le=0.9u)"
+  if [[ $rc -eq 0 ]]; then
+    fail "$name" "exit 0: $(excerpt "$TMP/export_le.log")"
+  elif ! grep -qF -- "$want" "$TMP/export_le.log"; then
+    fail "$name" "no '$want': $(excerpt "$TMP/export_le.log")"
+  elif compgen -G "$TMP/pcells_le/*.gds" >/dev/null; then
+    fail "$name" "a GDS was written: $(ls "$TMP/pcells_le" | tr '\n' ' ')"
   else
     pass "$name"
   fi
