@@ -375,6 +375,11 @@ void build(Built& b, const netlist::Subckt& sc, const rules::Table& rules, const
   std::set<std::string> rail_nets, track_nets;
   for (const auto& r : f.rails) rail_nets.insert(r.net);
   for (const auto& t : f.tracks) track_nets.insert(t.net);
+  // The rail along the cell's top edge (VCC in frame tall), on Metal1, if
+  // the frame has one: the router may end a net on it.
+  const frame::Line* top_rail = nullptr;
+  for (const auto& r : f.rails)
+    if (r.y_center == f.site.height && r.layer == "Metal1" && r.net != f.ring.net) top_rail = &r;
   auto where = [&](int line) { return sc.file + ":" + std::to_string(line) + ": "; };
 
   // Every rail and track of the frame is a port of every row cell, spelt as
@@ -439,10 +444,19 @@ void build(Built& b, const netlist::Subckt& sc, const rules::Table& rules, const
       // Nets: collector, base, emitter, substrate.
       if (dev.nets.size() != 4) fail(at + ": npn13G2 needs 4 nets (C B E substrate)");
       if (dev.nets[3] != vee) fail(at + ": substrate on " + dev.nets[3] + "; it is tied to " + vee + " by the guard ring");
-      for (int k = 0; k < 3; ++k)
-        if (rail_nets.count(dev.nets[k]))
-          fail(at + ": " + std::string(k == 0 ? "collector" : k == 1 ? "base" : "emitter") + " on rail " + dev.nets[k] +
-               " is not drawn yet");
+      // A collector or base on the top rail (VCC in frame tall) is routed up
+      // to it; an emitter on a rail, or a terminal on another rail, is not drawn.
+      for (int k = 0; k < 3; ++k) {
+        const std::string& n = dev.nets[k];
+        if (!rail_nets.count(n)) continue;
+        const std::string what = k == 0 ? "collector" : k == 1 ? "base" : "emitter";
+        if (k == 2)
+          fail(at + ": emitter on rail " + n + " is not drawn: synth routes an npn13G2 emitter (the PCell's Metal2) to a "
+               "net of the cell only");
+        if (!top_rail || n != top_rail->net)
+          fail(at + ": " + what + " on rail " + n + " is not drawn: synth routes a collector or base to the top rail " +
+               (top_rail ? top_rail->net : std::string("(frame " + f.name + " has none)")) + " only");
+      }
       Hbt h;
       h.u = device::load_pcell(dev, o.pcells, sc.file, at, {m1key.first, m1key.second});
       auto layers = h.u.lib.flatten(h.u.cell, {{activ_key.first, activ_key.second}, {m2key.first, m2key.second}});
@@ -604,8 +618,8 @@ void build(Built& b, const netlist::Subckt& sc, const rules::Table& rules, const
   const Drawing before = d;
   std::string last;
   std::vector<std::string> order = net_order;
-  // Tracks first, then nets without a pin, then pin nets; fewer terminals first.
-  auto klass = [&](const std::string& n) { return f.track(n) ? 0 : ports.count(n) ? 2 : 1; };
+  // Tracks and the top rail first, then nets without a pin, then pin nets.
+  auto klass = [&](const std::string& n) { return f.line(n) ? 0 : ports.count(n) ? 2 : 1; };
   std::stable_sort(order.begin(), order.end(), [&](const std::string& x, const std::string& y) { return klass(x) < klass(y); });
   bool routed = false;
   const size_t attempts = order.size() + 1;
@@ -625,14 +639,27 @@ void build(Built& b, const netlist::Subckt& sc, const rules::Table& rules, const
       mn.terminals.push_back(mt);
     }
     for (auto& [name, mn] : mnets) {
-      if (const auto* tr = f.track(name)) {
+      if (top_rail && name == top_rail->net) {
+        // The top rail: every Metal1 node whose wire lies inside the rail and
+        // the cell, all joined already (the rail's Metal1).
+        route::MazeTerminal mt;
+        mt.what = "rail " + name;
+        const Coord h = layout::ceil_to(ml[0].wire, 2 * geom::kGrid) / 2;
+        const Coord ylo = top_rail->y0(), yhi = std::min(top_rail->y1(), f.site.height);
+        for (int j = 0; j < g.ny; ++j)
+          if (g.y(j) - h >= ylo && g.y(j) + h <= yhi)
+            for (int i = 0; i < g.nx; ++i)
+              if (g.x(i) - h >= 0 && g.x(i) + h <= W) mt.nodes.push_back({0, i, j});
+        if (mt.nodes.empty()) fail("frame " + f.name + ": no routing grid node lies inside rail " + name);
+        mn.terminals.push_back(mt);
+      } else if (const auto* tr = f.track(name)) {
         if (tr->y_center % pitch) fail("frame " + f.name + ": track " + name + " off the routing grid");
         route::MazeTerminal mt;
         mt.kind = route::MazeTerminal::Track;
         mt.track_row = static_cast<int>(tr->y_center / pitch);
         mt.what = "track " + name;
         mn.terminals.push_back(mt);
-      } else if (ports.count(name)) {
+      } else if (ports.count(name) && !rail_nets.count(name)) {
         route::MazeTerminal mt;
         mt.kind = route::MazeTerminal::Pin;
         mt.what = "pin " + name;
@@ -641,7 +668,7 @@ void build(Built& b, const netlist::Subckt& sc, const rules::Table& rules, const
     }
     for (const auto& name : order) {
       Rect pin;
-      bool has_pin = !f.track(name) && ports.count(name);
+      bool has_pin = !f.track(name) && !rail_nets.count(name) && ports.count(name);
       std::string err = maze.route(mnets[name], &pin);
       if (!err.empty()) {
         failed = name;

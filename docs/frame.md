@@ -28,7 +28,7 @@ side) and l + 1.22 along it, with 0.46 by 0.30 Metal1 terminals.
 | height H | 15.12 (4 x 3.78) | holds, bottom to top: the VEE rail, a MOS row of 3.32, the npn13G2 with its 6.71 ring, a load row of 3.73 and the VCC rail (below) |
 | width | a multiple of 0.48 | the site |
 | VEE rail | Metal1, y -0.48 to 0.48 (0.96 wide, centred on the bottom edge) | 6 x M1.a (0.16); a strip's whole tail current returns through it; abutted rows flipped about X share it |
-| VCC rail | Metal1, y 14.64 to 15.60 (centred on the top edge) | as VEE |
+| VCC rail | Metal1, y 14.64 to 15.60 (centred on the top edge) | as VEE. An npn13G2 collector or base on VCC is routed to it: the router ends such a net on any Metal1 node of the routing row y 14.88, the one row whose wire lies inside the rail and the cell |
 | VEE tie | Activ 0.60 tall, pSD 0.96 tall, both to the cell's sides; Cont 0.16 at x = 0.16 + k x 0.48 | pSD.a 0.31; Cnt.a 0.16; Cnt.c 0.07 (0.22 drawn); contacts 0.16 in from each side, so abutted cells put theirs 0.32 apart (Cnt.b 0.18); implants that cross a cell side run to it (the abutment lesson of architecture section 10) |
 | implants at the sides | the tie's pSD runs 0.03 past each cell side; the ring rows' pSD 0.20 past each side | tie: pSD.c1 (pSD enclosure of P+Activ, 0.03): the Activ stops at the side, so the pSD must pass it; a first drawing with pSD stopping at the side failed pSD.c1 in the kit's run_drc.py. Ring rows: once a strip holds an HBT, the rows' Activ joins the npn13G2's substrate ring, and npnG2.c (pSD enclosure of Activ inside the NPN substrate tie, 0.20, written inline in the kit's maximal deck) judges the rows' ends; architecture section 10 found the 0.03 overhang failing it at the cell sides |
 | MOS row | y 0.48 to 3.80; N+ Activ at y 3.49 or lower | from the rail's top to the lower ring row's pSD; an NMOS Activ starts at 0.80: tie pSD top 0.48 + pSD.j 0.30 (pSD space to an NFET gate), rounded up to 0.1. npnG2.d.N_Activ (N+ Activ 1.21 from TRANS, inline in the maximal deck): the npn13G2's TRANS starts at y 4.70 (7.13 - 2.43), so N+ Activ ends at 3.49 (`hbt.n_activ_top`, refused by synth above it); gate poly may reach 3.80 (npnG2.d1, GatPoly 0.90 from TRANS) |
