@@ -8,7 +8,8 @@
 #   make probe             the rule probe of rules/sg13g2.json against the kit's DRC (docs/probe.md)
 #   make ring              the guard-ring check of every built cell (docs/ring.md)
 #   make schematic-logic CELL_TOML=F  signoff's logic on the schematic of a cell held apart in F, before its layout
-#   make synth-drc         the kit's DRC on synth's test cases tests/cases/synth_ok/npn_pair_nx*.sp and cmim_l12.sp
+#   make synth-drc         the kit's DRC on synth's test cases (SYNTH_CASES: tests/cases/synth_ok/npn_pair_nx*.sp, cmim_l12.sp, ...)
+#   make synth-lvs         the kit's KLayout LVS on the same cases, each against its own netlist
 #   make characterise      timing, power and pin capacitance in ngspice: lib/char/CELL.json (docs/liberty.md)
 # The normal build writes to build/ only and never overwrites a committed file.
 
@@ -35,7 +36,7 @@ GDS := $(CELL_NAMES:%=$(B)/gds/%.gds)
 LEF := $(CELL_NAMES:%=$(B)/lef/%.lef) $(B)/lef/bexlay_tall_site.lef
 SCH := $(CELL_NAMES:%=$(B)/xschem/%.spice)
 
-.PHONY: all tool cells pcells views characterise characterise-test char-crosscheck check unit cli own signoff pending bench-synth crosscheck crosscheck-test headroom probe ring synth-drc schematic-logic clean
+.PHONY: all tool cells pcells views characterise characterise-test char-crosscheck check unit cli own signoff pending bench-synth crosscheck crosscheck-test headroom probe ring synth-drc synth-lvs schematic-logic clean
 .DELETE_ON_ERROR:
 
 all: tool cells
@@ -158,12 +159,13 @@ cli: tool cells
 	bash tests/cli/test_rule_probe.sh
 	BEXLAY=$(BEXLAY) bash tests/cli/test_ring.sh
 	BEXLAY=$(BEXLAY) bash tests/cli/test_synth_drc.sh
+	BEXLAY=$(BEXLAY) bash tests/cli/test_synth_lvs.sh
 
 # The project's own checks: the plain-ngspice cross-checks of the docs'
 # figures, the headroom study's figures, the rule probe, the guard-ring
-# check, the kit's DRC on synth's HBT test cases and the cross-check of one
-# measured delay.
-own: cells crosscheck headroom probe ring synth-drc char-crosscheck
+# check, the kit's DRC and KLayout LVS on synth's test cases and the
+# cross-check of one measured delay.
+own: cells crosscheck headroom probe ring synth-drc synth-lvs char-crosscheck
 
 signoff: cells
 	signoff run signoff/bexlay.toml
@@ -233,16 +235,33 @@ schematic-logic: $(B)/xschem/bias.spice
 	python3 scripts/function_lib.py --config $(SCHLOGIC)/bexlay_schematic.toml --out-dir $(SCHLOGIC)/lib --no-layout $$(sed -n 's/^name = "\(.*\)"/\1/p' $(CELL_TOML))
 	signoff run $(SCHLOGIC)/bexlay_schematic.toml --only logic -j 2 -v --out $(SCHLOGIC)/signoff
 
-# The kit's DRC on synth's test cases (not cells of the library, so not
-# signoff's): one export of their PCell variants into $(B)/synth_drc/pcells,
-# then for each netlist bexlay synth and one run of the kit's run_drc.py (no
-# density, flat, one process, 2 KLayout threads, its own TMPDIR). Prints the
-# markers per rule and the run time of each deck run; fails on any marker, a
-# failed synth, a deck that crashed or did not reach its end, or a missing or
-# garbled report. Part of check (through own).
-SYNTH_DRC_CASES := $(wildcard tests/cases/synth_ok/npn_pair_nx*.sp) tests/cases/synth_ok/cmim_l12.sp
+# synth's test cases that the kit's decks judge (not cells of the library,
+# so not signoff's): the CML pairs at Nx=1 and Nx=2, the tallest cap_cmim,
+# an npn13G2 collector or base on VCC (a clamp, two emitter followers, a
+# diode) and lengths just on the 5 nm grid.
+SYNTH_CASES := $(wildcard tests/cases/synth_ok/npn_pair_nx*.sp) tests/cases/synth_ok/cmim_l12.sp \
+  tests/cases/synth_ok/clamp_vcc.sp tests/cases/synth_ok/follower_vcc.sp tests/cases/synth_ok/diode_vcc.sp \
+  tests/cases/synth_ok/on_grid.sp
+
+# The kit's DRC on SYNTH_CASES: one export of their PCell variants into
+# $(B)/synth_drc/pcells, then for each netlist bexlay synth and one run of
+# the kit's run_drc.py (no density, flat, one process, 2 KLayout threads,
+# its own TMPDIR). Prints the markers per rule and the run time of each
+# deck run; fails on any marker, a failed synth, a deck that crashed or did
+# not reach its end, or a missing or garbled report. Part of check (through
+# own).
 synth-drc: tool
-	python3 scripts/synth_drc.py --bexlay $(BEXLAY) --out $(B)/synth_drc $(SYNTH_DRC_CASES)
+	python3 scripts/synth_drc.py --bexlay $(BEXLAY) --out $(B)/synth_drc $(SYNTH_CASES)
+
+# The kit's KLayout LVS on SYNTH_CASES, each against its own netlist
+# (scripts/synth_lvs.py): export and synth as synth-drc does, then one run
+# of the kit's run_lvs.py each (flat, its own TMPDIR; about 8 s each), with
+# the netlist written in the deck's element form and the pin labels copied
+# onto the text purpose that the deck reads. Prints the verdict and run time
+# of each; fails on a mismatch, a failed synth, a deck that gave no verdict,
+# or a missing or garbled report. Part of check (through own).
+synth-lvs: tool
+	python3 scripts/synth_lvs.py --bexlay $(BEXLAY) --out $(B)/synth_lvs $(SYNTH_CASES)
 
 clean:
 	rm -rf $(B)
