@@ -48,6 +48,32 @@ is the port `BIAS`); lengths run from 1 nm to 1 mm and counts (ng, m, b)
 to 1000, Nx to 10, and a value past a range is refused with its file and
 line. No bexlay command writes over a file it reads.
 
+`bexlay synth` draws the parameters below and refuses every other one at
+its own netlist line, before it draws anything or looks up a PCell variant,
+unless it equals the default given (the drawn device's; the table is
+src/device/params.cpp, and scripts/export_pcells.py holds the same one):
+
+| device | drawn | refused off its default (default: reason) |
+|---|---|---|
+| sg13_lv_nmos | w, l, ng | m (1: use ng); as, ad, pd, ps (0: extraction measures the drawn source and drain); z1, z2, pre_layout (0.34u, 0.38u, 1: a pre-layout estimate); wmin (0.15u); rfmode (0: the RF MOS is another device); trise (0), mm_ok (1): simulation settings |
+| npn13G2 | Nx (1 to 10) | le (0.9u), we (0.07u): the kit's LVS extracts an npn13G2 only from a 0.07 um x 0.90 um emitter, its DRC (npn13G2.a) allows no other length; Ny (1: the PCell's only value); m (1: use Nx); dtemp (0), selft (1), sw_nqs (0): simulation settings |
+| rppd, rsil | w, l, b | m (1); ps (0.18u: the PCell's bend spacing); trise (0), sw_et (0), mm_ok (1): simulation settings |
+| cap_cmim | w, l | m (1); mm_ok (0): a simulation setting |
+
+A drawn w or l off the 5 nm grid (rppd l=1.024u), or an MOS finger w/ng
+off it, is refused at its line too. A parameter that the kit's model does
+not take (sg13_lv_nmos nf) is refused by the netlist reader.
+
+On the rails, synth draws an MOS source on VEE (a strap into the rail), an
+rppd or rsil end on VCC (a strap up into the rail), a cap_cmim's bottom
+plate on VEE (a via stack onto the rail) and an npn13G2 collector or base
+on VCC (routed to the rail, Metal1 along the cell's top edge). It refuses
+by name: an npn13G2 emitter on a rail; an npn13G2 collector or base on VEE;
+an npn13G2 substrate, MOS body or resistor body off VEE; an MOS gate on a
+rail, its drain on VEE, or any MOS terminal on VCC; a load end on VEE; a
+cap_cmim bottom plate off VEE or top plate on a rail or track, and a second
+cap_cmim; sg13_lv_pmos (no row in frame tall).
+
 The binary is build/cmake/bexlay. `make` writes to build/ only and never
 overwrites a committed file. `make views` copies the built LEF, Liberty and
 rule table onto the committed lef/, lib/ and rules/sg13g2.json; signoff's
@@ -102,10 +128,16 @@ one grid step past it and judges both with one run of the kit's run_drc.py
 (docs/probe.md, about 30 s); `make check` runs it, and its misses stand in
 signoff/pending as probe:KEY.
 `make synth-drc` runs the kit's run_drc.py on the GDS that bexlay synth
-gives for synth's test cases tests/cases/synth_ok/npn_pair_nx*.sp (a CML
-pair of npn13G2 at Nx=1 and Nx=2; not cells of the library, so not
-signoff's), through scripts/synth_drc.py: one deck run each, about 20 s on
-2 KLayout threads; any marker fails. `make check` runs it.
+gives for synth's test cases (SYNTH_CASES in the Makefile: a CML pair of
+npn13G2 at Nx=1 and Nx=2, the tallest cap_cmim, an npn13G2 collector or
+base on VCC, lengths just on the 5 nm grid; not cells of the library, so
+not signoff's), through scripts/synth_drc.py: one deck run each, about 20 s
+on 2 KLayout threads; any marker fails. `make synth-lvs` runs the kit's
+KLayout LVS (run_lvs.py) on the same GDS, each against its own netlist,
+through scripts/synth_lvs.py: one run each, about 8 s; any mismatch fails.
+The deck reads labels on the text purpose (8/25, 10/25, 30/25) and bexlay
+writes them on the pin purpose (8/2, 10/2, 30/2), so synth_lvs.py copies
+them in the GDS it runs. `make check` runs both.
 
 ## Sign-off
 
