@@ -36,6 +36,9 @@ not exist yet; listed in signoff/pending).
 | N1 | the paper's clamp return makes the clock-mode supply peak | the quiet bench (benches/quiet.sp) on cmux2_x1's extraction at six corners: with the clamp collectors on NCM alone the clock ratio was 0.60 to 0.96 (every corner missed 0.25); with C1, a cap_cmim of about 360 fF from NCM to VEE, 0.044 to 0.068 and the held ratio 0.021 to 0.036, every row met, stretch included (docs/quiet.md, "Attempts") | covered |
 | N2 | the level plan sits on the base-collector limit | the headroom study's levels: swing 0.25 V, so VBC = swing = 0.315 V DC and 0.351 V with overshoot at ff_cold (the paper's 0.4 V gives 0.494 V and 0.550 V there; docs/headroom.md section 6); the headroom rows on built cells | study covered (`make headroom`); rows not met yet: no built cell has an HBT (bexlay:spec:vbc_forward) |
 | R1 | parallel KLayout runs collide | every KLayout run goes through scripts/klayout_run.sh (its own TMPDIR in its run folder): make's PCell export, the unit test's export, the CLI tests; tests/cli/test_klayout_parallel.sh starts four exports at once, five rounds | covered: tests/cli/test_klayout_parallel.sh in `make check` |
+| S1 | a device parameter is dropped without a word | every parameter of a kit device drawn or refused at its own netlist line unless it equals the drawn device's default (src/device/params.cpp; scripts/export_pcells.py holds the same table and refuses the same values; README, "Use", lists both); npn13G2 le and we refused off 0.9u and 0.07u (the kit's LVS extracts only that emitter) | covered: tests/unit/test_params.cpp (the two tables equal, each accepted parameter at its default, one off it, file and line), tests/cases/synth/npn_le.sp, npn_we.sp, mos_as.sp, mos_nf.sp, rppd_ps.sp, rsil_trise.sp, cmim_m.sp (tests/cli/test_bad_netlists.sh), the export's refusal in tests/cli/test_synth.sh |
+| S2 | an off-grid length is refused late | a drawn w or l off the 5 nm grid, or an MOS finger w/ng off it, refused at its line before anything is drawn or a PCell variant looked up | covered: tests/cases/synth/rppd_off_grid.sp (l=1.024u), mos_off_grid.sp (l=0.132u), finger_off_grid.sp; tests/cases/synth_ok/on_grid.sp (l=1.025u, w=1.005u, l=0.135u) passes synth, `make synth-drc` and `make synth-lvs` |
+| S3 | the paper's own form cannot be drawn | an npn13G2 collector or base on VCC routed to the rail (the routing row y 14.88 um inside it, docs/frame.md); an emitter on a rail and a collector or base on VEE refused by name | covered: tests/cases/synth_ok/clamp_vcc.sp (Fig. 3 as printed), follower_vcc.sp (Fig. 8), diode_vcc.sp pass the kit's DRC (`make synth-drc`) and the kit's KLayout LVS against their own netlists (`make synth-lvs`, scripts/synth_lvs.py, tests/cli/test_synth_lvs.sh); tests/cases/synth/npn_collector_vee.sp, npn_emitter_vcc.sp |
 
 ## Second review of the plan
 
