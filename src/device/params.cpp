@@ -120,7 +120,7 @@ std::vector<std::string> drawn_keys(const std::string& model) {
 void check_params(const netlist::Device& dev) {
   if (dev.is_subckt_call) return;
   const auto& rules = param_rules(dev.model);
-  // Refused parameters, in the order the netlist gives them (params is sorted by key).
+  // Refused parameters off their default, in key order.
   for (const auto& [key, text] : dev.params) {
     const ParamRule* rule = nullptr;
     for (const auto& r : rules)
