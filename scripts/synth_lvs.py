@@ -28,7 +28,7 @@ Two steps fit the case to the kit's deck, and the run prints both:
     at its place, onto the text purpose; nothing else changes.
 
 A run counts only if run_lvs.py exits 0, prints no Traceback, and leaves
-the deck's log (CASE.log, or CASE_lvs.log) with exactly one verdict,
+the deck's log (lvs/CASE_lvs.log) with exactly one verdict,
 "Congratulations! Netlists match." or "Netlists don't match", and one report
 database (.lvsdb). The report is read with the standard library: it must
 start "#%lvsdb-klayout", its parentheses must balance, and it must hold a
