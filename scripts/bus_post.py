@@ -10,8 +10,8 @@ $SIGNOFF_DIR, which signoff sets):
     bus_tran.raw   the transient, every node (ngspice raw file, binary or
                    ASCII, real)
 
-It finds every npn13G2 in the listing as scripts/headroom_post.py does and
-reads the raw file as scripts/strip_post.py does (quiet_check's reader).
+It finds every npn13G2 and reads the raw file through scripts/strip_post.py's
+run_devices (headroom_post's listing reader, quiet_check's raw reader).
 It prints one line per device with its largest V(b) - V(c) and V(c) - V(e)
 over the run and over the handover window, then, with the corner's name
 (--corner, default $SIGNOFF_CORNER), the figures that signoff judges (volts,
@@ -43,8 +43,8 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from headroom_post import Fail, hbt_devices, read  # noqa: E402
-from strip_post import read_transient, trace  # noqa: E402
+from headroom_post import Fail  # noqa: E402
+from strip_post import run_devices  # noqa: E402
 
 LISTING = "bus_list.txt"
 RAW = "bus_tran.raw"
@@ -86,15 +86,8 @@ def main(argv):
     args = parser.parse_args(argv)
     start, end = args.handover
     try:
-        if not args.dir:
-            raise Fail("no run folder: give --dir or set SIGNOFF_DIR")
-        if not os.path.isdir(args.dir):
-            raise Fail(f"no run folder {args.dir}")
-        listing_path, raw_path = os.path.join(args.dir, LISTING), os.path.join(args.dir, RAW)
-        devices = hbt_devices(read(listing_path, "listing"), listing_path)
-        if not devices:
-            raise Fail(f"no npn13G2 in the circuit ({LISTING} lists none): nothing is measured")
-        vectors, time, points = read_transient(raw_path)
+        vectors, time, points, found = run_devices(args.dir, LISTING, RAW)
+        raw_path = os.path.join(args.dir, RAW)
         if not (time[0] <= start < end <= time[-1]):
             raise Fail(f"the handover window {start * 1e9:g} to {end * 1e9:g} ns is not inside the run "
                        f"({time[0] * 1e9:g} to {time[-1] * 1e9:g} ns)")
@@ -106,11 +99,7 @@ def main(argv):
         settle_s, final, least, greatest = settle(time, diff, start, end)
         low_line = min(min(vectors["by"][k], vectors["by_n"][k]) for k in window)
         rows = []
-        for name, model, c, b, e in sorted(devices):
-            vc, vb, ve = (trace(vectors, points, node, name, terminal, raw_path)
-                          for node, terminal in ((c, "collector"), (b, "base"), (e, "emitter")))
-            vbc = [x - y for x, y in zip(vb, vc)]
-            vce = [x - y for x, y in zip(vc, ve)]
+        for name, model, vbc, vce in found:
             ibc = max(range(points), key=vbc.__getitem__)
             ice = max(range(points), key=vce.__getitem__)
             ihand = max(window, key=vbc.__getitem__)

@@ -77,26 +77,35 @@ def trace(vectors, points, node, device, terminal, path):
     return vectors[node]
 
 
+def run_devices(folder, listing=LISTING, raw=RAW):
+    """(vectors, time, points, [(name, model, vbc, vce)]) of one run folder:
+    every npn13G2 of the listing with its V(b) - V(c) and V(c) - V(e) at
+    each time point of the raw file. Shared with scripts/bus_post.py."""
+    if not folder:
+        raise Fail("no run folder: give --dir or set SIGNOFF_DIR")
+    if not os.path.isdir(folder):
+        raise Fail(f"no run folder {folder}")
+    listing_path, raw_path = os.path.join(folder, listing), os.path.join(folder, raw)
+    devices = hbt_devices(read(listing_path, "listing"), listing_path)
+    if not devices:
+        raise Fail(f"no npn13G2 in the circuit ({listing} lists none): nothing is measured")
+    vectors, time, points = read_transient(raw_path)
+    found = []
+    for name, model, c, b, e in sorted(devices):
+        vc, vb, ve = (trace(vectors, points, node, name, terminal, raw_path)
+                      for node, terminal in ((c, "collector"), (b, "base"), (e, "emitter")))
+        found.append((name, model, [x - y for x, y in zip(vb, vc)], [x - y for x, y in zip(vc, ve)]))
+    return vectors, time, points, found
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="the run folder (default $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     try:
-        if not args.dir:
-            raise Fail("no run folder: give --dir or set SIGNOFF_DIR")
-        if not os.path.isdir(args.dir):
-            raise Fail(f"no run folder {args.dir}")
-        listing_path, raw_path = os.path.join(args.dir, LISTING), os.path.join(args.dir, RAW)
-        devices = hbt_devices(read(listing_path, "listing"), listing_path)
-        if not devices:
-            raise Fail(f"no npn13G2 in the circuit ({LISTING} lists none): nothing is measured")
-        vectors, time, points = read_transient(raw_path)
+        vectors, time, points, found = run_devices(args.dir)
         rows = []
-        for name, model, c, b, e in sorted(devices):
-            vc, vb, ve = (trace(vectors, points, node, name, terminal, raw_path)
-                          for node, terminal in ((c, "collector"), (b, "base"), (e, "emitter")))
-            vbc = [x - y for x, y in zip(vb, vc)]
-            vce = [x - y for x, y in zip(vc, ve)]
+        for name, model, vbc, vce in found:
             ibc = max(range(points), key=vbc.__getitem__)
             ice = max(range(points), key=vce.__getitem__)
             rows.append((name, model, vbc[ibc], time[ibc], vce[ice], time[ice]))

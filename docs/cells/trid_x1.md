@@ -111,10 +111,12 @@ capacitance slows the S0_N edges to about 100 ps, both pairs sit in their
 linear range together, and 333 Ohm let the two carry about 500 uA. With
 667 Ohm the largest forward bias in the handover is no longer a driver's
 but cmux2_x1's (its Q2, as at any data edge). The cost is tail headroom:
-I x RE is 0.20 V at tt, and the driver's tail drain sits at 0.36 V at tt
-and 0.21 V at its least at ss_cold (t1_vds_min, over the run), near
-selbuf's tail (0.234 V at ss_cold, docs/cells/selbuf.md), the lowest
-replica of the tail bench. With RE the clamp of an enabled driver also
+I x RE is 0.20 V at tt, and the enabled driver's tail drain sits at
+0.391 V at tt and 0.234 V at ss_cold (t1_vds_on), and at 0.211 V at its
+least over the run at ss_cold (t1_vds_min, during edges): the settled
+figure equals selbuf's tail drain at ss_cold (0.234 V,
+docs/cells/selbuf.md), the lowest replica of the tail bench, whose rows
+hold there. With RE the clamp of an enabled driver also
 sits closer to its pair: the driven swing at ss_bcs_hot fell from 0.188 V
 to 0.182 V, over the stated 0.17 V.
 
@@ -144,7 +146,9 @@ current, so they sit at YSH, and YSH lies I_bus x RSH under VCC:
 621.6 uA x 333 Ohm = 0.207 V, against 0.2075 V read (idle_depth_min).
 Second reading of the handover figure: the deck's own ngspice measure of
 driver 1's Q2, V(D1_N) - V(BY) over the window (chk_vbc_t1q2), beside the
-post's figure for xt1.xq2 from the raw file.
+post's figure for xt1.xq2 from the raw file, in the full signoff run of
+2026-12-20: 0.229373 V and 0.229373 V at tt, 0.342377 V and 0.342377 V
+at ff_cold, 0.119801 V and 0.119801 V at ss_cold.
 
 Not met: bus_vbc_forward, 0.4018 V at ff_wcs_cold, in cmux2_x1 at its
 select edge over the idle bus (signoff/pending, bexlay:spec:bus_vbc_forward).
