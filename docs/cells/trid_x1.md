@@ -130,7 +130,8 @@ neither driver holds the bus.
 
 Run: `signoff sim signoff/bexlay.toml bus`, 2026-12-20, on signoff's
 extraction (about 50 s for six corners on 6 cores; 44 s for one corner on
-one core). Volts below vdd where a depth; uA at busload's VCC pin.
+one core); the full signoff run of the same day (`signoff run
+signoff/bexlay.toml -j 5`, 16 min) read the same figures. Volts below vdd where a depth; uA at busload's VCC pin.
 
 | corner | driver 1 passes | driver 2 passes | idle bus depth | mux passes B | handover vbc | settle | bus current, on / idle | current p-p at handover |
 |---|---|---|---|---|---|---|---|---|
@@ -157,7 +158,10 @@ select edge over the idle bus (signoff/pending, bexlay:spec:bus_vbc_forward).
 
 - trid_clamp_vcc (tests/faults/trid_clamp_vcc.patch): the clamp collector
   returned to VCC in the synthesis netlist and the schematic alike; the
-  bus bench's idle row must fail.
+  bus bench's idle row bus_idle_high is to fail. Not in signoff's
+  [[fault]] list yet: its build stops in bexlay synth, which refuses the
+  port YSH once no device is left on it (signoff/pending,
+  plan:fault:trid_clamp_vcc).
 
 ## Not measured yet
 
