@@ -15,7 +15,7 @@
 #     listing (no .end card, a line that is no card) fails; a device whose
 #     node has no voltage fails; a cell of [library] cells without an
 #     instance in the deck fails; benches/headroom.sp instantiates bias,
-#     ringend, selbuf and cmux2_x1 (a list with trid_x1, not built, fails)
+#     ringend, selbuf, cmux2_x1, trid_x1 and busload (a list with selbuf_s1, not built, fails)
 #   - the CML pair (cml_pair_tt.sp, cml_pair_ss_hot.sp) against the hand
 #     figures of cml_pair.inc, within 5 mV, with VBE from vbe_*.sp
 # Prints one line per case and a last line "N passed, M failed".
@@ -163,10 +163,11 @@ if [[ -f $TMP/$good/headroom_op.raw && -f $TMP/$good/headroom_list.txt ]]; then
   printf '[library]\ncells = ["hbt2", "bias"]\n\n[[bench]]\nname = "headroom"\ndeck = "%s"\n' "$CASES/hbt2.sp" >"$TMP/more_cells.toml"
   post "$good" "$TMP/more_cells.toml"; expect_fail "cell without an instance in the deck fails" "cell bias of [library] cells"
   # The project's deck (benches/headroom.sp) holds every built cell.
-  printf '[library]\ncells = ["bias", "ringend", "selbuf", "cmux2_x1"]\n\n[[bench]]\nname = "headroom"\ndeck = "benches/headroom.sp"\n' >"$TMP/project_cells.toml"
-  post "$good" "$TMP/project_cells.toml"; expect_figures "benches/headroom.sp instantiates bias, ringend, selbuf and cmux2_x1" 0.25 0.55 1e-6
-  printf '[library]\ncells = ["bias", "ringend", "selbuf", "cmux2_x1", "trid_x1"]\n\n[[bench]]\nname = "headroom"\ndeck = "benches/headroom.sp"\n' >"$TMP/project_trid.toml"
-  post "$good" "$TMP/project_trid.toml"; expect_fail "benches/headroom.sp without trid_x1 fails for a list with trid_x1" "cell trid_x1 of [library] cells"
+  printf '[library]\ncells = ["bias", "ringend", "selbuf", "cmux2_x1", "trid_x1", "busload"]\n\n[[bench]]\nname = "headroom"\ndeck = "benches/headroom.sp"\n' >"$TMP/project_cells.toml"
+  post "$good" "$TMP/project_cells.toml"; expect_figures "benches/headroom.sp instantiates bias, ringend, selbuf, cmux2_x1, trid_x1 and busload" 0.25 0.55 1e-6
+  # selbuf_s1: a cell of the plan not built yet, so not in the deck.
+  printf '[library]\ncells = ["bias", "ringend", "selbuf", "cmux2_x1", "trid_x1", "busload", "selbuf_s1"]\n\n[[bench]]\nname = "headroom"\ndeck = "benches/headroom.sp"\n' >"$TMP/project_s1.toml"
+  post "$good" "$TMP/project_s1.toml"; expect_fail "benches/headroom.sp without selbuf_s1 fails for a list with selbuf_s1" "cell selbuf_s1 of [library] cells"
 else
   fail "missing and garbled inputs" "no good run to copy ($TMP/$good)"
 fi
