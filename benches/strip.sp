@@ -11,17 +11,21 @@
 *
 * Inputs, ideal sources with 20 ps edges at the level plan (docs/headroom.md,
 * section 1 "The result"): Type II high vdd - 0.20 V, low vdd - 0.45 V.
-*   SEL (selbuf A; SEL_N on A_N): 0 before 4 ns, 1 from 4 to 8 ns, 0 after.
-*     S0 = SEL, so cmux2_x1 passes A, then B from 4 ns, then A from 8 ns.
+*   SEL (selbuf A; SEL_N on A_N): 0 before 4 ns, 1 from 4 to 8 ns, 0 from
+*     8 to 10 ns, 1 from 10 to 12 ns, 0 after. S0 = SEL, so cmux2_x1
+*     passes A, then B from 4 ns, A from 8 ns, B from 10 ns, A from 12 ns.
 *   DA (cmux2_x1 A; DA_N on A_N): 1 before 2 ns, 0 from 2 to 6 ns, 1 after.
-*   DB = not DA (B = DA_N, B_N = DA): a select stuck either way shows.
+*   DB (cmux2_x1 B; DB_N on B_N): not DA until 9 ns, so that a select stuck
+*     either way shows; from 9 ns DB = DA = 1, so the select edges of
+*     10 ns and 12 ns hand the output from one pair to the other with
+*     equal data: both pairs pull Y_N while the select crosses over.
 *   S1 = vdd, S1_N = vdd - 0.40 V: the second select level, unused here.
 * Each output of cmux2_x1 carries 10 fF to VEE.
 *
 * Windows, sampled 0.1 ns before each ends (Y = S0 ? B : A):
 *   1.9 ns  S0 = 0, A = 1: Y high       3.9 ns  S0 = 0, A = 0: Y low
 *   5.9 ns  S0 = 1, B = 1: Y high       7.9 ns  S0 = 1, B = 0: Y low
-*   9.9 ns  S0 = 0, A = 1: Y high
+*   9.9 ns  S0 = 0, A = 1: Y high       11.9 ns S0 = 1, B = 1: Y high
 * Figures (V, ps):
 *   pass_a      the smaller of V(Y) - V(Y_N) at 1.9 ns and V(Y_N) - V(Y) at
 *               3.9 ns: positive and at least the swing when A passes
@@ -41,6 +45,11 @@
 *               least over 1 to 10 ns; sb_tail_vgs the BIAS track at 3.9 ns.
 *               For comparison with the tail bench's tail_vds_min and
 *               tail_vgs (benches/tail.sp), which model this node.
+*   equal_vbc_max  the largest V(DA) - V(Y_N) from 9.5 to 13 ns: the
+*               base-collector forward bias of Q1 and Q3 (bases A and B,
+*               both high, collectors on Y_N) over the two select edges
+*               with equal data
+*   equal_pass  V(Y) - V(Y_N) at 11.9 ns (B = 1 passed)
 * The run writes strip_tran.raw (every node, binary) and strip_list.txt (the
 * expanded listing) into its folder; scripts/strip_post.py finds every
 * npn13G2 there and prints vbc_fwd_max and vce_max, the largest V(b) - V(c)
@@ -53,22 +62,24 @@ VCC VCC 0 {vdd}
 VS1 S1 0 {vdd}
 VS1N S1_N 0 {vdd - 0.40}
 
-VSEL SEL 0 PWL(0 {t2l} 4n {t2l} 4.02n {t2h} 8n {t2h} 8.02n {t2l} 10n {t2l})
-VSELN SEL_N 0 PWL(0 {t2h} 4n {t2h} 4.02n {t2l} 8n {t2l} 8.02n {t2h} 10n {t2h})
-VDA DA 0 PWL(0 {t2h} 2n {t2h} 2.02n {t2l} 6n {t2l} 6.02n {t2h} 10n {t2h})
-VDAN DA_N 0 PWL(0 {t2l} 2n {t2l} 2.02n {t2h} 6n {t2h} 6.02n {t2l} 10n {t2l})
+VSEL SEL 0 PWL(0 {t2l} 4n {t2l} 4.02n {t2h} 8n {t2h} 8.02n {t2l} 10n {t2l} 10.02n {t2h} 12n {t2h} 12.02n {t2l} 13n {t2l})
+VSELN SEL_N 0 PWL(0 {t2h} 4n {t2h} 4.02n {t2l} 8n {t2l} 8.02n {t2h} 10n {t2h} 10.02n {t2l} 12n {t2l} 12.02n {t2h} 13n {t2h})
+VDA DA 0 PWL(0 {t2h} 2n {t2h} 2.02n {t2l} 6n {t2l} 6.02n {t2h} 13n {t2h})
+VDAN DA_N 0 PWL(0 {t2l} 2n {t2l} 2.02n {t2h} 6n {t2h} 6.02n {t2l} 13n {t2l})
+VDB DB 0 PWL(0 {t2l} 2n {t2l} 2.02n {t2h} 6n {t2h} 6.02n {t2l} 9n {t2l} 9.02n {t2h} 13n {t2h})
+VDBN DB_N 0 PWL(0 {t2h} 2n {t2h} 2.02n {t2l} 6n {t2l} 6.02n {t2h} 9n {t2h} 9.02n {t2l} 13n {t2l})
 
 Xre1 VCC 0 BIAS S0 S0_N S1 S1_N ringend
 Xbias VCC 0 BIAS S0 S0_N S1 S1_N bias
 Xsb VCC 0 BIAS S0 S0_N S1 S1_N SEL SEL_N selbuf
-Xmux VCC 0 BIAS S0 S0_N S1 S1_N DA DA_N DA_N DA Y Y_N cmux2_x1
+Xmux VCC 0 BIAS S0 S0_N S1 S1_N DA DA_N DB DB_N Y Y_N cmux2_x1
 Xre2 VCC 0 BIAS S0 S0_N S1 S1_N ringend
 CY Y 0 10f
 CYN Y_N 0 10f
 
 .control
 set num_threads=1
-tran 1p 10n 0 2p
+tran 1p 13n 0 2p
 let vd = v(y) - v(y_n)
 meas tran vd1 FIND vd AT=1.9n
 meas tran vd2 FIND vd AT=3.9n
@@ -120,6 +131,11 @@ meas tran sbd_min MIN v(xsb.d) FROM=1n TO=10n
 meas tran vbias_dc FIND v(bias) AT=3.9n
 let sb_tail_vds_dc = min(sbc_dc, sbd_dc)
 let sb_tail_vds_min = min(sbc_min, sbd_min)
+let eqvbc = v(da) - v(y_n)
+meas tran equal_vbc_max MAX eqvbc FROM=9.5n TO=13n
+meas tran eqy FIND v(y) AT=11.9n
+meas tran eqyn FIND v(y_n) AT=11.9n
+let equal_pass = eqy - eqyn
 echo "pass_a = $&pass_a"
 echo "pass_b = $&pass_b"
 echo "swing_y = $&swing_y"
@@ -136,6 +152,8 @@ echo "sel_delay_ps = $&sel_delay_ps"
 echo "sb_tail_vds_dc = $&sb_tail_vds_dc"
 echo "sb_tail_vds_min = $&sb_tail_vds_min"
 echo "sb_tail_vgs = $&vbias_dc"
+echo "equal_vbc_max = $&equal_vbc_max"
+echo "equal_pass = $&equal_pass"
 set filetype=binary
 write strip_tran.raw
 listing e > strip_list.txt

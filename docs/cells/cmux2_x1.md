@@ -259,6 +259,49 @@ above a real one, so the second mux sets the figure. The largest VCE is an
 off clamp (collector at NCM, emitter on the active tail); 0.919 V at
 ss_cold, where the tail node sits lowest.
 
+## A select edge with equal data (open)
+
+Found with trid_x1's handover (docs/cells/trid_x1.md, "Handover"): near
+the crossing of S0 and S0_N both clamps sit in their linear range, so both
+pairs conduct for tens of ps. With complementary data on A and B this is
+harmless (each pair pulls the other line); with equal data both tails
+pass one load, and the line dips. The strip bench drives that case since
+2026-12-20 (benches/strip.sp: B = A = 1 across select edges at 10 ns and
+12 ns). `signoff sim signoff/bexlay.toml strip`, 2026-12-20, on signoff's
+extraction, largest V(A) - V(Y_N) from 9.5 ns (equal_vbc_max):
+
+| corner | tt | ss_hot | ss_cold | ff_cold | ff_wcs_cold | ss_bcs_hot |
+|---|---|---|---|---|---|---|
+| equal_vbc_max | 0.354 V | 0.156 V | 0.160 V | 0.582 V | 0.588 V | 0.148 V |
+
+The limit is 0.40 V; the ff corners miss it by far, at the 12 ns edge (S0
+falling, B to A). The row strip_vbc_forward is open with these figures
+(signoff/pending). The bus bench's miss, 0.4018 V at ff_wcs_cold, is the
+same cause with half a tail on the other pair.
+
+trid_x1 carries a resistor between its pair's emitters and its tail for
+the same fault. The same change was tried on cmux2_x1 and not kept: RE1
+and RE2 of 667 Ohm (rppd w = 0.5 um, l = 1.04 um) between each pair's
+emitters and its tail, the layout synthesised at the same size (35.52 um),
+then `signoff sim signoff/bexlay.toml strip bus` on its extraction,
+2026-12-20:
+
+| figure | without RE | with RE1, RE2 = 667 Ohm |
+|---|---|---|
+| strip_vbc_forward, largest of six corners | 0.588 V (ff_wcs_cold) | 0.344 V (ff_cold) |
+| strip_swing, least of six corners | 0.187 V (ss_bcs_hot) | 0.137 V (ss_bcs_hot), under 0.17 V; 3 corners under |
+| bus_pass_b, least | 0.189 V | 0.138 V |
+
+RE cures the overlap but, at the ss corners, brings the selected pair's
+clamp close to its pair: selbuf's Type I low lies only about 0.37 V under
+VCC there (docs/cells/selbuf.md), the pair's high base 0.20 V under VCC,
+and I x RE (about 0.17 V at ss_bcs_hot) takes nearly all of the 0.17 V
+between them, so the clamp takes a share of the tail and the swing falls.
+A cure needs the Type I low deeper, or a smaller share of the swing in RE
+with the overlap held some other way; neither is tried here. A schematic
+run of the same change (scratch deck, 100 fF on each select line) gave
+0.634 V without RE and 0.343 V with it at ff_cold.
+
 ## Not measured yet
 
 - Transients of the headroom rows: the base-collector forward bias above
