@@ -49,7 +49,7 @@ they held for the plan.
 
 | case | what | state |
 |---|---|---|
-| 1 | An idle tri-state bus floats to VCC and defeats the clamp of a deselected mux input: with every trid_x1 off, no current flows in the shared loads, so both lines sit at VCC, a level no Type II driver makes; a cmux2_x1 fed from it then splits its tail three ways and saturates. Rule for trid_x1 and the bus: an idle bus line sits at a Type II high (the suggested way: clamp collector to the bus loads' Rsh node, Rsh sized for the driver count); the bus bench drives an all-off bus into a deselected cmux2_x1. | fixed: trid_x1's clamp collector returns to YSH, busload's Rsh node; the bus bench drives an idle bus into cmux2_x1's deselected input A: both lines 0.162 V to 0.258 V under vdd over six corners (rows bus_idle_high, bus_idle_low) and the mux passes B with 0.189 V at least (bus_pass_b, bus_swing_b); the planted fault trid_clamp_vcc (clamp collector on VCC) is written but its build stops in synth (plan:fault:trid_clamp_vcc) |
+| 1 | An idle tri-state bus floats to VCC and defeats the clamp of a deselected mux input: with every trid_x1 off, no current flows in the shared loads, so both lines sit at VCC, a level no Type II driver makes; a cmux2_x1 fed from it then splits its tail three ways and saturates. Rule for trid_x1 and the bus: an idle bus line sits at a Type II high (the suggested way: clamp collector to the bus loads' Rsh node, Rsh sized for the driver count); the bus bench drives an all-off bus into a deselected cmux2_x1. | fixed: trid_x1's clamp collector returns to YSH, busload's Rsh node; the bus bench drives an idle bus into cmux2_x1's deselected input A: both lines 0.162 V to 0.258 V under vdd over six corners (rows bus_idle_high, bus_idle_low) and the mux passes B with 0.189 V at least (bus_pass_b, bus_swing_b); the planted fault trid_clamp_vcc (clamp collector on VCC, and the port YSH, left with no device, dropped) fails bus_idle_high (signoff's faults check) |
 | 2 | No cell holds the loads that trid_x1 needs: a routed bus of trid_x1 outputs has no path to VCC, and loads inside each driver halve with each driver added. Rule: a core cell `busload` holds one set of bus loads; each bus has exactly one; the two-driver bench and the routed block use it. | fixed: the core cell busload (docs/cells/busload.md) holds R1, R2 and RSH, sized for two drivers; the bus bench and the headroom bench each hold one busload for their two trid_x1 |
 | 3 | Nothing drives S1/S1_N, so cmux4_x1 cannot be used in a strip: a second selbuf lands on the same abutted S0 tracks. Rule: a selbuf variant `selbuf_s1` drives S1/S1_N and goes in strips that hold cmux4_x1; one such strip is simulated through all four selections. | not built yet (plan:cell:selbuf_s1, plan:cell:cmux4_x1) |
 | 4 | The corner said to bound the largest swing uses low-resistance loads. Simulated with the bias cell, a replica tail and an rppd load (benches/case_corners.sp, docs/corners_case.md): with the resistor-fed bias the resistor corner cancels to first order, and the extremes are 502.4 mV at ff MOS with wcs resistors and 302.6 mV at ss MOS with bcs resistors, 125 C, against 495.0 mV (ff_cold) and 312.6 mV (ss_hot). The gap is 1.5 % and 3.2 %, not the 22 % of a load-independent reference. | fixed: corners ff_wcs_cold and ss_bcs_hot in signoff/bexlay.toml |

@@ -156,12 +156,15 @@ select edge over the idle bus (signoff/pending, bexlay:spec:bus_vbc_forward).
 
 ## Faults that guard it
 
-- trid_clamp_vcc (tests/faults/trid_clamp_vcc.patch): the clamp collector
-  returned to VCC in the synthesis netlist and the schematic alike; the
-  bus bench's idle row bus_idle_high is to fail. Not in signoff's
-  [[fault]] list yet: its build stops in bexlay synth, which refuses the
-  port YSH once no device is left on it (signoff/pending,
-  plan:fault:trid_clamp_vcc).
+- trid_clamp_vcc (tests/faults/trid_clamp_vcc.patch, signoff's
+  [[fault]]): the clamp collector returned to VCC in the synthesis netlist
+  and the schematic alike. With no device left on YSH, bexlay synth refuses
+  that port, so the patch also drops YSH from trid_x1 wherever it is named
+  (netlist, schematic, symbol, Verilog, its [[cell]] entry, the bench
+  instances). In a copy with the patch, `signoff run --only =spec
+  --items=bus_idle_high`, 2026-12-20: bus_idle_high 0.000157 V to
+  0.003264 V at the six corners, against at least 0.10 V: both idle
+  lines at VCC.
 
 ## Not measured yet
 
