@@ -161,6 +161,7 @@ cli: tool cells
 	BEXLAY=$(BEXLAY) bash tests/cli/test_ring.sh
 	BEXLAY=$(BEXLAY) bash tests/cli/test_synth_drc.sh
 	BEXLAY=$(BEXLAY) bash tests/cli/test_synth_lvs.sh
+	bash tests/cli/test_spice_statements.sh
 
 # The project's own checks: the plain-ngspice cross-checks of the docs'
 # figures, the headroom study's figures, the rule probe, the guard-ring

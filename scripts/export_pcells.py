@@ -23,6 +23,9 @@ import sys
 
 import pya
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from spice_statements import statements  # noqa: E402  (shared with scripts/synth_lvs.py)
+
 PCELL_DEVICES = ("npn13G2", "rppd", "rsil", "cap_cmim")
 # The parameters drawn: passed to the PCell and kept in the variant's name.
 DRAWN = {
@@ -73,42 +76,17 @@ def same_value(a, b):
     return a is not None and b is not None and abs(a - b) <= 1e-9 * max(abs(a), abs(b))
 
 
-def statements(text):
-    """-> [[(word, physical line), ...]] a statement each: '+' lines continue
-    the statement before (comment lines between do not end it), '$' at a
-    word's start ends a line, and "key = value" is one word."""
-    out = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        words = []
-        for w in (line[1:] if line.startswith("+") else line).split():
-            if w.startswith("$"):
-                break
-            words.append((w, number))
-        if line.startswith("+") and out:
-            out[-1].extend(words)
-        elif not line.startswith("+"):
-            out.append(words)
-    for words in out:
-        joined = []
-        for w, n in words:
-            if joined and (w.startswith("=") or joined[-1][0].endswith("=")):
-                joined[-1] = (joined[-1][0] + w, joined[-1][1])
-            else:
-                joined.append((w, n))
-        words[:] = joined
-    return out
-
-
 def variants_from_netlist(path):
     found = []
     try:
         text = open(path).read()
     except OSError as error:
         fail("cannot read %s: %s" % (path, error))
-    for words in statements(text):
+    try:
+        found_statements = statements(text)
+    except ValueError as error:
+        fail("%s: %s" % (path, error))
+    for words in found_statements:
         if not words or not words[0][0][0] in "XxQqRrCc":
             continue
         name, number = words[0]

@@ -170,49 +170,61 @@ def kit_dir():
     return os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 
 
+def run_kit_runner(kind, gds, case_dir, timeout, arguments):
+    """One run of the kit's KLayout runner run_KIND.py (KIND drc or lvs) on
+    gds, shared with scripts/synth_lvs.py: the runner must be in the kit,
+    klayout and the Python ($PYTHON_EXE or python3) on PATH, and the GDS
+    must hold one top cell. The run folder case_dir/KIND is made afresh, the
+    runner gets its own TMPDIR in case_dir (removed after) and KLAYOUT_PATH
+    at the kit's klayout folder, and writes its output to
+    case_dir/run_KIND.log. arguments(top, run_dir) gives the runner's
+    arguments. -> (top, run_dir, log, exit status, seconds)."""
+    name = f"run_{kind}.py"
+    kit = kit_dir()
+    deck = os.path.join(kit, "libs.tech", "klayout", "tech", kind, name)
+    if not os.path.isfile(deck):
+        raise Fail(f"no kit {kind.upper()} runner at {deck} (set PDK_ROOT)")
+    if shutil.which("klayout") is None:
+        raise Fail(f"klayout is not on PATH ({name} runs `klayout -b`)")
+    python = os.environ.get("PYTHON_EXE") or "python3"
+    if shutil.which(python) is None:
+        raise Fail(f"no Python to run {name}: {python}")
+    tops = gds_top_cells(gds)
+    if len(tops) != 1:
+        raise Fail(f"{gds}: {len(tops)} top cells ({', '.join(tops) or 'none'}), expected one")
+    top = tops[0]
+    run_dir = os.path.join(case_dir, kind)
+    if os.path.exists(run_dir):
+        shutil.rmtree(run_dir)
+    os.makedirs(run_dir)
+    tmp = tempfile.mkdtemp(prefix="tmp.", dir=case_dir)
+    env = dict(os.environ, TMPDIR=tmp, KLAYOUT_PATH=os.path.join(kit, "libs.tech", "klayout"))
+    log = os.path.join(case_dir, f"run_{kind}.log")
+    t0 = time.monotonic()
+    try:
+        with open(log, "w", encoding="utf-8") as lf:
+            proc = subprocess.run([python, deck, *arguments(top, run_dir)], stdout=lf, stderr=subprocess.STDOUT,
+                                  stdin=subprocess.DEVNULL, env=env, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise Fail(f"{name} ran past {timeout} s (log {log})")
+    except OSError as e:
+        raise Fail(f"cannot start {name}: {e}")
+    finally:
+        shutil.rmtree(tmp, ignore_errors=True)
+    return top, run_dir, log, proc.returncode, time.monotonic() - t0
+
+
 def run_deck(gds, case_dir, threads, timeout, run_mode="flat"):
     """One run of the kit's run_drc.py on gds -> (report path, top cell, exit status, seconds).
 
     Also the rule probe's runner (scripts/rule_probe.py).
     """
-    kit = kit_dir()
-    deck = os.path.join(kit, "libs.tech", "klayout", "tech", "drc", "run_drc.py")
-    if not os.path.isfile(deck):
-        raise Fail(f"no kit DRC runner at {deck} (set PDK_ROOT)")
-    if shutil.which("klayout") is None:
-        raise Fail("klayout is not on PATH (run_drc.py runs `klayout -b`)")
-    python = os.environ.get("PYTHON_EXE") or "python3"
-    if shutil.which(python) is None:
-        raise Fail(f"no Python to run run_drc.py: {python}")
-    tops = gds_top_cells(gds)
-    if len(tops) != 1:
-        raise Fail(f"{gds}: {len(tops)} top cells ({', '.join(tops) or 'none'}), expected one")
-    top = tops[0]
-    run_dir = os.path.join(case_dir, "drc")
-    if os.path.exists(run_dir):
-        shutil.rmtree(run_dir)
-    os.makedirs(run_dir)
-    tmp = tempfile.mkdtemp(prefix="tmp.", dir=case_dir)
-    env = dict(os.environ)
-    env["TMPDIR"] = tmp
-    env["KLAYOUT_PATH"] = os.path.join(kit, "libs.tech", "klayout")
-    cmd = [python, deck, f"--path={gds}", f"--run_dir={run_dir}", f"--topcell={top}",
-           "--no_density", "--mp=1", f"--density_thr={threads}", f"--run_mode={run_mode}"]
-    log = os.path.join(case_dir, "run_drc.log")
-    t0 = time.monotonic()
+    top, run_dir, log, status, seconds = run_kit_runner(
+        "drc", gds, case_dir, timeout,
+        lambda top, run_dir: [f"--path={gds}", f"--run_dir={run_dir}", f"--topcell={top}", "--no_density", "--mp=1",
+                              f"--density_thr={threads}", f"--run_mode={run_mode}"])
     try:
-        with open(log, "w", encoding="utf-8") as lf:
-            proc = subprocess.run(cmd, stdout=lf, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                                  env=env, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise Fail(f"run_drc.py ran past {timeout} s (log {log})")
-    except OSError as e:
-        raise Fail(f"cannot start run_drc.py: {e}")
-    finally:
-        shutil.rmtree(tmp, ignore_errors=True)
-    seconds = time.monotonic() - t0
-    try:
-        return check_run(gds, top, run_dir, log, proc.returncode), top, proc.returncode, seconds
+        return check_run(gds, top, run_dir, log, status), top, status, seconds
     except Fail as e:
         raise Fail(f"{e}; run_drc.py {seconds:.1f} s")
 

@@ -55,10 +55,10 @@ import shutil
 import subprocess
 import sys
 import tempfile
-import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import synth_drc  # noqa: E402  (export_pcells, synth, gds_top_cells, Fail)
+from spice_statements import statements  # noqa: E402
 
 ROOT = synth_drc.ROOT
 Fail = synth_drc.Fail
@@ -199,37 +199,6 @@ def judge_report(name, lvsdb, extra=""):
 # The reference netlist and the labels
 # --------------------------------------------------------------------------
 
-def statements(text):
-    """-> [(first physical line, [words])]: '+' lines continue the statement
-    before (comment lines between do not end it), '$' at a word's start ends
-    a line, and "key = value" is one word."""
-    out = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        words = []
-        for w in (line[1:] if line.startswith("+") else line).split():
-            if w.startswith("$"):
-                break
-            words.append(w)
-        if line.startswith("+"):
-            if not out:
-                raise Fail(f"line {number}: '+' with no statement to continue")
-            out[-1][1].extend(words)
-        else:
-            out.append((number, words))
-    for _, words in out:
-        joined = []
-        for w in words:
-            if joined and (w.startswith("=") or joined[-1].endswith("=")):
-                joined[-1] += w
-            else:
-                joined.append(w)
-        words[:] = joined
-    return out
-
-
 def reference(netlist):
     """The case netlist in the form the kit's LVS reader takes (see the module text)."""
     try:
@@ -238,7 +207,11 @@ def reference(netlist):
     except (OSError, UnicodeDecodeError) as e:
         raise Fail(f"cannot read {netlist}: {e}")
     out = [f"* The reference for the kit's KLayout LVS, written by scripts/synth_lvs.py from {netlist}."]
-    for number, words in statements(text):
+    try:
+        found = [(words[0][1] if words else 0, [w for w, _ in words]) for words in statements(text)]
+    except ValueError as e:
+        raise Fail(f"{netlist}: {e}")
+    for number, words in found:
         if not words:
             continue
         head = words[0]
@@ -310,43 +283,14 @@ def copy_labels(gds, out, case_dir):
 # --------------------------------------------------------------------------
 
 def run_lvs(gds, netlist, case_dir, timeout):
-    """One run of the kit's run_lvs.py -> (report path, log verdict, top cell, seconds)."""
-    kit = synth_drc.kit_dir()
-    deck = os.path.join(kit, "libs.tech", "klayout", "tech", "lvs", "run_lvs.py")
-    if not os.path.isfile(deck):
-        raise Fail(f"no kit LVS runner at {deck} (set PDK_ROOT)")
-    if shutil.which("klayout") is None:
-        raise Fail("klayout is not on PATH (run_lvs.py runs `klayout -b`)")
-    python = os.environ.get("PYTHON_EXE") or "python3"
-    if shutil.which(python) is None:
-        raise Fail(f"no Python to run run_lvs.py: {python}")
-    tops = synth_drc.gds_top_cells(gds)
-    if len(tops) != 1:
-        raise Fail(f"{gds}: {len(tops)} top cells ({', '.join(tops) or 'none'}), expected one")
-    top = tops[0]
-    run_dir = os.path.join(case_dir, "lvs")
-    if os.path.exists(run_dir):
-        shutil.rmtree(run_dir)
-    os.makedirs(run_dir)
-    tmp = tempfile.mkdtemp(prefix="tmp.", dir=case_dir)
-    env = dict(os.environ, TMPDIR=tmp, KLAYOUT_PATH=os.path.join(kit, "libs.tech", "klayout"))
-    cmd = [python, deck, f"--layout={gds}", f"--netlist={netlist}", f"--run_dir={run_dir}", f"--topcell={top}",
-           "--run_mode=flat"]
-    log = os.path.join(case_dir, "run_lvs.log")
-    t0 = time.monotonic()
+    """One run of the kit's run_lvs.py -> (report path, log verdict, top cell, seconds),
+    through synth_drc.run_kit_runner (the same runner set-up as run_drc.py's)."""
+    top, run_dir, log, status, seconds = synth_drc.run_kit_runner(
+        "lvs", gds, case_dir, timeout,
+        lambda top, run_dir: [f"--layout={gds}", f"--netlist={netlist}", f"--run_dir={run_dir}", f"--topcell={top}",
+                              "--run_mode=flat"])
     try:
-        with open(log, "w", encoding="utf-8") as lf:
-            proc = subprocess.run(cmd, stdout=lf, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                                  env=env, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise Fail(f"run_lvs.py ran past {timeout} s (log {log})")
-    except OSError as e:
-        raise Fail(f"cannot start run_lvs.py: {e}")
-    finally:
-        shutil.rmtree(tmp, ignore_errors=True)
-    seconds = time.monotonic() - t0
-    try:
-        lvsdb, verdict = check_run(gds, run_dir, log, proc.returncode)
+        lvsdb, verdict = check_run(gds, run_dir, log, status)
     except Fail as e:
         raise Fail(f"{e}; run_lvs.py {seconds:.1f} s")
     return lvsdb, verdict, top, seconds
