@@ -36,6 +36,7 @@ GDS := $(CELL_NAMES:%=$(B)/gds/%.gds)
 LEF := $(CELL_NAMES:%=$(B)/lef/%.lef) $(B)/lef/bexlay_tall_site.lef
 SCH := $(CELL_NAMES:%=$(B)/xschem/%.spice)
 
+.PHONY: block block-test
 .PHONY: all tool cells pcells views characterise characterise-test char-crosscheck check unit cli own signoff pending bench-synth crosscheck crosscheck-test headroom probe ring synth-drc synth-lvs schematic-logic clean
 .DELETE_ON_ERROR:
 
@@ -169,7 +170,7 @@ cli: tool cells
 # cross-check of one measured delay.
 own: cells crosscheck headroom probe ring synth-drc synth-lvs char-crosscheck
 
-signoff: cells
+signoff: cells block
 	signoff run signoff/bexlay.toml
 
 pending:
@@ -264,6 +265,41 @@ synth-drc: tool
 # or a missing or garbled report. Part of check (through own).
 synth-lvs: tool
 	python3 scripts/synth_lvs.py --bexlay $(BEXLAY) --out $(B)/synth_lvs $(SYNTH_CASES)
+
+# The routed block (architecture section 7, "Routed block"; docs/block.md):
+# blocks/strips/strips.v placed from the strip file blocks/strips/strips.txt
+# by scripts/block/place.tcl, its supplies, pins and routes by OpenROAD
+# (scripts/block/flow.tcl, Metal2 to Metal5, one thread), streamed with the
+# cells' GDS by KLayout (scripts/block/stream.py). Reads the committed LEFs,
+# as signoff does. `make block` then prints the block's figures
+# (scripts/block/figures.py: wirelength per layer and each pair's length
+# mismatch, read from the database and again from the DEF) and fails on
+# any violation the detailed router left (route_drc.rpt). The file targets
+# alone (build/block/strips.gds) are what signoff's strip_flip fault
+# builds. About 15 s on one core.
+BLOCK := strips
+BLOCK_DIR := $(B)/block
+TECH_LEF := $(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+STREAM_MAP := $(KIT)/libs.tech/klayout/tech/sg13g2.map
+BLOCK_LEFS := lef/bexlay_tall_site.lef $(CELLS_core:%=lef/%.lef)
+BLOCK_GDS := $(CELLS_core:%=$(B)/gds/%.gds)
+
+$(BLOCK_DIR)/$(BLOCK).odb: blocks/$(BLOCK)/$(BLOCK).v blocks/$(BLOCK)/$(BLOCK).txt scripts/block/flow.tcl scripts/block/place.tcl $(BLOCK_LEFS)
+	@mkdir -p $(@D)
+	BLOCK_TECH_LEF=$(TECH_LEF) BLOCK_LEFS="$(BLOCK_LEFS)" BLOCK_NETLIST=blocks/$(BLOCK)/$(BLOCK).v BLOCK_TOP=$(BLOCK) \
+	  BLOCK_STRIPS=blocks/$(BLOCK)/$(BLOCK).txt BLOCK_OUT=$(@D) BLOCK_THREADS=1 \
+	  openroad -exit -no_init scripts/block/flow.tcl >$(@D)/flow.log 2>&1 || { tail -20 $(@D)/flow.log; exit 1; }
+	@grep '^flow.tcl:\|^place.tcl:' $(@D)/flow.log
+
+$(BLOCK_DIR)/$(BLOCK).gds: $(BLOCK_DIR)/$(BLOCK).odb scripts/block/stream.py $(BLOCK_GDS)
+	python3 scripts/block/stream.py --def $(BLOCK_DIR)/$(BLOCK).def --tech-lef $(TECH_LEF) --lef $(BLOCK_LEFS) \
+	  --gds $(BLOCK_GDS) --map $(STREAM_MAP) --top $(BLOCK) --out $@
+
+block: $(BLOCK_DIR)/$(BLOCK).gds
+	@test -f $(BLOCK_DIR)/route_drc.rpt || { echo "block: no router report $(BLOCK_DIR)/route_drc.rpt"; exit 1; }
+	@n=$$(grep -c '^violation type' $(BLOCK_DIR)/route_drc.rpt); \
+	  if [ "$$n" != 0 ]; then echo "block: the detailed router left $$n violations ($(BLOCK_DIR)/route_drc.rpt)"; exit 1; fi; \
+	  echo "block: the detailed router left 0 violations"
 
 clean:
 	rm -rf $(B)
