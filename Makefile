@@ -11,6 +11,7 @@
 #   make synth-drc         the kit's DRC on synth's test cases (SYNTH_CASES: tests/cases/synth_ok/npn_pair_nx*.sp, cmim_l12.sp, ...)
 #   make synth-lvs         the kit's KLayout LVS on the same cases, each against its own netlist
 #   make characterise      timing, power and pin capacitance in ngspice: lib/char/CELL.json (docs/liberty.md)
+#   make block             the routed block blocks/strips into build/block/ (docs/block.md)
 # The normal build writes to build/ only and never overwrites a committed file.
 
 SHELL := /bin/bash
@@ -163,6 +164,7 @@ cli: tool cells
 	BEXLAY=$(BEXLAY) bash tests/cli/test_synth_drc.sh
 	BEXLAY=$(BEXLAY) bash tests/cli/test_synth_lvs.sh
 	bash tests/cli/test_spice_statements.sh
+	bash tests/cli/test_block_place.sh
 
 # The project's own checks: the plain-ngspice cross-checks of the docs'
 # figures, the headroom study's figures, the rule probe, the guard-ring

@@ -20,7 +20,8 @@
 #    mirrored in MX rows) along the strip, so that no signal wire runs
 #    over the CML selects or the bias line.
 # Fails, with the line, on a strip file it cannot read: an unknown
-# keyword or orientation, orientations that do not alternate, an instance
+# keyword or orientation, orientations that do not alternate, a strip that
+# does not read ringend | bias | selbuf | cells ... | ringend, an instance
 # that the netlist does not have or that two strips name, or an instance
 # of the netlist that no strip places.
 
@@ -79,6 +80,12 @@ while {[gets $fh line] >= 0} {
       if {[$block findInst $i] == "NULL"} { fail "$path:$lineno: no instance $i in the netlist" }
       if {[dict exists $placed $i]} { fail "$path:$lineno: $i is placed twice" }
       dict set placed $i $name
+    }
+    # The frame's strip: ringend | bias | selbuf | cells ... | ringend.
+    set masters [lmap i $insts {[[$block findInst $i] getMaster] getName}]
+    if {[llength $insts] < 4 || [lindex $masters 0] != "ringend" || [lindex $masters end] != "ringend"
+        || [lindex $masters 1] != "bias" || ![string match selbuf* [lindex $masters 2]]} {
+      fail "$path:$lineno: strip $name reads [join $masters { | }]; a strip reads ringend | bias | selbuf | cells ... | ringend"
     }
     lappend strips [list $name $orient $insts $lineno]
   } else {

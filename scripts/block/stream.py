@@ -63,6 +63,7 @@ def main(argv=None):
     cfg.macro_layouts = macros
     # 2: every macro from its layout (macro_layouts), never LEF geometry.
     cfg.macro_resolution_mode = 2
+    cfg.produce_blockages = False
     cfg.produce_labels = True
     cfg.produce_pins = True
     cfg.dbu = 0.001
