@@ -11,6 +11,8 @@
 #   make synth-drc         the kit's DRC on synth's test cases (SYNTH_CASES: tests/cases/synth_ok/npn_pair_nx*.sp, cmim_l12.sp, ...)
 #   make synth-lvs         the kit's KLayout LVS on the same cases, each against its own netlist
 #   make characterise      timing, power and pin capacitance in ngspice: lib/char/CELL.json (docs/liberty.md)
+#   make block             the routed block (build/block/strips.*) and its figures (build/block/figures.json, docs/block.md)
+#   make block-test        tests of the block's figures (tests/cli/test_block_figures.sh)
 # The normal build writes to build/ only and never overwrites a committed file.
 
 SHELL := /bin/bash
@@ -163,6 +165,7 @@ cli: tool cells
 	BEXLAY=$(BEXLAY) bash tests/cli/test_synth_drc.sh
 	BEXLAY=$(BEXLAY) bash tests/cli/test_synth_lvs.sh
 	bash tests/cli/test_spice_statements.sh
+	bash tests/cli/test_block_figures.sh
 
 # The project's own checks: the plain-ngspice cross-checks of the docs'
 # figures, the headroom study's figures, the rule probe, the guard-ring
@@ -300,6 +303,11 @@ block: $(BLOCK_DIR)/$(BLOCK).gds
 	@n=$$(grep -c '^violation type' $(BLOCK_DIR)/route_drc.rpt); \
 	  if [ "$$n" != 0 ]; then echo "block: the detailed router left $$n violations ($(BLOCK_DIR)/route_drc.rpt)"; exit 1; fi; \
 	  echo "block: the detailed router left 0 violations"
+
+# Tests of scripts/block/figures.py on hand-written DEFs
+# (tests/cli/test_block_figures.sh; part of cli). About 25 s.
+block-test:
+	bash tests/cli/test_block_figures.sh
 
 clean:
 	rm -rf $(B)
