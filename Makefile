@@ -303,6 +303,9 @@ block: $(BLOCK_DIR)/$(BLOCK).gds
 	@n=$$(grep -c '^violation type' $(BLOCK_DIR)/route_drc.rpt); \
 	  if [ "$$n" != 0 ]; then echo "block: the detailed router left $$n violations ($(BLOCK_DIR)/route_drc.rpt)"; exit 1; fi; \
 	  echo "block: the detailed router left 0 violations"
+	python3 scripts/block/figures.py --odb $(BLOCK_DIR)/$(BLOCK).odb --def $(BLOCK_DIR)/$(BLOCK).def \
+	  --tech-lef $(TECH_LEF) --lef $(BLOCK_LEFS) --netlist blocks/$(BLOCK)/$(BLOCK).v \
+	  --times $(BLOCK_DIR)/times.txt --drc $(BLOCK_DIR)/route_drc.rpt --json $(BLOCK_DIR)/figures.json
 
 # Tests of scripts/block/figures.py on hand-written DEFs
 # (tests/cli/test_block_figures.sh; part of cli). About 25 s.

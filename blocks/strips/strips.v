@@ -21,7 +21,7 @@
 // these strips (no cell here reads them; they wait for selbuf_s1).
 //
 // The differential pairs, for the routed-length figures of docs/block.md
-// (scripts/block_figures.py reads these lines):
+// (scripts/block/figures.py reads these lines):
 // pair: d0 d0_n
 // pair: d1 d1_n
 // pair: d2 d2_n
