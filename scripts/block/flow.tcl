@@ -79,22 +79,9 @@ pdngen
 make_tracks Metal2 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.24 -y_pitch 0.48
 foreach l {Metal1 Metal3 Metal4 Metal5 TopMetal1 TopMetal2} { make_tracks $l }
 
-# Block pins on the die's top and bottom edges, on Metal4. The two pins of
-# a differential pair (a line `// pair: P P_N` of the netlist, both block
-# ports) are kept side by side (place_pins -group_pins).
-set groups {}
-set fh [open $::env(BLOCK_NETLIST) r]
-while {[gets $fh line] >= 0} {
-  if {[regexp {^\s*//\s*pair:\s*(\S+)\s+(\S+)\s*$} $line -> p n]} {
-    set bp [[ord::get_db_block] findBTerm $p]
-    set bn [[ord::get_db_block] findBTerm $n]
-    if {$bp != "NULL" && $bn != "NULL"} { lappend groups -group_pins [list $p $n] }
-  }
-}
-close $fh
+# Block pins on the die's top and bottom edges, on Metal4.
 place_pins -hor_layers Metal3 -ver_layers Metal4 -corner_avoidance 6 -min_distance 2 \
-  -exclude left:* -exclude right:* {*}$groups
-puts "flow.tcl: [expr {[llength $groups] / 2}] pin pairs kept side by side"
+  -exclude left:* -exclude right:*
 
 set t_place [clock milliseconds]
 set_routing_layers -signal Metal2-Metal5
