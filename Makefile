@@ -11,6 +11,8 @@
 #   make synth-drc         the kit's DRC on synth's test cases (SYNTH_CASES: tests/cases/synth_ok/npn_pair_nx*.sp, cmim_l12.sp, ...)
 #   make synth-lvs         the kit's KLayout LVS on the same cases, each against its own netlist
 #   make characterise      timing, power and pin capacitance in ngspice: lib/char/CELL.json (docs/liberty.md)
+#   make block             the routed block build/block/strips.gds (docs/block.md)
+#   make block-picture     docs/block.png, the picture of the routed block (scripts/block/picture.py)
 # The normal build writes to build/ only and never overwrites a committed file.
 
 SHELL := /bin/bash
@@ -36,7 +38,7 @@ GDS := $(CELL_NAMES:%=$(B)/gds/%.gds)
 LEF := $(CELL_NAMES:%=$(B)/lef/%.lef) $(B)/lef/bexlay_tall_site.lef
 SCH := $(CELL_NAMES:%=$(B)/xschem/%.spice)
 
-.PHONY: block block-test
+.PHONY: block block-test block-picture
 .PHONY: all tool cells pcells views characterise characterise-test char-crosscheck check unit cli own signoff pending bench-synth crosscheck crosscheck-test headroom probe ring synth-drc synth-lvs schematic-logic clean
 .DELETE_ON_ERROR:
 
@@ -163,6 +165,7 @@ cli: tool cells
 	BEXLAY=$(BEXLAY) bash tests/cli/test_synth_drc.sh
 	BEXLAY=$(BEXLAY) bash tests/cli/test_synth_lvs.sh
 	bash tests/cli/test_spice_statements.sh
+	bash tests/cli/test_block_picture.sh
 
 # The project's own checks: the plain-ngspice cross-checks of the docs'
 # figures, the headroom study's figures, the rule probe, the guard-ring
@@ -300,6 +303,13 @@ block: $(BLOCK_DIR)/$(BLOCK).gds
 	@n=$$(grep -c '^violation type' $(BLOCK_DIR)/route_drc.rpt); \
 	  if [ "$$n" != 0 ]; then echo "block: the detailed router left $$n violations ($(BLOCK_DIR)/route_drc.rpt)"; exit 1; fi; \
 	  echo "block: the detailed router left 0 violations"
+
+# docs/block.png, the picture of the routed block (docs/block.md, "Picture"):
+# build/block/strips.gds drawn by KLayout's layout view with the kit's
+# sg13g2.lyp (scripts/block/picture.py; 1600 x 800 px, about 1 s). The PNG
+# is a generated file, committed with its generator; not part of check.
+block-picture: block
+	python3 scripts/block/picture.py --gds $(BLOCK_DIR)/$(BLOCK).gds --out docs/block.png --width 1600 --height 800
 
 clean:
 	rm -rf $(B)
