@@ -21,7 +21,7 @@ not exist yet; listed in signoff/pending).
 | L3 | the rule probe is one-sided and misses most of the table | maximal-deck rules read with their deck lines (NW_a, Gat_c, pSD_c, M1_c1, V1_c1 unit tests; M2.c1 and M3.c1 kept with their inline values); the two-sided probe, `make probe` (docs/probe.md), tests/cli/test_rule_probe.sh | reader covered (tests/unit/test_rules.cpp); probe covered: 55 of the 57 drawable entries pass both ways; open: the 2 misses, both in the kit's maximal deck (probe:Cnt_b1, probe:CntB_g1) |
 | L4 | cmux2_stk at its own supply | its own configuration, signoff/bexlay_stk.toml | not built yet (plan:cell:cmux2_stk) |
 | L5 | no high corner | ff_cold (ff, bcs, 1.76 V, -40 C) and ss_cold (ss, wcs, 1.44 V, -40 C) in signoff/bexlay.toml beside tt, ss_hot and the two case-4 corners; the tail bench's rows hold at all six (394.6 uA and sat_ratio 0.963 at ff_cold, docs/bias.md); the headroom study at ff_cold: swing 0.307 V, base-collector forward bias 0.315 V DC and 0.351 V transient | covered: signoff spec at six corners (`make check`), `make headroom` |
-| L6 | one select per row | four select tracks and BIAS in the frame (frames/tall.json); strips placed by script | frame covered (docs/frame.md, every cell carries the five tracks, signoff abutment); placement not built yet (plan:block:strip) |
+| L6 | one select per row | four select tracks and BIAS in the frame (frames/tall.json); strips placed by script: scripts/block/place.tcl places each strip of the strip file (blocks/strips/strips.txt) in a row of its own, marks each strip's track nets special so that the router leaves them, and refuses a strip whose cells do not share each track net and two strips that share one (tests/cli/test_block_place.sh) | covered: frame (docs/frame.md; signoff abutment); placement: the routed block blocks/strips, four strips with four select sets, passes signoff's routed check (DRC and LVS; docs/block.md, "Sign-off") |
 | L7 | the spacing fault depends on a drawn limit | the loosened-spacing patch names an entry drawn at its limit: Cnt_f (the kit's Cnt.f, Cont on Activ to GatPoly, 110 nm), which draw_mos draws exactly at its limit beside every gate finger (96 pairs at 110 nm in bias; the grid router that came with cmux2_x1 left draw_mos as it was); signoff's [[fault]] loosen_spacing lowers it to 105 nm and re-synthesises | covered: signoff's faults check in `make check` catches it by drc:bias/Cnt.f (96 errors) with cmux2_x1 in the library, beside swap_select, npn_nx and ring_gap (4 of 4, 137 s); the clean copy's drc passes |
 | B1 | CI time | the budget table; 3 x 3 Liberty grids | open: CI time measured on each run (.ci/run prints it) |
 | B2 | order of work | every cell lands with Liberty and Verilog: bias and ringend function-only, cmux2_x1 with measured tables (lib/, verilog/) | covered for bias, ringend and cmux2_x1 |
@@ -41,6 +41,7 @@ not exist yet; listed in signoff/pending).
 | S3 | the paper's own form cannot be drawn | an npn13G2 collector or base on VCC routed to the rail (the routing row y 14.88 um inside it, docs/frame.md); an emitter on a rail and a collector or base on VEE refused by name | covered: tests/cases/synth_ok/clamp_vcc.sp (Fig. 3 as printed), follower_vcc.sp (Fig. 8), diode_vcc.sp pass the kit's DRC (`make synth-drc`) and the kit's KLayout LVS against their own netlists (`make synth-lvs`, scripts/synth_lvs.py, tests/cli/test_synth_lvs.sh); tests/cases/synth/npn_collector_vee.sp, npn_emitter_vcc.sp |
 | T1 | two drivers of one bus cannot share a strip, and a handover overlaps | the bus bench (benches/bus.sp): each driver in a strip of its own, enabled through its own selbuf; at 4 ns driver 1 goes off and driver 2 on at the same instant with equal data. Without RE (schematic) or with RE = 333 Ohm (extraction) the two pairs overlapped and the pair's base-collector forward bias reached 0.421 V and 0.449 V (ff corners); trid_x1 now carries RE = 667 Ohm in its pair's emitters, so the handover breaks before it makes: row bus_handover_vbc, 0.361 V at most (ff_wcs_cold), and the bus settles within 2 % in 247 to 565 ps (docs/cells/trid_x1.md, "Handover") | covered; the bench's whole-run row bus_vbc_forward is open at ff_wcs_cold (0.4018 V, in cmux2_x1 at its own select edge: bexlay:spec:bus_vbc_forward) |
 | T2 | trid_x1 draws nothing from its own VCC pin | signoff's fixture for trid_x1 is its busload on the cell's own VCC source, so its power and leakage are counted there; the bus bench reads the bus's supply current at busload's VCC pin (598 uA with a driver on, 622 uA idle, 50 uA peak-to-peak over the handover at tt; docs/cells/trid_x1.md) | covered for the fixture and the bench; trid_x1's Liberty carries no power yet (plan:liberty:tables) |
+| B1 (review of steps 3 and 4) | a strip cell flipped about Y still joins, so a fault so planted is not caught | signoff's [[fault]] strip_flip (tests/faults/strip_flip.patch): the placement script places the bottom strip's bias cell flipped about X in its R0 row | covered: caught by signoff's routed check (docs/block.md, "Sign-off") |
 
 ## Second review of the plan
 
