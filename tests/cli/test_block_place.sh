@@ -122,6 +122,13 @@ placed widest_last $CASES/widest_last.txt
 placed widest_first $CASES/widest_first.txt
 
 V=blocks/strips/strips.v
+# Two netlists made from blocks/strips/strips.v here, one change each:
+# track_signal.v, st1_sel's A on st1_s1 (S1 of strip st1) instead of sel1;
+# shared_track.v, strip st1's cells on st0's bias net (.BIAS(st0_bias)).
+sed 's/\.A(sel1), \.A_N(sel1_n)/.A(st1_s1), .A_N(sel1_n)/' $V >"$TMP/track_signal.v"
+sed '/^ *[a-z0-9_]* *st1_/s/\.BIAS(st1_bias)/.BIAS(st0_bias)/' $V >"$TMP/shared_track.v"
+grep -q 'A(st1_s1)' "$TMP/track_signal.v" || fail track_signal "the sed on $V changed nothing"
+[[ $(grep -c 'BIAS(st0_bias)' "$TMP/shared_track.v") -eq 11 ]] || fail shared_track "the sed on $V did not put st0_bias on 11 cells"
 refused unknown_keyword $V $CASES/unknown_keyword.txt "unknown keyword row"
 refused bad_orient $V $CASES/bad_orient.txt "orientation R180 is not R0 or MX"
 refused same_orient $V $CASES/same_orient.txt "rows alternate R0 and MX"
@@ -131,8 +138,8 @@ refused unplaced $V $CASES/unplaced.txt "no strip places st2_load"
 refused no_ends $V $CASES/no_ends.txt "no 'ends' line"
 refused ends_fill $V $CASES/ends_fill.txt "'ends' takes 'gap'"
 refused cross_strip $V $CASES/cross_strip.txt "which abutment joins"
-refused track_signal $CASES/track_signal.v blocks/strips/strips.txt "net st1_s1 is on a track and also on st1_sel/A"
-refused shared_track $CASES/shared_track.v blocks/strips/strips.txt "share the track net st0_bias"
+refused track_signal "$TMP/track_signal.v" blocks/strips/strips.txt "net st1_s1 is on a track and also on st1_sel/A"
+refused shared_track "$TMP/shared_track.v" blocks/strips/strips.txt "share the track net st0_bias"
 refused no_bias $V $CASES/no_bias.txt "strip st1 reads ringend | selbuf | bias | cmux2_x1 | ringend"
 refused no_ringend $V $CASES/no_ringend.txt "strip st3 reads ringend | bias | selbuf | trid_x1 | ringend | busload"
 refused missing_file $V $TMP/nokit_strips.txt "cannot read the strip file"
