@@ -88,7 +88,9 @@ From `make block` on commit 77606ad, 2026-12-20 17:17 UTC, on this
 project's machine (8 cores; the flow ran on one OpenROAD thread). The same
 run in a copy of the project at 17:05 UTC gave the same figures but for the
 times (route 5.18 s there, 3.93 s here). The whole target, with the stream
-and the figures, takes about 10 s.
+and the figures, takes about 10 s. In CI (.ci/run on a clean clone of
+122e8c6, 2 cores, 2026-12-20) the same figures came out, with place
+0.024 s and route 3.687 s.
 
 | Figure | Value | Unit |
 |---|---:|---|
