@@ -8,8 +8,8 @@ T {bexlay selbuf: the strip's select buffer (Design Techniques for Low-Voltage H
 Circuits, Fig. 8, buffer/level shifter). S0 = A, S0_N = not A: Type II input A, A_N in, Type I pair S0, S0_N out.
 Emitter followers Q1 (base A) and Q2 (base A_N), collectors on NC; common-base Q4 (emitter C, shared with Q1,
 collector S0) and Q3 (emitter D, shared with Q2, collector S0_N), both bases on VB.
-R3 (A to VB) and R4 (A_N to VB), 10 kOhm each: VB is the input's common mode. Loads RS0, RS0N 1667 Ohm from VCC;
-RC 333 Ohm from VCC to NC. rppd w x l: R3, R4 0.5u x 19.415u; RS0, RS0N 0.5u x 3.005u; RC 1u x 1.025u.
+R3 (A to VB) and R4 (A_N to VB), 10 kOhm each: VB is the input's common mode. Loads RS0, RS0N 1500 Ohm from VCC;
+RC 333 Ohm from VCC to NC. rppd w x l: R3, R4 0.5u x 19.415u; RS0, RS0N 0.5u x 2.68u; RC 1u x 1.025u.
 Every npn13G2 Nx=1 le=0.9u we=0.07u, substrate on VEE; the kit symbol's SPICE format writes Nx only, so each instance writes le and we.
 Tails XMC (C), XMD (D): the bias cell's M1 (k = 1), w=16u l=1u ng=8. S1, S1_N pass through. LVS reference.} -420 -920 0 0 0.3 0.3 {}
 N 20 -450 20 -480 {lab=VCC}
@@ -138,7 +138,7 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} 340 -420 0 0 {name=RS0
 w=0.5e-6
-l=3.005e-6
+l=2.68e-6
 model=rppd
 body=VEE
 spiceprefix=X
@@ -147,7 +147,7 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} 580 -420 0 0 {name=RS0N
 w=0.5e-6
-l=3.005e-6
+l=2.68e-6
 model=rppd
 body=VEE
 spiceprefix=X
