@@ -101,6 +101,7 @@ def read_raw(path, plotname=None, bare=True):
 def _read_plot(data, pos, path, plot, vectors, plotname=None, bare=True):
     where = f"{path}, plot {plot}"
     header, names, nvars, npoints, form = {}, [], None, None, None
+    short = set()
     lines = _lines(data, pos)
     first = True
     for line, pos in lines:
@@ -124,6 +125,12 @@ def _read_plot(data, pos, path, plot, vectors, plotname=None, bare=True):
                 words = line.split()
                 if len(words) < 3 or words[0] != str(len(names)):
                     raise Fail(f"{where}: garbled header: {line.strip()[:60]!r} is not variable {len(names)}")
+                # ngspice pads a vector shorter than the scale (a meas or let) and marks it dims=
+                if any(word.startswith("dims=") for word in words[3:]):
+                    if words[2] == "voltage":
+                        raise Fail(f"{where}: the node voltage {words[1]} is written as a short vector ({words[-1]}): "
+                                   f"a meas or let of the deck's control block has taken the node's name")
+                    short.add(len(names))
                 names.append(words[1])
             continue
         header[key] = value.strip()
@@ -161,6 +168,8 @@ def _read_plot(data, pos, path, plot, vectors, plotname=None, bare=True):
     if npoints and np.any(np.diff(time) < 0):
         raise Fail(f"{where}: time goes backwards")
     for k, name in enumerate(names[1:], 1):
+        if k in short:
+            continue
         key = re.sub(r"^[iv]\((.*)\)$", r"\1", name.lower()) if bare else name.lower()
         if key in vectors:
             raise Fail(f"{where}: the vector {key} appears twice in the file")

@@ -1,36 +1,5 @@
 #!/usr/bin/env python3
-"""The post of signoff's bench strip (benches/strip.sp).
-
-    python3 scripts/strip_post.py [--dir DIR]
-
-Reads what one run of the strip deck wrote in its run folder (DIR, default
-$SIGNOFF_DIR, which signoff sets):
-
-    strip_list.txt   ngspice's expanded listing (`listing e`)
-    strip_tran.raw   the transient, every node (ngspice raw file, binary or
-                     ASCII, real)
-
-It finds every npn13G2 in the listing as scripts/headroom_post.py does (one
-VBIC card per instance, whose first three nodes are the device's c, b, e)
-and prints one line per device with its largest V(b) - V(c) and V(c) - V(e)
-over every time point of the run, then the figures that signoff judges
-(volts):
-
-    vbc_fwd_max = largest V(b) - V(c) of any npn13G2 at any time point (a
-                  negative value, every junction reverse biased throughout,
-                  is printed as it is)
-    vce_max = largest V(c) - V(e) of any npn13G2 at any time point
-
-The raw file is read by scripts/quiet_check.py's reader (read_raw), the
-project's one reader of ngspice raw files.
-
-Exits 1, with a line "strip_post: error: ..." on stderr, when: no run folder,
-a file missing, a garbled listing (as headroom_post), a raw file that is not
-one real transient (a plot that is no transient, no time scale, a header
-field missing or unreadable, a count that does not match, fewer bytes or
-values than the header says, a value that is not finite), no npn13G2 in the
-circuit, or a device whose c, b or e node has no vector in the raw file.
-"""
+"""Largest VBC and VCE of every npn13G2 in a run of the strip bench."""
 
 import argparse
 import os
@@ -98,12 +67,60 @@ def run_devices(folder, listing=LISTING, raw=RAW):
     return vectors, time, points, found
 
 
+def part_of(name, parts):
+    """The part whose prefix starts the device's top instance, or ''."""
+    top = name.split(".")[0]
+    for part, prefix in parts:
+        if top.startswith(prefix):
+            return part
+    return ""
+
+
+def parse_parts(values):
+    """[(part, prefix)] of --part NAME=PREFIX options."""
+    parts = []
+    for value in values:
+        part, equals, prefix = value.partition("=")
+        if not equals or not re.fullmatch(r"[a-z]\w*", part) or not re.fullmatch(r"x\w+", prefix):
+            raise Fail(f"--part {value}: give NAME=PREFIX, a lower-case name and an instance prefix such as xl_")
+        if part in {p for p, _ in parts}:
+            raise Fail(f"--part {part} is given twice")
+        parts.append((part, prefix.lower()))
+    return parts
+
+
+def split_parts(found, parts):
+    """{part: devices}: '' holds the devices under no part's prefix; every
+    part, and the rest, must hold at least one npn13G2."""
+    split = {part: [] for part, _ in [("", ""), *parts]}
+    for device in found:
+        split[part_of(device[0], parts)].append(device)
+    for part, prefix in [("", ""), *parts]:
+        if not split[part]:
+            where = f"under the instance prefix {prefix}" if part else "outside the parts"
+            raise Fail(f"no npn13G2 {where}: part {part or 'rest'} has nothing to measure")
+    return split
+
+
+def figure_name(part, name):
+    return f"{part}_{name}" if part else name
+
+
 def main(argv):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    parser = argparse.ArgumentParser(
+        description=__doc__,
+        epilog="Reads strip_list.txt (ngspice's listing e) and strip_tran.raw (the transient, binary or ASCII) in the "
+               "run folder, and prints each device's largest V(b) - V(c) and V(c) - V(e) with their times. Fails on a "
+               "missing or garbled file, a part or rest with no npn13G2, or a device node with no vector.")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="the run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--part", action="append", default=[], metavar="NAME=PREFIX",
+                        help="devices whose top instance starts with PREFIX get figures of their own, NAME_vbc_fwd_max "
+                             "and NAME_vce_max; vbc_fwd_max and vce_max hold the rest")
     args = parser.parse_args(argv)
     try:
+        parts = parse_parts(args.part)
         vectors, time, points, found = run_devices(args.dir)
+        split = split_parts(found, parts)
         rows = []
         for name, model, vbc, vce in found:
             ibc = max(range(points), key=vbc.__getitem__)
@@ -115,11 +132,15 @@ def main(argv):
     for name, model, vbc, tbc, vce, tce in rows:
         kit_name = model.replace("npn13g2", "npn13G2")
         print(f"{kit_name} {name}: vbc {vbc:.6f} V at {tbc * 1e9:.4f} ns, vce {vce:.6f} V at {tce * 1e9:.4f} ns")
-    worst_vbc = max(rows, key=lambda row: row[2])
-    worst_vce = max(rows, key=lambda row: row[4])
-    print(f"largest vbc at {worst_vbc[0]}, largest vce at {worst_vce[0]}, of {len(rows)} npn13G2 over {points} time points")
-    print(f"vbc_fwd_max = {worst_vbc[2]:.6f}")
-    print(f"vce_max = {worst_vce[4]:.6f}")
+    for part in split:
+        names = {device[0] for device in split[part]}
+        mine = [row for row in rows if row[0] in names]
+        worst_vbc = max(mine, key=lambda row: row[2])
+        worst_vce = max(mine, key=lambda row: row[4])
+        print(f"part {part or 'rest'}: largest vbc at {worst_vbc[0]}, largest vce at {worst_vce[0]}, "
+              f"of {len(mine)} npn13G2 over {points} time points")
+        print(f"{figure_name(part, 'vbc_fwd_max')} = {worst_vbc[2]:.6f}")
+        print(f"{figure_name(part, 'vce_max')} = {worst_vce[4]:.6f}")
     return 0
 
 

@@ -111,6 +111,28 @@ expect_fail() {  # CASE FRAGMENT
   else pass "$1"; fi
 }
 
+# Parts: a second instance under the prefix xd_ whose device 2 has its
+# collector on ground (vbc 0.8 V throughout); the rest keeps its figures.
+part_figures() {  # CASE REST_VBC DRV_VBC DRV_HAND
+  if [[ $st -ne 0 ]]; then fail "$1" "exit status $st: $(tail -c 300 "$TMP/out.txt")"; return; fi
+  local got
+  got="$(figure vbc_fwd_max) $(figure drv_vbc_fwd_max) $(figure drv_hand_vbc_max)"
+  if python3 -c "import sys; g=[float(x) for x in sys.argv[1].split()]; w=[float(x) for x in sys.argv[2:]]; sys.exit(0 if len(g)==3 and all(abs(a-b)<=1e-5 for a,b in zip(g,w)) else 1)" "$got" "$2" "$3" "$4" 2>/dev/null; then
+    pass "$1 (rest vbc, drv vbc, drv handover vbc: $got)"
+  else
+    fail "$1" "rest vbc, drv vbc, drv handover vbc = '$got', want $2 $3 $4"
+  fi
+}
+if run part_high "" 's/^Xdut c1 b1 c2 b2 hbt2$/&\nXd_dut c1 b1 0 b2 hbt2/'; then
+  post part_high "${WINDOW[@]}" --part drv=xd_; part_figures "the part higher than the rest: each its own" 0.35 0.8 0.8
+  post part_high "${WINDOW[@]}"; expect_figures "the same run with no part: the part's device counts" 0.8 1.20 0.8 482 492
+  post part_high "${WINDOW[@]}" --part drv=xd; expect_fail "the rest empty (xdut under xd too) fails" "part rest has nothing to measure"
+  post part_high "${WINDOW[@]}" --part drv=xq_; expect_fail "a part with no npn13G2 fails" "no npn13G2 under the instance prefix xq_"
+fi
+if run part_low "" 's/^Xdut c1 b1 c2 b2 hbt2$/Xdut c1 b1 0 b2 hbt2\nXd_dut c1 b1 c2 b2 hbt2/'; then
+  post part_low "${WINDOW[@]}" --part drv=xd_; part_figures "the rest higher than the part: each its own" 0.8 0.35 0.25
+fi
+
 # The handover vbc: inside the window, not outside it; unequal in both orders.
 # A dip of 50 % comes back into the band at 1.492 ns: settle_ps 482 to 492.
 if run inside1 ""; then   # as committed: vbc1i 0.25 (1.61 ns), vbc2o 0.35 (2.51 ns, after); vce1 1.20, vce2 1.00

@@ -88,6 +88,43 @@ if run ascii "vbc1=0.30 vce1=1.00 vbc2=0.20 vce2=1.20" ascii; then
   post ascii; expect_figures "ASCII raw file of the same run" 0.30 1.20
 fi
 
+# parts: runs of parts_tran.sp, one npn13G2 in the rest (xdut), in xl_ and in xd_
+parts_run() {  # NAME "rest=.. lib=.. drv=.."
+  local dir=$TMP/$1
+  rm -rf "$dir" && mkdir -p "$dir" && cp "$SPICEINIT" "$dir/"
+  sed "s/^\.param vrest=.*/.param vrest=0.8 $2/" "$CASES/parts_tran.sp" >"$dir/deck.sp"
+  (cd "$dir" && PDK=ihp-sg13g2 PDK_ROOT=$PDK_ROOT OMP_NUM_THREADS=1 ngspice -b deck.sp >ngspice.out 2>&1) \
+    || { fail "$1" "ngspice failed"; return 1; }
+}
+parts_expect() {  # CASE REST LIB DRV
+  if [[ $st -ne 0 ]]; then fail "$1" "exit status $st: $(tail -c 300 "$TMP/out.txt")"; return; fi
+  local got
+  got="$(figure vbc_fwd_max) $(figure lib_vbc_fwd_max) $(figure drv_vbc_fwd_max)"
+  if python3 -c "import sys; g=[float(x) for x in sys.argv[1].split()]; w=[float(x) for x in sys.argv[2:]]; sys.exit(0 if len(g)==3 and all(abs(a-b)<=1e-5 for a,b in zip(g,w)) else 1)" "$got" "$2" "$3" "$4" 2>/dev/null; then
+    pass "$1 (rest, lib, drv: $got)"
+  else
+    fail "$1" "rest, lib, drv vbc_fwd_max = '$got', want $2 $3 $4"
+  fi
+}
+if parts_run parts_a "rest=0.30 lib=0.35 drv=0.25"; then
+  python3 "$POST" --dir "$TMP/parts_a" --part lib=xl_ --part drv=xd_ >"$TMP/out.txt" 2>&1; st=$?
+  parts_expect "parts: the lib part highest, each part its own largest" 0.30 0.35 0.25
+  python3 "$POST" --dir "$TMP/parts_a" >"$TMP/out.txt" 2>&1; st=$?
+  expect_figures "no parts: every device in the one figure" 0.35 0.8
+  python3 "$POST" --dir "$TMP/parts_a" --part lib=xq_ >"$TMP/out.txt" 2>&1; st=$?
+  expect_fail "a part that holds no npn13G2 fails" "no npn13G2 under the instance prefix xq_"
+  python3 "$POST" --dir "$TMP/parts_a" --part lib=xl_ --part lib=xd_ >"$TMP/out.txt" 2>&1; st=$?
+  expect_fail "a part named twice fails" "--part lib is given twice"
+  python3 "$POST" --dir "$TMP/parts_a" --part lib >"$TMP/out.txt" 2>&1; st=$?
+  expect_fail "a part without its prefix fails" "give NAME=PREFIX"
+fi
+if parts_run parts_b "rest=0.35 lib=0.25 drv=0.30"; then
+  python3 "$POST" --dir "$TMP/parts_b" --part lib=xl_ --part drv=xd_ >"$TMP/out.txt" 2>&1; st=$?
+  parts_expect "parts: the rest highest, then drv, then lib" 0.35 0.25 0.30
+  python3 "$POST" --dir "$TMP/parts_b" --part lib=xl_ --part drv=xd >"$TMP/out.txt" 2>&1; st=$?
+  expect_fail "the rest empty (xdut and xd_dut both under xd) fails" "part rest has nothing to measure"
+fi
+
 good=dev1_vbc
 copy() { rm -rf "$TMP/$1" && cp -r "$TMP/$good" "$TMP/$1"; }
 if [[ -f $TMP/$good/strip_tran.raw ]]; then
@@ -108,6 +145,12 @@ if [[ -f $TMP/$good/strip_tran.raw ]]; then
   copy list_cut; sed -i '/: \.end$/d' "$TMP/list_cut/strip_list.txt"; post list_cut; expect_fail "listing without its .end card fails" "does not end with the .end card"
   copy no_vector; sed -i 's/^\(.*: q\.xdut\.xq1\.qnpn13g2\) c1 /\1 nosuchnode /' "$TMP/no_vector/strip_list.txt"
   post no_vector; expect_fail "node without a vector fails" "collector node nosuchnode has no vector"
+  copy meas_name; sed -i 's/^tran 10p 3n 0 10p$/&\nmeas tran c1 FIND v(b1) AT=1n/' "$TMP/meas_name/deck.sp"
+  if (cd "$TMP/meas_name" && PDK=ihp-sg13g2 PDK_ROOT=$PDK_ROOT OMP_NUM_THREADS=1 ngspice -b deck.sp >ngspice.out 2>&1); then
+    post meas_name; expect_fail "a meas named as a collector node (c1) fails" "the node voltage v(c1) is written as a short vector"
+  else
+    fail "a meas named as a collector node (c1) fails" "ngspice failed on the deck copy"
+  fi
   copy no_hbt; sed -i '/qnpn13g2/d' "$TMP/no_hbt/strip_list.txt"; post no_hbt; expect_fail "no npn13G2 fails" "no npn13G2 in the circuit"
 else
   fail "missing and garbled inputs" "no good run to copy"
