@@ -14,6 +14,7 @@
 #   make block             the routed block blocks/strips (build/block/strips.*) and its figures (build/block/figures.json, docs/block.md)
 #   make block-test        tests of the block's placement script and figures (tests/cli/test_block_place.sh, test_block_figures.sh)
 #   make block-picture     docs/block.png, the picture of the routed block (scripts/block/picture.py)
+#   make select-load       each strip cell's load on the select tracks S0, S0_N and the strip's limit: lib/char/select_load.json
 # The normal build writes to build/ only and never overwrites a committed file.
 
 SHELL := /bin/bash
@@ -39,7 +40,7 @@ GDS := $(CELL_NAMES:%=$(B)/gds/%.gds)
 LEF := $(CELL_NAMES:%=$(B)/lef/%.lef) $(B)/lef/bexlay_tall_site.lef
 SCH := $(CELL_NAMES:%=$(B)/xschem/%.spice)
 
-.PHONY: block block-test block-picture
+.PHONY: block block-test block-picture select-load
 .PHONY: all tool cells pcells views characterise characterise-test char-crosscheck check unit cli own signoff pending bench-synth crosscheck crosscheck-test headroom probe ring synth-drc synth-lvs schematic-logic clean
 .DELETE_ON_ERROR:
 
@@ -126,6 +127,19 @@ characterise: $(B)/extracted/.stamp
 characterise-test:
 	bash tests/cli/test_characterise.sh
 
+# Each strip cell's load on the select tracks S0 and S0_N in fF, measured in
+# ngspice on signoff's extraction at every corner (scripts/select_load.py),
+# and each line's limit: the sum over SELECT_STRIP, the strip that
+# benches/strip_lib.sp simulates. Rewrites the committed lib/char/select_load.json; the
+# block's placement refuses a strip over the limit. Not part of check (about
+# 20 s on 4 workers); make block checks the file's hashes against the
+# extraction. One ngspice thread per worker, JOBS workers.
+SELECT_LOAD := lib/char/select_load.json
+SELECT_STRIP := ringend bias selbuf cmux2_x1 cmux2_x1 cmux2_x1 cmux2_x1 ringend
+select-load: $(B)/extracted/.stamp
+	PDK=ihp-sg13g2 python3 scripts/select_load.py --config signoff/bexlay.toml --extracted $(B)/extracted --out $(SELECT_LOAD) \
+	  --limit-strip "$(SELECT_STRIP)" --run $(B)/select_load -j $(JOBS)
+
 # One delay of lib/char/cmux2_x1.json (tt, A -> Y rise with B=1 S0=0, 50 ps,
 # 10 fF) recomputed apart from characterise.py: its own deck, one ngspice run
 # (a few seconds), numpy on the raw waveform and ngspice's meas, each within
@@ -167,6 +181,7 @@ cli: tool cells
 	BEXLAY=$(BEXLAY) bash tests/cli/test_synth_lvs.sh
 	bash tests/cli/test_spice_statements.sh
 	bash tests/cli/test_block_place.sh
+	bash tests/cli/test_select_load.sh
 	bash tests/cli/test_block_figures.sh
 	bash tests/cli/test_block_picture.sh
 
@@ -280,9 +295,11 @@ synth-lvs: tool
 # as signoff does. `make block` then prints the block's figures
 # (scripts/block/figures.py: wirelength per layer and each pair's length
 # mismatch, read from the database and again from the DEF) and fails on
-# any violation the detailed router left (route_drc.rpt). The file targets
-# alone (build/block/strips.gds) are what signoff's strip_flip fault
-# builds. About 15 s on one core.
+# any violation the detailed router left (route_drc.rpt). Before placement
+# the select load file is checked against the extraction (select_load.py
+# check); the placement refuses a strip whose load on S0 or S0_N is over
+# the file's limit. The file targets alone (build/block/strips.gds) are
+# what signoff's strip_flip fault builds. About 15 s on one core.
 BLOCK := strips
 BLOCK_DIR := $(B)/block
 TECH_LEF := $(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
@@ -290,10 +307,12 @@ STREAM_MAP := $(KIT)/libs.tech/klayout/tech/sg13g2.map
 BLOCK_LEFS := lef/bexlay_tall_site.lef $(CELLS_core:%=lef/%.lef)
 BLOCK_GDS := $(CELLS_core:%=$(B)/gds/%.gds)
 
-$(BLOCK_DIR)/$(BLOCK).odb: blocks/$(BLOCK)/$(BLOCK).v blocks/$(BLOCK)/$(BLOCK).txt scripts/block/flow.tcl scripts/block/place.tcl $(BLOCK_LEFS)
+$(BLOCK_DIR)/$(BLOCK).odb: blocks/$(BLOCK)/$(BLOCK).v blocks/$(BLOCK)/$(BLOCK).txt scripts/block/flow.tcl scripts/block/place.tcl $(BLOCK_LEFS) \
+  $(wildcard $(SELECT_LOAD)) scripts/select_load.py $(B)/extracted/.stamp
 	@mkdir -p $(@D)
+	python3 scripts/select_load.py check --config signoff/bexlay.toml --data $(SELECT_LOAD) --extracted $(B)/extracted
 	BLOCK_TECH_LEF=$(TECH_LEF) BLOCK_LEFS="$(BLOCK_LEFS)" BLOCK_NETLIST=blocks/$(BLOCK)/$(BLOCK).v BLOCK_TOP=$(BLOCK) \
-	  BLOCK_STRIPS=blocks/$(BLOCK)/$(BLOCK).txt BLOCK_OUT=$(@D) BLOCK_THREADS=1 \
+	  BLOCK_STRIPS=blocks/$(BLOCK)/$(BLOCK).txt BLOCK_SELECT_LOAD=$(SELECT_LOAD) BLOCK_OUT=$(@D) BLOCK_THREADS=1 \
 	  openroad -exit -no_init scripts/block/flow.tcl >$(@D)/flow.log 2>&1 || { tail -20 $(@D)/flow.log; exit 1; }
 	@grep '^flow.tcl:\|^place.tcl:' $(@D)/flow.log
 

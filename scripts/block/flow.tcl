@@ -7,13 +7,15 @@
 #   BLOCK_NETLIST   the block's structural Verilog
 #   BLOCK_TOP       its top module
 #   BLOCK_STRIPS    the strip file, the only placement input
+#   BLOCK_SELECT_LOAD  the cells' loads on the select tracks and their limit
+#                   (lib/char/select_load.json), which each strip must keep
 #   BLOCK_OUT       the run folder: writes TOP.odb, TOP.def, TOP.v and the
 #                   router's reports there
 #   BLOCK_THREADS   OpenROAD threads (default 1)
 # Steps: read and link; place (scripts/block/place.tcl); supply grid;
 # pins; tracks; global and detailed route on Metal2 to Metal5; write.
 
-foreach v {BLOCK_TECH_LEF BLOCK_LEFS BLOCK_NETLIST BLOCK_TOP BLOCK_STRIPS BLOCK_OUT} {
+foreach v {BLOCK_TECH_LEF BLOCK_LEFS BLOCK_NETLIST BLOCK_TOP BLOCK_STRIPS BLOCK_SELECT_LOAD BLOCK_OUT} {
   if {![info exists ::env($v)] || $::env($v) == ""} {
     puts stderr "flow.tcl: $v is not set"
     exit 1

@@ -24,6 +24,11 @@
 # does not read ringend | bias | selbuf | cells ... | ringend, an instance
 # that the netlist does not have or that two strips name, or an instance
 # of the netlist that no strip places.
+# Fails on a strip whose load on the select track S0 or S0_N is over its
+# limit: the sum of the weights of its cells other than the selbuf, from
+# the select load file (env BLOCK_SELECT_LOAD, lib/char/select_load.json,
+# made by scripts/select_load.py), against that file's limit; and on a
+# master without a weight, or a missing or garbled file.
 
 set dbu_per_um [[ord::get_db_tech] getDbUnitsPerMicron]
 proc um {x} { return [expr {round($x * $::dbu_per_um)}] }
@@ -105,6 +110,47 @@ foreach s $strips {
 }
 foreach inst [$block getInsts] {
   if {![dict exists $placed [$inst getName]]} { fail "$path: no strip places [$inst getName]" }
+}
+
+# Read the select load file.
+package require json
+if {![info exists ::env(BLOCK_SELECT_LOAD)] || $::env(BLOCK_SELECT_LOAD) == ""} { fail "BLOCK_SELECT_LOAD is not set" }
+set load_path $::env(BLOCK_SELECT_LOAD)
+if {[catch {open $load_path r} fh]} { fail "cannot read the select load file $load_path (make select-load)" }
+set load_text [read $fh]
+close $fh
+if {[catch {json::json2dict $load_text} loads]} { fail "$load_path: not JSON: $loads" }
+proc load_number {keys} {
+  if {[catch {dict get $::loads {*}$keys} v] || ![string is double -strict $v]
+      || [catch {expr {$v >= 0 && $v < 1e6}} ok] || !$ok} {
+    fail "$::load_path: no weight at [join $keys .] (re-make it with make select-load)"
+  }
+  return $v
+}
+if {[catch {dict get $loads format} format] || $format != 1} { fail "$load_path: not a select load file of format 1" }
+set limit [dict create]
+foreach line {S0 S0_N} { dict set limit $line [load_number [list limit ${line}_ff]] }
+
+# Sum the weights.
+foreach s $strips {
+  lassign $s name orient insts lineno
+  set masters [lmap i $insts {[[$block findInst $i] getMaster] getName}]
+  set load [dict create S0 0.0 S0_N 0.0]
+  foreach m [lreplace $masters 2 2] {
+    if {[catch {dict get $loads cells $m}]} {
+      fail "$path:$lineno: strip $name: $m has no select load in $load_path (make select-load)"
+    }
+    foreach line {S0 S0_N} { dict set load $line [expr {[dict get $load $line] + [load_number [list cells $m ${line}_ff]]}] }
+  }
+  # 1e-6 fF of slack: a sum in another order than the limit's differs in the last bit.
+  foreach line {S0 S0_N} {
+    if {[dict get $load $line] > [dict get $limit $line] + 1e-6} {
+      fail [format "%s:%d: strip %s loads %s with %.4f fF, over its limit of %.4f fF (%s): %s" $path $lineno $name $line \
+        [dict get $load $line] [dict get $limit $line] $load_path [join $masters { | }]]
+    }
+  }
+  puts [format "place.tcl: strip %s select load S0 %.4f fF, S0_N %.4f fF (limit %.4f, %.4f fF)" $name \
+    [dict get $load S0] [dict get $load S0_N] [dict get $limit S0] [dict get $limit S0_N]]
 }
 
 # Widths.

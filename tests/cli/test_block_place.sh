@@ -4,11 +4,17 @@
 #   - blocks/strips/strips.txt on blocks/strips/strips.v: four rows from
 #     y = 9.60 um at a pitch of 15.12 um, R0 and MX alternating as the file
 #     says; each strip's cells abut in the file's order from x = 9.60 um
-#     (4.80 um of edge and 4.80 um of supply zone); die 159.84 x 79.68 um
-#     (the widest strip, st0, is 140.64 um: 0.96 + 12.48 + 55.20 + 2 x 35.52
-#     + 0.96; rows 150.24 um with both zones); the 20 track nets special
+#     (4.80 um of edge and 4.80 um of supply zone); die 158.88 x 79.68 um
+#     (the widest strip, st0, is 139.68 um: 0.96 + 12.48 + 54.24 + 2 x 35.52
+#     + 0.96; rows 149.28 um with both zones); the 20 track nets special;
+#     the select loads of lib/char/select_load.json
 #   - the same strips with the widest strip last, and first: the same die
 #     width
+#   - the select load (tests/cases/block_place/loads_*.json, weights made
+#     up): st0 exactly at the limit on S0 and S0_N is placed (its S0 sum
+#     comes out one bit over the decimal limit); 0.01 fF past it on S0,
+#     and on S0_N alone, is refused; so are a master without a weight, a
+#     garbled file and a missing one
 #   - refused, exit non-zero with the reason: an unknown keyword, an
 #     orientation that is not R0 or MX, a strip that does not read
 #     ringend | bias | selbuf | cells ... | ringend (bias after selbuf; a
@@ -37,11 +43,12 @@ export BLOCK_TECH_LEF=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_te
 export BLOCK_LEFS="lef/bexlay_tall_site.lef lef/bias.lef lef/ringend.lef lef/selbuf.lef lef/cmux2_x1.lef lef/trid_x1.lef lef/busload.lef"
 export BLOCK_TOP=strips
 export BLOCK_PLACE=scripts/block/place.tcl
+LOADS=lib/char/select_load.json
 
 # place NAME NETLIST STRIPS: runs the driver; output in $TMP/NAME.out, .err; rc in $rc
 place() {
   local name=$1
-  BLOCK_NETLIST=$2 BLOCK_STRIPS=$3 openroad -exit -no_init $CASES/place_driver.tcl \
+  BLOCK_NETLIST=$2 BLOCK_STRIPS=$3 BLOCK_SELECT_LOAD=$LOADS openroad -exit -no_init $CASES/place_driver.tcl \
     >"$TMP/$name.out" 2>"$TMP/$name.err" </dev/null
   rc=$?
 }
@@ -104,8 +111,8 @@ for i, ((name, orient, cells), row) in enumerate(zip(order, rows)):
         if o != orient or x0 != x or y0 != y or y1 != y + 15120:
             bad(f"{c}: {o} ({x0}, {y0}) - ({x1}, {y1}), expected {orient} from ({x}, {y})")
         x = x1
-if die != (0, 0, 159840, 79680):
-    bad(f"die {die}, expected (0, 0, 159840, 79680)")
+if die != (0, 0, 158880, 79680):
+    bad(f"die {die}, expected (0, 0, 158880, 79680)")
 want = sorted(f"st{s}_{t}" for s in range(4) for t in ("bias", "s0", "s0_n", "s1", "s1_n"))
 if sorted(special) != want:
     bad(f"special nets {sorted(special)}")
@@ -143,6 +150,16 @@ refused shared_track "$TMP/shared_track.v" blocks/strips/strips.txt "share the t
 refused no_bias $V $CASES/no_bias.txt "strip st1 reads ringend | selbuf | bias | cmux2_x1 | ringend"
 refused no_ringend $V $CASES/no_ringend.txt "strip st3 reads ringend | bias | selbuf | trid_x1 | ringend | busload"
 refused missing_file $V $TMP/nokit_strips.txt "cannot read the strip file"
+
+# The select load, on weight files of the test's own.
+LOADS=$CASES/loads_at_limit.json placed at_limit blocks/strips/strips.txt
+LOADS=$CASES/loads_over_s0.json refused over_s0 $V blocks/strips/strips.txt \
+  "strip st0 loads S0 with 10.6169 fF, over its limit of 10.6069 fF"
+LOADS=$CASES/loads_over_s0_n.json refused over_s0_n $V blocks/strips/strips.txt \
+  "strip st0 loads S0_N with 10.8394 fF, over its limit of 10.8294 fF"
+LOADS=$CASES/loads_no_weight.json refused no_weight $V blocks/strips/strips.txt "strip st2: busload has no select load"
+LOADS=$CASES/loads_garbled.json refused garbled_loads $V blocks/strips/strips.txt "loads_garbled.json: not JSON"
+LOADS=$TMP/nokit_loads.json refused missing_loads $V blocks/strips/strips.txt "cannot read the select load file"
 
 echo "$passed passed, $failed failed"
 [[ $failed -eq 0 ]]

@@ -1,7 +1,8 @@
 # Test driver of scripts/block/place.tcl (tests/cli/test_block_place.sh):
 # reads the kit's technology LEF and the committed LEFs, the netlist
 # BLOCK_NETLIST (top BLOCK_TOP), runs the placement script on the strip
-# file BLOCK_STRIPS and prints one line per instance:
+# file BLOCK_STRIPS with the select load file BLOCK_SELECT_LOAD and prints
+# one line per instance:
 #   INST MASTER ORIENT XMIN YMIN XMAX YMAX   (database units, 1 nm)
 # then one line per row and one for the die. No supplies, pins or routes.
 read_lef $::env(BLOCK_TECH_LEF)
