@@ -18,10 +18,10 @@ strip file blocks/strips/strips.txt gives them, bottom row first:
 
 | row | strip | orientation | cells, left to right | width (um) |
 |---|---|---|---|---|
-| 0 | st3 | R0 | ringend, bias, selbuf (en1), trid_x1 (e1), ringend | 87.84 |
-| 1 | st2 | MX | ringend, bias, selbuf (en0), trid_x1 (e0), busload, ringend | 97.44 |
-| 2 | st0 | R0 | ringend, bias, selbuf (sel0), cmux2_x1 (d0, d1), cmux2_x1 (d2, bus), ringend | 140.64 |
-| 3 | st1 | MX | ringend, bias, selbuf (sel1), cmux2_x1 (m0, m1), ringend | 105.12 |
+| 0 | st3 | R0 | ringend, bias, selbuf (en1), trid_x1 (e1), ringend | 86.88 |
+| 1 | st2 | MX | ringend, bias, selbuf (en0), trid_x1 (e0), busload, ringend | 96.48 |
+| 2 | st0 | R0 | ringend, bias, selbuf (sel0), cmux2_x1 (d0, d1), cmux2_x1 (d2, bus), ringend | 139.68 |
+| 3 | st1 | MX | ringend, bias, selbuf (sel1), cmux2_x1 (m0, m1), ringend | 104.16 |
 
 Each strip has its own BIAS, S0, S0_N, S1 and S1_N nets (stN_bias,
 stN_s0, ...): its bias cell drives BIAS and its selbuf drives S0/S0_N, on
@@ -33,7 +33,11 @@ busload, whose RSH node YSH is routed to both trid_x1 (second review cases
 
 ## How it is made: `make block`
 
-Into build/block/, in about 10 s on one core (the route itself 4 to 6 s):
+Into build/block/, in about 15 s on one core (13.4 s in the run below,
+the route 6.51 s of it). First scripts/select_load.py check compares
+lib/char/select_load.json with signoff's extraction of the cells
+(build/extracted, made again when a cell changes) and fails on a changed
+netlist hash or a missing weight. Then:
 
 1. OpenROAD (scripts/block/flow.tcl) reads the kit's technology LEF
    (sg13g2_tech.lef), the site LEF and the committed cell LEFs, and the
@@ -60,8 +64,12 @@ Into build/block/, in about 10 s on one core (the route itself 4 to 6 s):
    ringend | bias | selbuf | cells ... | ringend; an instance the netlist
    lacks, placed twice or placed nowhere; no `ends` line. It refuses a
    netlist whose strip cells do not share each track net, whose track net
-   is also on a signal pin or block pin, or whose two strips share one
-   (tests/cli/test_block_place.sh, 17 cases).
+   is also on a signal pin or block pin, or whose two strips share one.
+   It refuses a strip whose load on S0 or S0_N is over the limit of
+   lib/char/select_load.json ("Select load" below), and a select load
+   file that is missing, garbled or lacks a cell's weight
+   (tests/cli/test_block_place.sh, 23 cases, all passed on the working
+   tree of the select-levels change, 2026-12-20).
 3. Supplies (pdngen): Metal1 followpins 0.96 um wide on the rails carry
    them across the supply zones and the gaps; in each zone a pair of
    Metal4 straps (1.2 um wide, 0.6 um apart; Metal4 runs vertical in the
@@ -84,97 +92,151 @@ Into build/block/, in about 10 s on one core (the route itself 4 to 6 s):
 
 ## Figures
 
-From `make block` on commit 77606ad, 2026-12-20 17:17 UTC, on this
-project's machine (8 cores; the flow ran on one OpenROAD thread). The same
-run in a copy of the project at 17:05 UTC gave the same figures but for the
-times (route 5.18 s there, 3.93 s here). The whole target, with the stream
-and the figures, takes about 10 s. In CI (.ci/run on a clean clone of
-122e8c6, 2 cores, 2026-12-20) the same figures came out, with place
-0.024 s and route 3.687 s.
+From `make block` on the working tree of the select-levels change (on
+commit c9b35da), 2026-12-20 21:14 UTC, on this project's machine (8
+cores; the flow ran on one OpenROAD thread). The whole target took 13.4 s,
+signoff's extraction of the six cells included. CI has not run this tree.
 
 | Figure | Value | Unit |
 |---|---:|---|
-| die width | 159.840 | um |
+| die width | 158.880 | um |
 | die height | 79.680 | um |
-| core (row) area, 4 rows | 9086.515 | um^2 |
-| cell area (instances' master sizes) | 6517.325 | um^2 |
-| utilisation (cell area / row area) | 71.73 | % |
+| core (row) area, 4 rows | 9028.454 | um^2 |
+| cell area (instances' master sizes) | 6459.264 | um^2 |
+| utilisation (cell area / row area) | 71.54 | % |
 | instances | 22 | instances |
 | nets, signal (not special) | 27 | nets |
 | nets, special | 22 | nets |
 | block pins | 22 | pins |
-| routed wirelength, Metal2 | 172.290 | um |
-| routed wirelength, Metal3 | 201.660 | um |
-| routed wirelength, Metal4 | 438.240 | um |
-| routed wirelength, all layers | 812.190 | um |
+| routed wirelength, Metal2 | 170.250 | um |
+| routed wirelength, Metal3 | 202.320 | um |
+| routed wirelength, Metal4 | 443.940 | um |
+| routed wirelength, all layers | 816.510 | um |
 | routed vias, Via2 | 44 | vias |
-| routed vias, Via3 | 28 | vias |
-| special wiring, Metal1 | 751.200 | um |
+| routed vias, Via3 | 29 | vias |
+| special wiring, Metal1 | 746.400 | um |
 | special wiring, Metal4 | 318.720 | um |
 | special vias, Via1 | 10 | vias |
 | special vias, Via2 | 10 | vias |
 | special vias, Via3 | 10 | vias |
-| place time (flow.tcl, read to placed pins) | 0.026 | s |
-| route time (global and detailed) | 3.927 | s |
+| place time (flow.tcl, read to placed pins) | 0.139 | s |
+| route time (global and detailed) | 6.51 | s |
 | OpenROAD threads | 1 | threads |
 | detailed router violations (route_drc.rpt) | 0 | violations |
 
-Hand checks of the table: the cell area is 15.12 um x (87.84 + 97.44 +
-140.64 + 105.12) um = 6517.325 um2, and the row area 4 x 150.24 um x
-15.12 um = 9086.515 um2 (a row is the widest strip, 140.64 um, and two
-supply zones of 4.80 um, 313 sites of 0.48 um), so the utilisation is
-71.73 %. The special wiring on Metal1 is five rails (y = 9.60, 24.72,
-39.84, 54.96 and 70.08 um) of 150.24 um, 751.20 um; on Metal4 four straps
-of the die's height, 4 x 79.68 um = 318.72 um; the ten via stacks are one
-at each strap's crossing with a rail of its own net.
+Hand checks of the table, read from build/block/strips.def (DIEAREA, the
+ROW lines, COMPONENTS and SPECIALNETS) and the cell LEFs' SIZE lines: the
+strips start at x = 9.60 um and their right ringends at 95.52, 105.12,
+148.32 and 112.80 um (st3, st2, st0, st1), each 0.96 um wide, so the
+strips are 86.88, 96.48, 139.68 and 104.16 um wide, each 0.96 um less
+than before (selbuf 55.20 to 54.24 um). The cell area is 15.12 um x
+(86.88 + 96.48 + 139.68 + 104.16) um = 15.12 um x 427.20 um = 6459.264
+um2, and the row area 4 x 149.28 um x 15.12 um = 9028.454 um2 (a row is
+the widest strip, 139.68 um, and two supply zones of 4.80 um: the ROW
+lines' 311 sites of 0.48 um), so the utilisation is 71.54 %. The die is
+4.80 + 149.28 + 4.80 = 158.88 um wide. The special wiring on Metal1 is
+five rails (y = 9.60, 24.72, 39.84, 54.96 and 70.08 um, x = 4.80 to
+154.08 um) of 149.28 um, 746.40 um; on Metal4 four straps of the die's
+height, 4 x 79.68 um = 318.72 um (VCC at x = 5.70 and 150.18 um, VEE at
+x = 7.50 and 151.98 um); the ten via stacks are one at each strap's
+crossing with a rail of its own net (VCC 2 straps x 2 rails, VEE 2 x 3).
 
 Each differential pair's routed length, from the same run (a pair is a
 line `// pair: P P_N` of the netlist):
 
 | Pair | L(P) (um) | L(P_N) (um) | Mismatch (um) | Mismatch (% of the longer) |
 |---|---:|---:|---:|---:|
-| d0 / d0_n | 28.800 | 29.760 | 0.960 | 3.23 |
-| d1 / d1_n | 29.220 | 30.240 | 1.020 | 3.37 |
-| d2 / d2_n | 28.800 | 29.280 | 0.480 | 1.64 |
-| e0 / e0_n | 31.560 | 30.600 | 0.960 | 3.04 |
-| e1 / e1_n | 18.720 | 20.100 | 1.380 | 6.87 |
+| d0 / d0_n | 29.280 | 28.800 | 0.480 | 1.64 |
+| d1 / d1_n | 29.700 | 30.240 | 0.540 | 1.79 |
+| d2 / d2_n | 29.760 | 28.800 | 0.960 | 3.23 |
+| e0 / e0_n | 30.600 | 31.560 | 0.960 | 3.04 |
+| e1 / e1_n | 19.680 | 20.100 | 0.420 | 2.09 |
 | sel0 / sel0_n | 29.700 | 29.820 | 0.120 | 0.40 |
 | sel1 / sel1_n | 22.980 | 20.460 | 2.520 | 10.97 |
 | en0 / en0_n | 30.120 | 30.240 | 0.120 | 0.40 |
 | en1 / en1_n | 22.980 | 20.670 | 2.310 | 10.05 |
 | m0 / m0_n | 14.730 | 23.730 | 9.000 | 37.93 |
 | m1 / m1_n | 36.480 | 23.940 | 12.540 | 34.38 |
-| bus / bus_n | 79.140 | 78.600 | 0.540 | 0.68 |
-| y / y_n | 22.980 | 21.660 | 1.320 | 5.74 |
+| bus / bus_n | 78.600 | 81.780 | 3.180 | 3.89 |
+| y / y_n | 22.980 | 22.620 | 0.360 | 1.57 |
 
 figures.py reads each net's wiring twice, from the database (odb's wire
 decoder) and from the DEF text with a parser of its own, and fails unless
 the two agree per net and layer; in this run they agreed on all 27 routed
-nets and both special nets with wiring. Its helper also added up the DEF's
-segments of two pairs by hand: bus, Metal2 10.500 + Metal3 45.840 + Metal4
-22.800 = 79.140 um, and bus_n, 2.100 + 46.260 + 30.240 = 78.600 um, a
-mismatch of 0.540 um, as the table gives; m0 14.730 um and m0_n 23.730 um
-likewise.
+nets and both special nets with wiring (123 per-layer lengths and via
+counts).
 
-What sets the mismatch: most pairs stay within 3.4 % (1.4 um); the
-selects of the upper strips and e1 reach 6.9 to 11 %; the two inner pairs
-m0 and m1, from the first level's cmux2_x1 to the second level's, reach
-38 % and 34 % (9.0 um and 12.5 um). cmux2_x1 has its Y pin at x = 18.96
-um and Y_N at x = 0.24 um of the cell, its A and A_N at 10.32 um and
-16.08 um (lef/cmux2_x1.lef): Y runs 8.64 um along x to the next level's
-A, Y_N 15.84 um to its A_N. The router has no length matching. Keeping
-each pair's two block pins side by side (place_pins -group_pins) was
-tried and not kept: it moved the block pins away from the cells' pins and
-raised the mismatch of sel0 to 27.7 %, en0 to 34.7 % and y to 33.6 %
-(make block, 2026-12-20, in the same copy). 12.5 um of Metal3 is a small
-fraction of a CML output's load; it is not simulated here (no extraction
-of the block is simulated yet).
+Summed by hand from the NETS section of build/block/strips.def, each
+ROUTED and NEW path's centre line as |dx| + |dy| between its points (the
+RECT patches and the vias not counted, as in figures.py):
+
+| Net | Metal2 (um) | Metal3 (um) | Metal4 (um) | In all (um) |
+|---|---:|---:|---:|---:|
+| bus | 2.940 + 11.340 = 14.280 | 12.960 + 0.240 + 32.160 + 0.240 + 0.240 = 45.840 | 10.500 + 7.980 = 18.480 | 78.600 |
+| bus_n | 1.680 + 1.680 + 10.920 = 14.280 | 34.320 + 1.680 + 9.360 + 0.240 + 0.420 + 0.480 = 46.500 | 21.000 | 81.780 |
+| m0 | 0.420 + 0.960 + 3.780 + 1.050 = 6.210 | 0.240 + 0.840 + 7.440 = 8.520 | 0 | 14.730 |
+| m0_n | 1.470 + 0.480 + 5.040 = 6.990 | 6.960 + 9.360 + 0.420 = 16.740 | 0 | 23.730 |
+
+The bus pair's mismatch is 81.780 - 78.600 = 3.180 um, 3.89 % of 81.780
+um, and m0's 9.000 um, 37.93 % of 23.730 um, as the pair table gives. The
+other 22 nets of the pair table were summed from the same DEF text by a
+throwaway Python script written apart from figures.py (not kept): every
+one of the 26 lengths equals the table's, and so do the layer totals
+(170.250, 202.320 and 443.940 um) and the vias (44 Via2, 29 Via3).
+
+What sets the mismatch: nine of the thirteen pairs stay within 3.9 %
+(3.18 um at most, on the bus); sel1 and en1 reach 11 % and 10 % (2.5 um
+and 2.3 um); the two inner pairs m0 and m1, from the first level's
+cmux2_x1 to the second level's, reach 38 % and 34 % (9.0 um and 12.5 um).
+The narrower selbuf moved the routes of d0, d1, d2, e0, e1, bus and y:
+the bus's mismatch grew from 0.54 um (0.68 %) to 3.18 um. cmux2_x1 has
+its Y pin at x = 18.96 um and Y_N at x = 0.24 um of the cell, its A and
+A_N at 10.32 um and 16.08 um (lef/cmux2_x1.lef): Y runs 8.64 um along x
+to the next level's A, Y_N 15.84 um to its A_N. The router has no
+length matching. Keeping each pair's two block pins side by side
+(place_pins -group_pins) was tried and not kept: it moved the block pins
+away from the cells' pins and raised the mismatch of sel0 to 27.7 %,
+en0 to 34.7 % and y to 33.6 % (make block, 2026-12-20, in a copy of the
+project, on the block before the select-levels change). 12.5 um of Metal3
+is a small fraction of a CML output's load; it is not simulated here (no
+extraction of the block is simulated yet).
+
+## Select load
+
+Each strip's selbuf drives S0 and S0_N along the strip, and every other
+cell of the strip loads them. place.tcl adds up each line's load from
+the cells' weights in lib/char/select_load.json (scripts/select_load.py,
+`make select-load`: the charge a cell takes on the line over the 0.40 V
+Type I swing, divided by the swing, in ngspice on signoff's extraction;
+the largest over edges, held inputs and six corners) and refuses a strip
+over the limit. The limit is the sum over the strip that
+benches/strip_lib.sp simulates (ringend, bias, selbuf, four cmux2_x1,
+ringend). From the same `make block` (build/block/flow.log, lines
+`place.tcl: strip ... select load`):
+
+| Strip | Loading cells | S0 (fF) | S0_N (fF) | S0 of limit (%) | S0_N of limit (%) |
+|---|---|---:|---:|---:|---:|
+| st3 | 2 ringend, bias, trid_x1 | 7.1067 | 10.2566 | 13.3 | 18.7 |
+| st2 | 2 ringend, bias, trid_x1, busload | 8.9838 | 12.1326 | 16.8 | 22.1 |
+| st0 | 2 ringend, bias, 2 cmux2_x1 | 28.1537 | 28.8489 | 52.7 | 52.6 |
+| st1 | 2 ringend, bias, cmux2_x1 | 15.5217 | 15.8673 | 29.1 | 28.9 |
+| limit | 2 ringend, bias, 4 cmux2_x1 | 53.4177 | 54.8121 | 100 | 100 |
+
+Added up again by hand from the file's weights on S0 / S0_N (ringend
+0.2097 / 0.2096 fF, bias 2.4703 / 2.4665 fF, cmux2_x1 12.632 / 12.9816
+fF, trid_x1 4.217 / 7.3709 fF, busload 1.8771 / 1.876 fF), all ten sums
+equal the log's eight and the file's limit; for example st0's S0 is
+2 x 0.2097 + 2.4703 + 2 x 12.632 = 28.1537 fF. trid_x1 loads S0_N 1.7
+times as much as S0, so the bus strips st3 and st2 load their two lines
+unequally.
 
 ## Sign-off
 
-signoff's routed check (`signoff run signoff/bexlay.toml -j 4`, the full
-run on this branch, 2026-12-20, 20 min 13 s on 8 cores; verdict OPEN, its
-open items all in signoff/pending): 8 of 8 items passed in 36 s.
+signoff's routed check, run alone on the working tree of the
+select-levels change after the `make block` above (`signoff run
+signoff/bexlay.toml --only routed -j 4`, into a temporary folder,
+2026-12-20; verdict PARTIAL, as for any --only run): 8 of 8 items passed
+in 16 s.
 
 - uses/bias, uses/busload, uses/cmux2_x1, uses/ringend, uses/selbuf,
   uses/trid_x1: "as now drawn" (every row cell, each the same as its own
@@ -185,9 +247,15 @@ open items all in signoff/pending): 8 of 8 items passed in 36 s.
 - noted by signoff: the block's timing, antennas and density are not
   checked.
 
+The full run (`signoff run signoff/bexlay.toml -j 4`, 2026-12-20, 20 min
+13 s on 8 cores; verdict OPEN, its open items all in signoff/pending) was
+on the block before the select-levels change, where the routed check
+passed the same 8 items in 36 s. It has not been run on this tree, and
+neither has the faults check below.
+
 The planted fault strip_flip (tests/faults/strip_flip.patch: the bias
 cell of the bottom strip placed flipped about X in its R0 row) was caught
-in the same run by signoff's faults check: "caught by routed:lvs: the ports
+in that full run by signoff's faults check: "caught by routed:lvs: the ports
 vcc and vee are shorted (that net is the substrate's)". A run of the
 routed check by hand in a patched copy (the same day) also failed its
 drc/KLayout item: Act.a, M1.a and M3.a where the flipped cell's rails and
@@ -198,10 +266,11 @@ joins (design review, "B1. A strip cell flipped about Y still joins").
 
 - Antennas: the cells' LEFs carry no antenna data, so no antenna check
   can judge the block (signoff/pending plan:block:antenna).
-- Density: the kit's density rules, run by hand on build/block/strips.gds
-  (run_drc.py --density_only, 2026-12-20), find Metal1 18.19 %, Metal2
-  4.05 %, Metal3 5.47 %, Metal4 3.72 %, Metal5 6.61 % and TopMetal1 5.20 %
-  against a least of 35 % (25 % on TopMetal1): the block has no fill
+- Density: the kit's density rules, run by hand on a copy of
+  build/block/strips.gds from the `make block` above (run_drc.py
+  --density_only, 2026-12-20), find Metal1 18.06 %, Metal2 4.05 %, Metal3
+  5.46 %, Metal4 3.76 %, Metal5 6.65 % and TopMetal1 5.23 % against a
+  least of 35 % (25 % on TopMetal1): the block has no fill
   (plan:block:density).
 - Wiring from block pins into track ends, for a strip whose selects or
   BIAS come from outside, and a filler cell for gaps inside a strip: this
@@ -218,12 +287,12 @@ it is committed with its generator; it is never drawn or edited by hand.
 After a change to the block, run `make block-picture` again and commit
 the new PNG with the change.
 
-The picture in the repository comes from this run: `make -j4 cells`, then
-`make block` (OpenROAD's detailed router left 0 violations; die
-159.84 um x 79.68 um) and `make block-picture` on branch picture15, from
-the flow of commit 1333216. It is 1600 x 800 px, 46 242 bytes, at
-9.11 px/um. Two runs on the same GDS gave the same bytes, and `make
-block-picture` on commit 77606ad (2026-12-20) gave the same bytes again.
+The picture in the repository comes from this run: `make block`
+(OpenROAD's detailed router left 0 violations; die 158.88 um x
+79.68 um) and `make block-picture` on the working tree of the
+select-levels change, 2026-12-20. It is 1600 x 800 px, 46 211 bytes, at
+9.11 px/um. picture.py run again on the same GDS, into a temporary file,
+gave the same bytes.
 
 How it is drawn: KLayout's layout view (the klayout Python module) with
 the kit's layer properties file sg13g2.lyp, read where the kit keeps it,
@@ -259,8 +328,8 @@ What it shows:
 - Two supply zones, one at the left and one at the right, with no cell
   in them. Each holds a pair of Metal4 straps (1.2 um wide, 0.6 um
   apart) that run the die's full height. The VCC strap (x = 5.7 um and
-  151.14 um) meets the VCC rails through via stacks, and the VEE strap
-  (x = 7.5 um and 152.94 um) meets the VEE rails the same way.
+  150.18 um) meets the VCC rails through via stacks, and the VEE strap
+  (x = 7.5 um and 151.98 um) meets the VEE rails the same way.
 - The signal routes: Metal4 runs vertical from the block's pins on the
   die's top and bottom edges, Metal3 runs horizontal and Metal2 vertical
   down to the cells' pins.

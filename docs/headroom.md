@@ -150,6 +150,35 @@ S = I x RL, and Type I levels VCC and VCC - S1:
   ss_bcs_hot, S = 0.177 V, VT = 34.31 mV: span 112.6 mV, margin 64 mV; at
   tt, S = 0.249 V: span 117.1 mV, margin 132 mV.
 
+### The select crossing and the data high
+
+A clamp hands its tail over cleanly only if the select pair crosses at or
+above the data's Type II high; under it both pairs of a mux conduct near
+the crossing, and with equal data one load carries both tails. The plan's
+Type I low is S1 under VCC, so the pair crosses about S1 / 2 under VCC, and
+the high lies d under it. With both from the same mirrored tail current I,
+S1 / 2 = I x R_sel / 2 and d = 2 x I x Rsh (cmux2_x1's Rsh carries two
+tails), so R_sel = 4 x Rsh puts the crossing on the high at every corner.
+The built selbuf has R_sel = 1500 Ohm, 4.5 x Rsh, which puts the crossing
+just under the high and keeps its low deep enough for the swing at the hot
+ss corners. Measured in the library-driven strip bench (benches/
+strip_lib.sp, `signoff sim signoff/bexlay.toml strip_lib`, 2026-12-20, on
+signoff's extraction; inputs from cmux2_x1 outputs, four cmux2_x1 on the
+select lines), depths under VCC at the select edges with equal data:
+
+| corner | crossing | data high | crossing under the high |
+|---|---|---|---|
+| tt | 0.2338 V | 0.2052 V | 28.6 mV |
+| ss_hot | 0.1851 V | 0.1635 V | 21.6 mV |
+| ss_cold | 0.1867 V | 0.1633 V | 23.3 mV |
+| ff_cold | 0.2820 V | 0.2547 V | 27.3 mV |
+| ff_wcs_cold | 0.2863 V | 0.2531 V | 33.1 mV |
+| ss_bcs_hot | 0.1783 V | 0.1612 V | 17.2 mV |
+
+An input held at the plan's tt high, VCC - 0.20 V, at every corner does
+not track: the crossing then lies 76 mV and 80 mV under it at ff_cold and
+ff_wcs_cold, and the strip's forward bias reaches 0.550 V (docs/strip.md).
+
 ### What the supply must hold, cell by cell
 
     cmux2_x1, trid_x1 (Fig. 3):  VCC - VEE >= d + VBE + Vtail
@@ -332,9 +361,10 @@ over the analysis's points (device by device, then the largest or least).
   common mode (the study's EVB is ideal).
   As built (docs/cells/selbuf.md): the followers' collectors return 333 Ohm
   below VCC, the bias is recovered from the inputs by two 10 kOhm
-  resistors, and the Type I loads are 1667 Ohm (a low 0.50 V below VCC at
-  300 uA, where the study used 0.40 V): its largest VCE on the extraction is
-  1.127 V (ss_cold).
+  resistors, and the Type I loads are 1500 Ohm (a low 0.45 V below VCC at
+  300 uA, where the study used 0.40 V), 4.5 x Rsh for the crossing above:
+  its largest VCE on the extraction is 1.127 V (ss_cold, the headroom bench
+  in the full signoff run of 2026-12-20 on the 1500 Ohm layout).
 - **bias**: unchanged, 1.6 V and 300 uA; its tail bench now puts the
   replica drains at npn13G2 emitters (docs/bias.md).
 

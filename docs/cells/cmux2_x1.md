@@ -259,32 +259,42 @@ above a real one, so the second mux sets the figure. The largest VCE is an
 off clamp (collector at NCM, emitter on the active tail); 0.919 V at
 ss_cold, where the tail node sits lowest.
 
-## A select edge with equal data (open)
+## A select edge with equal data
 
 Found with trid_x1's handover (docs/cells/trid_x1.md, "Handover"): near
-the crossing of S0 and S0_N both clamps sit in their linear range, so both
-pairs conduct for tens of ps. With complementary data on A and B this is
-harmless (each pair pulls the other line); with equal data both tails
-pass one load, and the line dips. The strip bench drives that case since
-2026-12-20 (benches/strip.sp: B = A = 1 across select edges at 10 ns and
-12 ns). `signoff sim signoff/bexlay.toml strip`, 2026-12-20, on signoff's
-extraction, largest V(A) - V(Y_N) from 9.5 ns (equal_vbc_max):
+the crossing of S0 and S0_N both clamps sit in their linear range, and if
+the crossing lies under the data's high both pairs conduct for tens of ps.
+With complementary data on A and B this is harmless (each pair pulls the
+other line); with equal data both tails pass one load, and the line dips.
+The strip benches drive that case (B = A = 1 across select edges at 10 ns
+and 12 ns; docs/strip.md).
+
+The cure is in selbuf: its loads of 1500 Ohm put the crossing 17 mV to
+33 mV under the data high that the library makes at every corner
+(docs/cells/selbuf.md, "Where S0 and S0_N cross"). With its inputs from
+library cells, and four cmux2_x1 on one selbuf, the strip's largest
+V(A) - V(Y_N) from 9.5 ns (equal_vbc_max) and every HBT's largest forward
+bias (row strip_lib_vbc_forward), `signoff sim signoff/bexlay.toml
+strip_lib strip`, 2026-12-20, on signoff's extraction:
 
 | corner | tt | ss_hot | ss_cold | ff_cold | ff_wcs_cold | ss_bcs_hot |
 |---|---|---|---|---|---|---|
-| equal_vbc_max | 0.354 V | 0.156 V | 0.160 V | 0.582 V | 0.588 V | 0.148 V |
+| equal_vbc_max, library-driven | 0.279 V | 0.225 V | 0.223 V | 0.322 V | 0.335 V | 0.215 V |
+| vbc_fwd_max, library-driven | 0.289 V | 0.231 V | 0.231 V | 0.335 V | 0.348 V | 0.220 V |
+| equal_vbc_max, inputs at the tt levels | 0.300 V | 0.152 V | 0.159 V | 0.543 V | 0.550 V | 0.143 V |
 
-The limit is 0.40 V; the ff corners miss it by far, at the 12 ns edge (S0
-falling, B to A). The row strip_vbc_forward is open with these figures
-(signoff/pending). The bus bench's miss, 0.4018 V at ff_wcs_cold, is the
-same cause with half a tail on the other pair.
+The limit is 0.40 V. With its inputs held at the tt levels at every corner
+the strip still misses at the ff corners (row strip_vbc_forward, open in
+signoff/pending): there the input's high lies 54 mV over any high the
+library makes, and the crossing 76 mV and 80 mV under it. With selbuf's
+1667 Ohm loads that case reached 0.588 V.
 
 trid_x1 carries a resistor between its pair's emitters and its tail for
 the same fault. The same change was tried on cmux2_x1 and not kept: RE1
 and RE2 of 667 Ohm (rppd w = 0.5 um, l = 1.04 um) between each pair's
 emitters and its tail, the layout synthesised at the same size (35.52 um),
-then `signoff sim signoff/bexlay.toml strip bus` on its extraction,
-2026-12-20:
+then `signoff sim signoff/bexlay.toml strip bus` on its extraction with
+selbuf's 1667 Ohm loads and inputs at the tt levels, 2026-12-20:
 
 | figure | without RE | with RE1, RE2 = 667 Ohm |
 |---|---|---|
@@ -294,13 +304,9 @@ then `signoff sim signoff/bexlay.toml strip bus` on its extraction,
 
 RE cures the overlap but, at the ss corners, brings the selected pair's
 clamp close to its pair: selbuf's Type I low lies only about 0.37 V under
-VCC there (docs/cells/selbuf.md), the pair's high base 0.20 V under VCC,
-and I x RE (about 0.17 V at ss_bcs_hot) takes nearly all of the 0.17 V
-between them, so the clamp takes a share of the tail and the swing falls.
-A cure needs the Type I low deeper, or a smaller share of the swing in RE
-with the overlap held some other way; neither is tried here. A schematic
-run of the same change (scratch deck, 100 fF on each select line) gave
-0.634 V without RE and 0.343 V with it at ff_cold.
+VCC there, the pair's high base 0.20 V under VCC, and I x RE (about
+0.17 V at ss_bcs_hot) takes nearly all of the 0.17 V between them, so the
+clamp takes a share of the tail and the swing falls.
 
 ## Not measured yet
 

@@ -129,30 +129,33 @@ neither driver holds the bus.
 ## Figures (the bus bench)
 
 Run: `signoff sim signoff/bexlay.toml bus`, 2026-12-20, on signoff's
-extraction (about 50 s for six corners on 6 cores; 44 s for one corner on
-one core); the full signoff run of the same day (`signoff run
-signoff/bexlay.toml -j 5`, 16 min) read the same figures. Volts below vdd where a depth; uA at busload's VCC pin.
+extraction with selbuf's 1500 Ohm loads (51 s for six corners on 8
+cores). Volts below vdd where a depth; uA at busload's VCC pin.
 
 | corner | driver 1 passes | driver 2 passes | idle bus depth | mux passes B | handover vbc | settle | bus current, on / idle | current p-p at handover |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.249 V | 0.249 V | 0.207 V | 0.250 V | 0.266 V | 403 ps | 598 / 622 uA | 50 uA |
-| ss_hot | 0.189 V | 0.189 V | 0.164 V | 0.194 V | 0.196 V | 549 ps | 438 / 452 uA | 17 uA |
-| ss_cold | 0.199 V | 0.199 V | 0.167 V | 0.197 V | 0.204 V | 565 ps | 438 / 462 uA | 23 uA |
-| ff_cold | 0.307 V | 0.307 V | 0.258 V | 0.310 V | 0.354 V | 247 ps | 802 / 835 uA | 142 uA |
-| ff_wcs_cold | 0.307 V | 0.308 V | 0.257 V | 0.310 V | 0.361 V | 277 ps | 681 / 711 uA | 137 uA |
-| ss_bcs_hot | 0.182 V | 0.181 V | 0.162 V | 0.189 V | 0.190 V | 489 ps | 508 / 524 uA | 20 uA |
+| tt | 0.249 V | 0.249 V | 0.207 V | 0.250 V | 0.256 V | 447 ps | 599 / 622 uA | 30 uA |
+| ss_hot | 0.182 V | 0.182 V | 0.164 V | 0.190 V | 0.192 V | 545 ps | 439 / 452 uA | 20 uA |
+| ss_cold | 0.199 V | 0.199 V | 0.167 V | 0.196 V | 0.203 V | 571 ps | 440 / 462 uA | 29 uA |
+| ff_cold | 0.307 V | 0.307 V | 0.258 V | 0.310 V | 0.339 V | 307 ps | 802 / 835 uA | 78 uA |
+| ff_wcs_cold | 0.307 V | 0.308 V | 0.257 V | 0.310 V | 0.339 V | 335 ps | 681 / 711 uA | 81 uA |
+| ss_bcs_hot | 0.174 V | 0.173 V | 0.162 V | 0.183 V | 0.185 V | 479 ps | 510 / 524 uA | 24 uA |
+
+With selbuf's earlier 1667 Ohm loads the handover reached 0.361 V at
+ff_wcs_cold and the current's peak-to-peak 137 uA to 142 uA at the ff
+corners: the deeper select crossing let the pairs overlap longer. The
+library-driven bus (benches/bus_lib.sp, docs/strip.md), its enables and
+data from cmux2_x1 outputs, holds every row too: handover 0.318 V at most
+(ff_wcs_cold), driver 1 passing 0.172 V at ss_bcs_hot.
 
 Hand check of the idle depth at tt: both lines of the idle bus carry no
 current, so they sit at YSH, and YSH lies I_bus x RSH under VCC:
-621.6 uA x 333 Ohm = 0.207 V, against 0.2075 V read (idle_depth_min).
+621.7 uA x 333 Ohm = 0.207 V, against 0.2075 V read (idle_depth_min).
 Second reading of the handover figure: the deck's own ngspice measure of
 driver 1's Q2, V(D1_N) - V(BY) over the window (chk_vbc_t1q2), beside the
-post's figure for xt1.xq2 from the raw file, in the full signoff run of
-2026-12-20: 0.229373 V and 0.229373 V at tt, 0.342377 V and 0.342377 V
-at ff_cold, 0.119801 V and 0.119801 V at ss_cold.
-
-Not met: bus_vbc_forward, 0.4018 V at ff_wcs_cold, in cmux2_x1 at its
-select edge over the idle bus (signoff/pending, bexlay:spec:bus_vbc_forward).
+post's figure for xt1.xq2 from the raw file, same run: 0.212016 V and
+0.212016 V at tt, 0.339256 V and 0.339256 V at ff_cold, 0.0981847 V and
+0.098185 V at ss_cold.
 
 ## Faults that guard it
 

@@ -1,0 +1,198 @@
+# Strips and buses simulated whole
+
+A strip reads `ringend | bias | selbuf | cells ... | ringend`, and its cells
+share the rails and the five tracks by abutment. Four of signoff's benches
+simulate such strips whole on signoff's extraction, at every corner:
+
+| bench | deck | what it holds | inputs |
+|---|---|---|---|
+| strip | benches/strip.sp | ringend, bias, selbuf, one cmux2_x1, ringend | ideal sources at the tt levels |
+| strip_lib | benches/strip_lib.sp | ringend, bias, selbuf, four cmux2_x1 (selbuf's load limit), ringend | a driver strip of cmux2_x1 |
+| bus | benches/bus.sp | two trid_x1 on one busload, each in a strip of its own, read by a cmux2_x1 in a third | ideal sources at the tt levels |
+| bus_lib | benches/bus_lib.sp | the same three strips | a driver strip of cmux2_x1 |
+
+The library-driven benches are the ones a user's block meets: every input
+of a cell comes from another cell of the library, so it sits at the levels
+that the library makes at that corner. The library's Type II high lies
+0.157 V to 0.163 V under VCC at the ss corners, 0.204 V at tt and 0.253 V
+to 0.255 V at the ff corners (high_depth below), because it is a tail
+current through Rsh and the tail current follows the corner. The
+fixed-level benches hold the inputs at the tt levels, VCC - 0.20 V and
+VCC - 0.45 V, at every corner. They measure the cells' tolerance to an
+input that the library does not make: at ff_cold their high lies 54 mV
+over any high the library makes there.
+
+## The driver strip
+
+A driver strip is a strip of its own (ringend, bias, selbuf, cmux2_x1 ...,
+ringend) whose selbuf input is held, so that each of its cmux2_x1 passes
+its A input. Each A comes from an ideal source with the pattern of the
+fixed-level bench; each B is held at a Type II high. A driver's output
+then carries the fixed-level bench's pattern at the library's levels, with
+the mux's delay. The driver's HBTs see ideal inputs and no select edge;
+the post prints their figures apart (drv_vbc_fwd_max, drv_vce_max) and no
+row judges them. They reach 0.396 V of base-collector forward bias at
+ff_cold in strip_lib, where each driver carries four mux inputs.
+
+| bench | drivers | they drive |
+|---|---|---|
+| strip_lib | three | selbuf's A (SEL), the muxes' A (DA) and B (DB), each mux input of the four muxes |
+| bus_lib | five | the two enables (each strip's selbuf), the mux strip's select, both trid_x1 data inputs (one pattern, 0 for both at the handover), the mux's B |
+
+## Patterns and windows
+
+Both strip benches (Y = S0 ? B : A; S0 follows SEL through selbuf):
+
+| time | SEL | DA | DB | sampled at | expected |
+|---|---|---|---|---|---|
+| 0 to 2 ns | 0 | 1 | 0 | 1.9 ns | Y high (A) |
+| 2 to 4 ns | 0 | 0 | 1 | 3.9 ns | Y low (A) |
+| 4 to 6 ns | 1 | 0 | 1 | 5.9 ns | Y high (B) |
+| 6 to 8 ns | 1 | 1 | 0 | 7.9 ns | Y low (B) |
+| 8 to 10 ns | 0 | 1 | 0 then 1 at 9 ns | 9.9 ns | Y high (A) |
+| 10 to 12 ns | 1 | 1 | 1 | 11.9 ns | Y high (B) |
+| 12 to 13 ns | 0 | 1 | 1 | | |
+
+DB is the complement of DA until 9 ns, so that a select stuck either way
+shows; from 9 ns both are 1, so the select edges of 10 ns and 12 ns hand
+the output from one pair to the other with equal data, where both pairs
+pull Y_N if they overlap. Every edge is 20 ps long. Each mux output carries
+10 fF to VEE.
+
+Both bus benches: driver 1 is enabled until 4 ns, driver 2 from 4 to 8 ns,
+neither after (the idle bus); at 4 ns one turns off and the other on at the
+same instant, with both holding 0 (the handover). The mux reads the bus on
+A until 10 ns and B after; B is 1 until 12 ns. Windows: 1.9 and 3.9 ns
+(driver 1 passes 1, then 0), 5.9 and 7.9 ns (driver 2 passes 0, then 1),
+9.9 ns (idle bus), 11.9 and 13.9 ns (B passes 1, then 0). busload's VCC pin
+has a source of its own, so the bus's whole supply current is read there.
+
+## Figures
+
+| figure | bench | meaning |
+|---|---|---|
+| pass_a, pass_b | strip, strip_lib | the smaller of V(Y) - V(Y_N) with the input 1 and V(Y_N) - V(Y) with it 0, A selected (1.9, 3.9 ns) and B (5.9, 7.9 ns) |
+| swing_min | strip, strip_lib | the smaller single-ended swing of Y and Y_N over 1.9 to 9.9 ns |
+| vbc_fwd_max, vce_max | all | the largest V(b) - V(c) and V(c) - V(e) of any npn13G2 at any time point, by the post from the raw file |
+| equal_vbc_max | strip, strip_lib | V(DA) - V(Y_N) at its largest from 9.5 ns: Q1's base-collector forward bias over the two select edges with equal data |
+| cross_depth | strip, strip_lib | VCC less the level at which S0 crosses S0_N, the deeper of the edges of 10 and 12 ns |
+| high_depth | strip, strip_lib, bus_lib | VCC less the data's high (DA at 9.9 ns; the bus's driver data at 1.9 ns) |
+| cross_under | strip, strip_lib | cross_depth less high_depth: positive when the select pair crosses under the data high |
+| s0_high_depth, s0_low_depth | strip, strip_lib | VCC less S0 at 5.9 and 3.9 ns |
+| sel_delay_ps | strip, strip_lib | from selbuf's input crossing to S0 crossing S0_N, at 4 ns |
+| s0_rise_ps | strip, strip_lib | S0's rise from 20 % to 80 % at 4 ns |
+| sb_tail_vds_min | strip, strip_lib | the least of selbuf's tail drains (its nodes C and D) over 1 to 10 ns |
+| drv1_pass, drv2_pass | bus, bus_lib | the mux passes each driver's data |
+| idle_depth_min, idle_depth_max | bus, bus_lib | VCC less the higher and the lower idle bus line at 9.9 ns |
+| pass_b, swing_b | bus, bus_lib | the mux passes B over the idle bus |
+| hand_vbc_max, settle_ps | bus, bus_lib | the largest base-collector forward bias from 4 to 5.9 ns, and the time after 4 ns that the bus takes to stay within 2 % of its final differential |
+| en1_cross_depth, en2_cross_depth, sm_cross_depth | bus_lib | VCC less the level at which each strip's S0 crosses S0_N (the two enables at 4 ns, the mux's select at 10 ns) |
+
+The posts (scripts/strip_post.py, scripts/bus_post.py) read every node of
+the raw file, since ngspice cannot name the extraction's nodes before the
+run. A deck's `meas` or `let` must not take a node's name: ngspice then
+writes the node's vector as one value, and the raw reader refuses it.
+
+## Results
+
+`signoff sim signoff/bexlay.toml strip strip_lib bus bus_lib`, 2026-12-20,
+on signoff's extraction of the layouts with selbuf's 1500 Ohm loads. Each
+row's limit and its worst corner:
+
+| row | figure | limit | worst | corner |
+|---|---|---|---|---|
+| strip_lib_pass_a | strip_lib.pass_a | at least 0.17 V | 0.1771 V | ss_bcs_hot |
+| strip_lib_pass_b | strip_lib.pass_b | at least 0.17 V | 0.1762 V | ss_bcs_hot |
+| strip_lib_swing | strip_lib.swing_min | at least 0.17 V | 0.1766 V | ss_bcs_hot |
+| strip_lib_vbc_forward | strip_lib.vbc_fwd_max | at most 0.40 V | 0.3484 V | ff_wcs_cold |
+| strip_lib_vce | strip_lib.vce_max | at most 1.4 V | 1.2901 V | ff_cold |
+| bus_lib_drv1 | bus_lib.drv1_pass | at least 0.17 V | 0.1717 V | ss_bcs_hot |
+| bus_lib_drv2 | bus_lib.drv2_pass | at least 0.17 V | 0.1714 V | ss_bcs_hot |
+| bus_lib_idle_high | bus_lib.idle_depth_min | at least 0.10 V | 0.1599 V | ss_bcs_hot |
+| bus_lib_idle_low | bus_lib.idle_depth_max | at most 0.30 V | 0.2583 V | ff_cold |
+| bus_lib_pass_b | bus_lib.pass_b | at least 0.17 V | 0.1837 V | ss_bcs_hot |
+| bus_lib_swing_b | bus_lib.swing_b | at least 0.17 V | 0.1864 V | ss_bcs_hot |
+| bus_lib_vbc_forward | bus_lib.vbc_fwd_max | at most 0.40 V | 0.3533 V | ff_wcs_cold |
+| bus_lib_handover_vbc | bus_lib.hand_vbc_max | at most 0.40 V | 0.3176 V | ff_wcs_cold |
+| bus_lib_vce | bus_lib.vce_max | at most 1.4 V | 1.2813 V | ff_cold |
+| strip_pass_a | strip.pass_a | at least 0.17 V | 0.1826 V | ss_bcs_hot |
+| strip_pass_b | strip.pass_b | at least 0.17 V | 0.1818 V | ss_bcs_hot |
+| strip_swing | strip.swing_min | at least 0.17 V | 0.1818 V | ss_bcs_hot |
+| strip_vbc_forward | strip.vbc_fwd_max | at most 0.40 V | 0.5502 V, missed | ff_wcs_cold |
+| strip_vce | strip.vce_max | at most 1.4 V | 1.1985 V | ss_cold |
+| bus_drv1 | bus.drv1_pass | at least 0.17 V | 0.1736 V | ss_bcs_hot |
+| bus_drv2 | bus.drv2_pass | at least 0.17 V | 0.1732 V | ss_bcs_hot |
+| bus_idle_high | bus.idle_depth_min | at least 0.10 V | 0.1616 V | ss_bcs_hot |
+| bus_idle_low | bus.idle_depth_max | at most 0.30 V | 0.2583 V | ff_cold |
+| bus_pass_b | bus.pass_b | at least 0.17 V | 0.1833 V | ss_bcs_hot |
+| bus_swing_b | bus.swing_b | at least 0.17 V | 0.1833 V | ss_bcs_hot |
+| bus_vbc_forward | bus.vbc_fwd_max | at most 0.40 V | 0.3676 V | ff_cold |
+| bus_handover_vbc | bus.hand_vbc_max | at most 0.40 V | 0.3393 V | ff_cold |
+| bus_vce | bus.vce_max | at most 1.4 V | 1.1985 V | ss_cold |
+
+Every row holds but strip_vbc_forward, the fixed-level strip at the ff
+corners (0.5426 V at ff_cold, 0.5502 V at ff_wcs_cold). It stays in
+signoff/pending with the records of three attempts (below).
+
+## The select crossing against the data high
+
+A clamp pair hands its tail over cleanly only if S0 and S0_N cross where
+the data's high sits or above it. Under it, both clamps are off near the
+crossing, both pairs conduct, and with equal data Y_N carries both tails.
+Both levels come from the same mirrored tail current I: the crossing lies
+I x R_sel / 2 under VCC (selbuf's loads R_sel, Type I high at VCC), the
+data high 2 x I x Rsh (cmux2_x1's Rsh, 333 Ohm, carries two tails). So
+R_sel = 4 x Rsh = 1333 Ohm puts the crossing on the high at every corner,
+and the 1500 Ohm of selbuf puts it I x 83 Ohm under, about 25 mV at
+300 uA. The strip_lib run above, at the edges of 10 and 12 ns, with four
+cmux2_x1 on the select lines (depths in volts under VCC):
+
+| corner | crossing | data high | crossing under the high | equal-data forward bias |
+|---|---|---|---|---|
+| tt | 0.2338 | 0.2052 | 0.0286 | 0.2789 |
+| ss_hot | 0.1851 | 0.1635 | 0.0216 | 0.2248 |
+| ss_cold | 0.1867 | 0.1633 | 0.0233 | 0.2232 |
+| ff_cold | 0.2820 | 0.2547 | 0.0273 | 0.3221 |
+| ff_wcs_cold | 0.2863 | 0.2531 | 0.0331 | 0.3346 |
+| ss_bcs_hot | 0.1783 | 0.1612 | 0.0172 | 0.2145 |
+
+The crossing follows the high to within 17 mV to 33 mV at every corner.
+With fixed-level inputs the high stays at 0.20 V while the crossing moves
+with the tail current (strip run above): 0.0255 V under it at tt, 0.0762 V
+and 0.0801 V under it at ff_cold and ff_wcs_cold, and 0.025 V to 0.031 V
+over it at the ss corners, so the ff corners overlap and miss.
+
+In bus_lib at tt, the enable of driver 1 (turning off) crosses 0.0230 V
+under the drivers' data high and that of driver 2 (turning on) 0.0003 V
+over it; the mux strip's select crosses 0.0093 V under the idle bus's
+lines. Driver 2's enable crosses 3.1 ps to 4.1 ps before driver 1's at
+every corner, and trid_x1's RE keeps that handover under the limit
+(bus_lib_handover_vbc above).
+
+## Attempts at the fixed-level rows
+
+The fixed-level row strip_vbc_forward is out of reach of the designs tried:
+
+| attempt | run | result |
+|---|---|---|
+| selbuf loads 1250 to 1667 Ohm, fixed-level inputs | planning run of the fourth design review, signoff's extraction with selbuf's load length edited | no load met both the forward bias (0.40 V) and the swing (0.17 V); 1667 Ohm gave 0.588 V at ff_wcs_cold |
+| an emitter resistor in cmux2_x1's pairs | planning run of the fourth design review (up to 333 Ohm, with each load of the sweep); `signoff sim ... strip bus` on the extraction with RE1, RE2 = 667 Ohm and selbuf at 1667 Ohm, 2026-12-20 | up to 333 Ohm none met both; 667 Ohm held the forward bias to 0.344 V and cut the swing at ss_bcs_hot to 0.137 V |
+| the chosen layout, selbuf at 1500 Ohm | the strip run above | 0.5502 V at ff_wcs_cold; every other fixed-level row met |
+
+A select buffer whose swing does not follow the tail current is one way
+still to try: a crossing at or over VCC - 0.20 V at the ff corners with a
+low deep enough at the ss corners.
+
+## Cost
+
+`signoff sim` on 8 cores, six corners at once, 2026-12-20:
+
+| bench | wall | ngspice and post, all corners |
+|---|---|---|
+| strip | 19 s | 80 s |
+| strip_lib | 83 s | 425 s |
+| bus | 51 s | 243 s |
+| bus_lib | 116 s | 612 s |
+
+strip_lib and bus_lib write raw files of 53 MB and 73 MB a corner (strip 17 MB, bus 38 MB) into
+their run folders under build/.
