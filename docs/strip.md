@@ -22,6 +22,11 @@ VCC - 0.45 V, at every corner. They measure the cells' tolerance to an
 input that the library does not make: at ff_cold their high lies 54 mV
 over any high the library makes there.
 
+Each library-driven bench is a deck of its own beside its fixed-level
+one, so that signoff's fault trid_clamp_vcc, which runs the row
+bus_idle_high again at every corner, runs the cheaper fixed-level bus
+alone.
+
 ## The driver strip
 
 A driver strip is a strip of its own (ringend, bias, selbuf, cmux2_x1 ...,
