@@ -320,6 +320,16 @@ def model_lines(corner):
     return [f".lib {folder}/corner{file}.lib {section}" for file, section in sections.items()] + [f".include {folder}/sg13g2_bondpad.lib"]
 
 
+def check_corners(corners, where):
+    """Fail unless each corner names what a deck needs and the kit can be found."""
+    for c in corners:
+        for key in ("name", "process", "vdd", "temp"):
+            if key not in c:
+                fail(f"{where}: [[corner]] {c.get('name', '?')} has no {key}")
+    if "PDK_ROOT" not in os.environ:
+        fail("PDK_ROOT is not set")
+
+
 def deck_head(cell, corner):
     vdd = float(corner["vdd"])
     lines = [f"* {cell.name} at {corner['name']}: written by scripts/characterise.py", *model_lines(corner),
@@ -633,12 +643,7 @@ def characterise(a):
         if name not in names:
             fail(f"--corner {name}: no such [[corner]] in {a.config}")
     chosen = [c for c in corners if not a.corner or c["name"] in a.corner]
-    for c in chosen:
-        for key in ("name", "process", "vdd", "temp"):
-            if key not in c:
-                fail(f"{a.config}: [[corner]] {c.get('name', '?')} has no {key}")
-    if "PDK_ROOT" not in os.environ:
-        fail("PDK_ROOT is not set")
+    check_corners(chosen, a.config)
     hashes = cell.hashes()
     out = Path(a.out)
     previous = {}

@@ -348,12 +348,7 @@ def measure_main(a):
         fail("-j takes 1 or more")
     config = tomllib.loads(fl.read(a.config))
     corners = config.get("corner") or fail(f"{a.config}: no [[corner]]")
-    for c in corners:
-        for key in ("name", "process", "vdd", "temp"):
-            if key not in c:
-                fail(f"{a.config}: [[corner]] {c.get('name', '?')} has no {key}")
-    if "PDK_ROOT" not in os.environ:
-        fail("PDK_ROOT is not set")
+    ch.check_corners(corners, a.config)
     strip = a.limit_strip.split()
     if not strip:
         fail("--limit-strip names no cell")
