@@ -95,7 +95,9 @@ netlist hash or a missing weight. Then:
 From `make block` on the working tree of the select-levels change (on
 commit c9b35da), 2026-12-20 21:14 UTC, on this project's machine (8
 cores; the flow ran on one OpenROAD thread). The whole target took 13.4 s,
-signoff's extraction of the six cells included. CI has not run this tree.
+signoff's extraction of the six cells included. In CI (.ci/run on a clean
+clone of a46848c, 2 cores, 2026-12-20) the same figures came out, with
+place 0.131 s and route 6.348 s.
 
 | Figure | Value | Unit |
 |---|---:|---|
@@ -247,15 +249,16 @@ in 16 s.
 - noted by signoff: the block's timing, antennas and density are not
   checked.
 
-The full run (`signoff run signoff/bexlay.toml -j 4`, 2026-12-20, 20 min
-13 s on 8 cores; verdict OPEN, its open items all in signoff/pending) was
-on the block before the select-levels change, where the routed check
-passed the same 8 items in 36 s. It has not been run on this tree, and
-neither has the faults check below.
+The full run in CI (.ci/run on a clean clone of a46848c, 2 cores,
+2026-12-20; verdict OPEN, its open items all in signoff/pending) passed
+the routed check's 8 items in 476 s, with the other checks beside it, and
+its faults check passed 6 of 6.
 
-The planted fault strip_flip (tests/faults/strip_flip.patch: the bias
-cell of the bottom strip placed flipped about X in its R0 row) was caught
-in that full run by signoff's faults check: "caught by routed:lvs: the ports
+The planted fault strip_flip (tests/faults/strip_flip.patch, made again
+on the placement script with the select load check: the bias cell of the
+bottom strip placed flipped about X in its R0 row) was caught in that CI
+run, as in the full run before the select-levels change, by signoff's
+faults check: "caught by routed:lvs: the ports
 vcc and vee are shorted (that net is the substrate's)". A run of the
 routed check by hand in a patched copy (the same day) also failed its
 drc/KLayout item: Act.a, M1.a and M3.a where the flipped cell's rails and

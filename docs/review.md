@@ -23,7 +23,7 @@ not exist yet; listed in signoff/pending).
 | L5 | no high corner | ff_cold (ff, bcs, 1.76 V, -40 C) and ss_cold (ss, wcs, 1.44 V, -40 C) in signoff/bexlay.toml beside tt, ss_hot and the two case-4 corners; the tail bench's rows hold at all six (394.6 uA and sat_ratio 0.963 at ff_cold, docs/bias.md); the headroom study at ff_cold: swing 0.307 V, base-collector forward bias 0.315 V DC and 0.351 V transient | covered: signoff spec at six corners (`make check`), `make headroom` |
 | L6 | one select per row | four select tracks and BIAS in the frame (frames/tall.json); strips placed by script: scripts/block/place.tcl places each strip of the strip file (blocks/strips/strips.txt) in a row of its own, marks each strip's track nets special so that the router leaves them, and refuses a strip whose cells do not share each track net and two strips that share one (tests/cli/test_block_place.sh) | covered: frame (docs/frame.md; signoff abutment); placement: the routed block blocks/strips, four strips with four select sets, passes signoff's routed check (DRC and LVS; docs/block.md, "Sign-off") |
 | L7 | the spacing fault depends on a drawn limit | the loosened-spacing patch names an entry drawn at its limit: Cnt_f (the kit's Cnt.f, Cont on Activ to GatPoly, 110 nm), which draw_mos draws exactly at its limit beside every gate finger (96 pairs at 110 nm in bias; the grid router that came with cmux2_x1 left draw_mos as it was); signoff's [[fault]] loosen_spacing lowers it to 105 nm and re-synthesises | covered: signoff's faults check in `make check` catches it by drc:bias/Cnt.f (96 errors) with cmux2_x1 in the library, beside swap_select, npn_nx and ring_gap (4 of 4, 137 s); the clean copy's drc passes |
-| B1 | CI time | the budget table; 3 x 3 Liberty grids; the routed block in about 10 s (docs/block.md) | covered: .ci/run prints its time on each run; on a clean clone of 122e8c6 (the routed block's landing) with an empty HOME on 2 cores, 2026-12-20: 2494 s, under the 60 minutes of the budget table (the block's route 3.7 s of it) |
+| B1 | CI time | the budget table; 3 x 3 Liberty grids; the routed block in about 10 s (docs/block.md) | covered: .ci/run prints its time on each run; on a clean clone of 122e8c6 (the routed block's landing) with an empty HOME on 2 cores, 2026-12-20: 2494 s, under the 60 minutes of the budget table (the block's route 3.7 s of it); at a46848c (the select-levels landing, strip_lib and bus_lib added) 3354 s, 246 s under it (docs/ci.md) |
 | B2 | order of work | every cell lands with Liberty and Verilog: bias and ringend function-only, cmux2_x1 with measured tables (lib/, verilog/) | covered for bias, ringend and cmux2_x1 |
 | B3 | rule probe cost | one generated probe GDS, one run_drc.py (flat, one process, 2 KLayout threads) | covered: `make probe` prints the run's time, 26.5 s (docs/probe.md) |
 | B4 | second configuration | one signoff run per configuration | not built yet (plan:cell:cmux2_stk) |

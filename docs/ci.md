@@ -1,0 +1,50 @@
+# CI time
+
+.ci/run sets up the machine and runs `make check CELLS=core`: the unit
+tests, the CLI tests, the project's own checks (crosscheck, headroom,
+probe, ring, synth-drc, synth-lvs, char-crosscheck), the routed block and
+one full `signoff run signoff/bexlay.toml`. The budget is 60 minutes on
+2 cores and never over 120 (architecture section 9).
+
+## Landings
+
+Each run on a clean clone of main with an empty HOME, `taskset -c 0,1`:
+
+| landing | commit | .ci/run | signoff verdict |
+|---|---|---|---|
+| the routed block | 122e8c6 | 2494 s | OPEN |
+| the routed block, last commit | 21706de | 2835 s | OPEN |
+| select levels that track the data levels (strip_lib, bus_lib, selbuf's load limit) | a46848c | 3354 s | OPEN: liberty, arcs, spec, each under its pending rows |
+
+## Where signoff's time goes
+
+signoff runs its checks side by side, so their seconds add up to more than
+the run. From build/signoff/bexlay/report.json of the run at a46848c, on
+2 cores:
+
+| check | seconds |
+|---|---|
+| spec (quiet, headroom, tail, strip, strip_lib, bus, bus_lib at six corners) | 1992 |
+| logic | 1508 |
+| arcs | 1451 |
+| abutment | 517 |
+| drc | 486 |
+| routed | 476 |
+| faults (six planted faults) | 390 |
+| lvs, pex, lef, original, rebuilt, liberty | 5 or less each |
+
+The benches that the select-levels landing added cost, on this machine's
+8 cores with the six corners side by side (`signoff sim`, 2026-12-20;
+docs/strip.md): strip_lib 425 s and bus_lib 612 s of ngspice over the six
+corners, against 80 s for strip and 243 s for bus. On 2 cores they add
+about 520 s, which is most of the step from 2835 s to 3354 s. The quiet
+bench remains the largest single cost (6 to 7 minutes a corner).
+
+## Projection
+
+3354 s leaves 246 s under the budget with the six core cells. Every
+further logic cell adds its quiet, logic, arcs and bench runs, about
+690 s on 2 cores for the quiet rows alone in their present form, so no
+cell can land before CI's cost is cut. The per-cell minutes and the
+projection for wave 2 and release 2 are not made yet
+(signoff/pending, plan:ci:projection).
