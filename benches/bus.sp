@@ -73,10 +73,18 @@ meas tran t1min MIN v(xt1.t) FROM=1n TO=14n
 meas tran t2min MIN v(xt2.t) FROM=1n TO=14n
 meas tran t1dc FIND v(xt1.t) AT=3.9n
 meas tran t2dc FIND v(xt2.t) AT=7.9n
+* the bus lines themselves, one driver on
+let bvd = v(by) - v(by_n)
+meas tran bvd1 FIND bvd AT=1.9n
+meas tran bvd2 FIND bvd AT=3.9n
+meas tran bvd3 FIND bvd AT=5.9n
+meas tran bvd4 FIND bvd AT=7.9n
 let vbc_t1q2 = v(d1_n) - v(by)
 meas tran chk_vbc_t1q2 MAX vbc_t1q2 FROM=4n TO=5.9n
 let drv1_pass = min(vd1, -vd2)
 let drv2_pass = min(-vd3, vd4)
+let line1_pass = min(bvd1, -bvd2)
+let line2_pass = min(-bvd3, bvd4)
 let idle_depth_min = vccv - max(by5, byn5)
 let idle_depth_max = vccv - min(by5, byn5)
 let pass_b = min(vd6, -vd7)
@@ -88,6 +96,8 @@ let bysh_on = vccv - bysh2
 let bysh_idle = vccv - bysh5
 echo "drv1_pass = $&drv1_pass"
 echo "drv2_pass = $&drv2_pass"
+echo "line1_pass = $&line1_pass"
+echo "line2_pass = $&line2_pass"
 echo "idle_depth_min = $&idle_depth_min"
 echo "idle_depth_max = $&idle_depth_max"
 echo "pass_b = $&pass_b"

@@ -87,8 +87,16 @@ meas tran libon AVG i(vbus) FROM=1n TO=3.9n
 meas tran libmax MAX i(vbus) FROM=4n TO=5.9n
 meas tran libmin MIN i(vbus) FROM=4n TO=5.9n
 meas tran ldh FIND v(ld) AT=1.9n
+* the bus lines themselves, one driver on
+let bvd = v(by) - v(by_n)
+meas tran bvd1 FIND bvd AT=1.9n
+meas tran bvd2 FIND bvd AT=3.9n
+meas tran bvd3 FIND bvd AT=5.9n
+meas tran bvd4 FIND bvd AT=7.9n
 let drv1_pass = min(lvd1, -lvd2)
 let drv2_pass = min(-lvd3, lvd4)
+let line1_pass = min(bvd1, -bvd2)
+let line2_pass = min(-bvd3, bvd4)
 let idle_depth_min = vccv - max(lby5, lbyn5)
 let idle_depth_max = vccv - min(lby5, lbyn5)
 let pass_b = min(lvd6, -lvd7)
@@ -113,6 +121,8 @@ let handover_gap_ps = (tle2 - tle1) * 1e12
 
 echo "drv1_pass = $&drv1_pass"
 echo "drv2_pass = $&drv2_pass"
+echo "line1_pass = $&line1_pass"
+echo "line2_pass = $&line2_pass"
 echo "idle_depth_min = $&idle_depth_min"
 echo "idle_depth_max = $&idle_depth_max"
 echo "pass_b = $&pass_b"

@@ -88,6 +88,7 @@ has a source of its own, so the bus's whole supply current is read there.
 | s0_rise_ps | strip, strip_lib | S0's rise from 20 % to 80 % at 4 ns |
 | sb_tail_vds_min | strip, strip_lib | the least of selbuf's tail drains (its nodes C and D) over 1 to 10 ns |
 | drv1_pass, drv2_pass | bus, bus_lib | the mux passes each driver's data |
+| line1_pass, line2_pass | bus, bus_lib | the bus lines themselves with one driver on: the smaller of V(BY) - V(BY_N) with its data 1 and V(BY_N) - V(BY) with it 0, at the windows of drv1_pass and drv2_pass |
 | idle_depth_min, idle_depth_max | bus, bus_lib | VCC less the higher and the lower idle bus line at 9.9 ns |
 | pass_b, swing_b | bus, bus_lib | the mux passes B over the idle bus |
 | hand_vbc_max, settle_ps | bus, bus_lib | the largest base-collector forward bias from 4 to 5.9 ns, and the time after 4 ns that the bus takes to stay within 2 % of its final differential |
