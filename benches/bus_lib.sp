@@ -14,11 +14,13 @@ VE2 E2 0 PWL(0 {t2l} 4n {t2l} 4.02n {t2h} 8n {t2h} 8.02n {t2l})
 VE2N E2_N 0 PWL(0 {t2h} 4n {t2h} 4.02n {t2l} 8n {t2l} 8.02n {t2h})
 VSM SM 0 PWL(0 {t2l} 10n {t2l} 10.02n {t2h})
 VSMN SM_N 0 PWL(0 {t2h} 10n {t2h} 10.02n {t2l})
-* one data pattern for both drivers: 0 for both at the handover of 4 ns
+* driver 1's data D; driver 2's data DB, the complement of D at each window
+* of the enabled driver, 0 for both at the handover of 4 ns, equal over the
+* idle bus from 9 ns, and the mux's B from 10 ns
 VD D 0 PWL(0 {t2h} 2n {t2h} 2.02n {t2l} 6n {t2l} 6.02n {t2h})
 VDN D_N 0 PWL(0 {t2l} 2n {t2l} 2.02n {t2h} 6n {t2h} 6.02n {t2l})
-VDB DB 0 PWL(0 {t2h} 12n {t2h} 12.02n {t2l})
-VDBN DB_N 0 PWL(0 {t2l} 12n {t2l} 12.02n {t2h})
+VDB DB 0 PWL(0 {t2l} 2n {t2l} 2.02n {t2h} 3n {t2h} 3.02n {t2l} 5n {t2l} 5.02n {t2h} 7n {t2h} 7.02n {t2l} 9n {t2l} 9.02n {t2h} 12n {t2h} 12.02n {t2l})
+VDBN DB_N 0 PWL(0 {t2h} 2n {t2h} 2.02n {t2l} 3n {t2l} 3.02n {t2h} 5n {t2h} 5.02n {t2l} 7n {t2l} 7.02n {t2h} 9n {t2h} 9.02n {t2l} 12n {t2l} 12.02n {t2h})
 
 * driver strip: five cmux2_x1 pass the ideal sources on at the library's levels
 VDS DS 0 {t2l}
@@ -50,7 +52,7 @@ Xl_re1b VCC 0 LB1 LS01 LS01_N S1 S1_N ringend
 Xl_re2a VCC 0 LB2 LS02 LS02_N S1 S1_N ringend
 Xl_b2 VCC 0 LB2 LS02 LS02_N S1 S1_N bias
 Xl_s2 VCC 0 LB2 LS02 LS02_N S1 S1_N LE2 LE2_N selbuf
-Xl_t2 VCC 0 LB2 LS02 LS02_N S1 S1_N LD LD_N BY BY_N BYSH trid_x1
+Xl_t2 VCC 0 LB2 LS02 LS02_N S1 S1_N LDB LDB_N BY BY_N BYSH trid_x1
 Xl_re2b VCC 0 LB2 LS02 LS02_N S1 S1_N ringend
 
 * strip 3, the mux reading the bus on A
@@ -90,13 +92,13 @@ meas tran ldh FIND v(ld) AT=1.9n
 * the bus lines themselves, one driver on
 let bvd = v(by) - v(by_n)
 meas tran bvd1 FIND bvd AT=1.9n
-meas tran bvd2 FIND bvd AT=3.9n
+meas tran bvd2 FIND bvd AT=2.9n
 meas tran bvd3 FIND bvd AT=5.9n
 meas tran bvd4 FIND bvd AT=7.9n
 let drv1_pass = min(lvd1, -lvd2)
-let drv2_pass = min(-lvd3, lvd4)
+let drv2_pass = min(lvd3, -lvd4)
 let line1_pass = min(bvd1, -bvd2)
-let line2_pass = min(-bvd3, bvd4)
+let line2_pass = min(bvd3, -bvd4)
 let idle_depth_min = vccv - max(lby5, lbyn5)
 let idle_depth_max = vccv - min(lby5, lbyn5)
 let pass_b = min(lvd6, -lvd7)

@@ -8,8 +8,8 @@ T {bexlay trid_x1: current-mode tri-state driver of a shared CML bus. Y = A, Y_N
 else no current in Y or Y_N (z). Pair Q1 (base A, collector Y_N) and Q2 (base A_N, collector Y), emitters on E.
 No loads in the cell: they are busload's, one set a bus. Clamp Q3 (base S0_N, emitter T) takes the tail when S0_N is high;
 its collector returns to YSH, the bus's Rsh node, so an idle driver's tail still passes Rsh.
-RE 667 Ohm from E to T: the pair's 300 uA drops 0.20 V across it, so a handover between two drivers breaks before it makes.
-rppd w x l: RE 0.5u x 1.04u. Every npn13G2 Nx=1 le=0.9u we=0.07u, substrate on VEE;
+RE 420 Ohm from E to T, so that a handover between two drivers breaks before it makes.
+rppd w x l: RE 0.5u x 0.55u. Q1, Q2 npn13G2 Nx=2, Q3 Nx=1, le=0.9u we=0.07u, substrate on VEE;
 the kit symbol's SPICE format writes Nx only, so each instance writes le and we.
 Tail XM1 (T): the bias cell's M1 (k = 1), w=16u l=1u ng=8, 300 uA at tt. No device on VCC.
 S0, S1, S1_N pass through. LVS reference.} -420 -860 0 0 0.3 0.3 {}
@@ -71,7 +71,7 @@ format="@spiceprefix@name @pinlist @model Nx=@Nx le=@le we=@we"
 C {sg13g2_pr/npn13G2.sym} 160 -200 0 0 {name=Q1
 model=npn13G2
 spiceprefix=X
-Nx=1
+Nx=2
 le=0.9u
 we=0.07u
 format="@spiceprefix@name @pinlist @model Nx=@Nx le=@le we=@we"
@@ -79,14 +79,14 @@ format="@spiceprefix@name @pinlist @model Nx=@Nx le=@le we=@we"
 C {sg13g2_pr/npn13G2.sym} 320 -200 0 0 {name=Q2
 model=npn13G2
 spiceprefix=X
-Nx=1
+Nx=2
 le=0.9u
 we=0.07u
 format="@spiceprefix@name @pinlist @model Nx=@Nx le=@le we=@we"
 }
 C {sg13g2_pr/rppd.sym} 260 -80 0 0 {name=RE
 w=0.5e-6
-l=1.04e-6
+l=0.55e-6
 model=rppd
 body=VEE
 spiceprefix=X

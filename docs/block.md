@@ -18,8 +18,8 @@ strip file blocks/strips/strips.txt gives them, bottom row first:
 
 | row | strip | orientation | cells, left to right | width (um) |
 |---|---|---|---|---|
-| 0 | st3 | R0 | ringend, bias, selbuf (en1), trid_x1 (e1), ringend | 86.88 |
-| 1 | st2 | MX | ringend, bias, selbuf (en0), trid_x1 (e0), busload, ringend | 96.48 |
+| 0 | st3 | R0 | ringend, bias, selbuf (en1), trid_x1 (e1), ringend | 90.24 |
+| 1 | st2 | MX | ringend, bias, selbuf (en0), trid_x1 (e0), busload, ringend | 99.84 |
 | 2 | st0 | R0 | ringend, bias, selbuf (sel0), cmux2_x1 (d0, d1), cmux2_x1 (d2, bus), ringend | 139.68 |
 | 3 | st1 | MX | ringend, bias, selbuf (sel1), cmux2_x1 (m0, m1), ringend | 104.16 |
 
@@ -33,8 +33,8 @@ busload, whose RSH node YSH is routed to both trid_x1 (second review cases
 
 ## How it is made: `make block`
 
-Into build/block/, in about 15 s on one core (13.4 s in the run below,
-the route 6.51 s of it). First scripts/select_load.py check compares
+Into build/block/, in about 15 s on one core (14.2 s in the run below,
+the route 8.62 s of it). First scripts/select_load.py check compares
 lib/char/select_load.json with signoff's extraction of the cells
 (build/extracted, made again when a cell changes) and fails on a changed
 netlist hash or a missing weight. Then:
@@ -92,56 +92,55 @@ netlist hash or a missing weight. Then:
 
 ## Figures
 
-From `make block` on the working tree of the select-levels change (on
-commit c9b35da), 2026-12-20 21:14 UTC, on this project's machine (8
-cores; the flow ran on one OpenROAD thread). The whole target took 13.4 s,
-signoff's extraction of the six cells included. In CI (.ci/run on a clean
-clone of a46848c, 2 cores, 2026-12-20) the same figures came out, with
-place 0.131 s and route 6.348 s.
+From `make block` on the working tree of the trid_x1 change (on commit
+1f48e0f), 2026-12-21 08:11 UTC, on this project's machine (8 cores; the
+flow ran on one OpenROAD thread). The whole target took 14.2 s, timed by
+the first and last writes of its log, with signoff's extraction of the six
+cells already up to date.
 
 | Figure | Value | Unit |
 |---|---:|---|
 | die width | 158.880 | um |
 | die height | 79.680 | um |
 | core (row) area, 4 rows | 9028.454 | um^2 |
-| cell area (instances' master sizes) | 6459.264 | um^2 |
-| utilisation (cell area / row area) | 71.54 | % |
+| cell area (instances' master sizes) | 6560.870 | um^2 |
+| utilisation (cell area / row area) | 72.67 | % |
 | instances | 22 | instances |
 | nets, signal (not special) | 27 | nets |
 | nets, special | 22 | nets |
 | block pins | 22 | pins |
-| routed wirelength, Metal2 | 170.250 | um |
-| routed wirelength, Metal3 | 202.320 | um |
-| routed wirelength, Metal4 | 443.940 | um |
-| routed wirelength, all layers | 816.510 | um |
-| routed vias, Via2 | 44 | vias |
+| routed wirelength, Metal2 | 168.240 | um |
+| routed wirelength, Metal3 | 201.900 | um |
+| routed wirelength, Metal4 | 442.260 | um |
+| routed wirelength, all layers | 812.400 | um |
+| routed vias, Via2 | 40 | vias |
 | routed vias, Via3 | 29 | vias |
 | special wiring, Metal1 | 746.400 | um |
 | special wiring, Metal4 | 318.720 | um |
 | special vias, Via1 | 10 | vias |
 | special vias, Via2 | 10 | vias |
 | special vias, Via3 | 10 | vias |
-| place time (flow.tcl, read to placed pins) | 0.139 | s |
-| route time (global and detailed) | 6.51 | s |
+| place time (flow.tcl, read to placed pins) | 0.305 | s |
+| route time (global and detailed) | 8.624 | s |
 | OpenROAD threads | 1 | threads |
 | detailed router violations (route_drc.rpt) | 0 | violations |
 
-Hand checks of the table, read from build/block/strips.def (DIEAREA, the
-ROW lines, COMPONENTS and SPECIALNETS) and the cell LEFs' SIZE lines: the
-strips start at x = 9.60 um and their right ringends at 95.52, 105.12,
-148.32 and 112.80 um (st3, st2, st0, st1), each 0.96 um wide, so the
-strips are 86.88, 96.48, 139.68 and 104.16 um wide, each 0.96 um less
-than before (selbuf 55.20 to 54.24 um). The cell area is 15.12 um x
-(86.88 + 96.48 + 139.68 + 104.16) um = 15.12 um x 427.20 um = 6459.264
-um2, and the row area 4 x 149.28 um x 15.12 um = 9028.454 um2 (a row is
-the widest strip, 139.68 um, and two supply zones of 4.80 um: the ROW
-lines' 311 sites of 0.48 um), so the utilisation is 71.54 %. The die is
-4.80 + 149.28 + 4.80 = 158.88 um wide. The special wiring on Metal1 is
-five rails (y = 9.60, 24.72, 39.84, 54.96 and 70.08 um, x = 4.80 to
-154.08 um) of 149.28 um, 746.40 um; on Metal4 four straps of the die's
-height, 4 x 79.68 um = 318.72 um (VCC at x = 5.70 and 150.18 um, VEE at
-x = 7.50 and 151.98 um); the ten via stacks are one at each strap's
-crossing with a rail of its own net (VCC 2 straps x 2 rails, VEE 2 x 3).
+Hand checks of the table, redone on this run, read from
+build/block/strips.def (DIEAREA, the ROW lines, COMPONENTS and
+SPECIALNETS) and the cell LEFs' SIZE lines: the strips start at x = 9.60
+um and their right ringends at 98.88, 108.48, 148.32 and 112.80 um
+(st3, st2, st0, st1), each 0.96 um wide, so the strips are 90.24,
+99.84, 139.68 and 104.16 um wide. The cell area is 15.12 um x (90.24 +
+99.84 + 139.68 + 104.16) um = 15.12 um x 433.92 um = 6560.870 um2, and
+the row area 4 x 149.28 um x 15.12 um = 9028.454 um2 (a row is the
+widest strip, 139.68 um, and two supply zones of 4.80 um: the ROW lines'
+311 sites of 0.48 um), so the utilisation is 72.67 %. The die is 4.80 +
+149.28 + 4.80 = 158.88 um wide. The special wiring on Metal1 is five
+rails (y = 9.60, 24.72, 39.84, 54.96 and 70.08 um, x = 4.80 to 154.08
+um) of 149.28 um, 746.40 um; on Metal4 four straps of the die's height,
+4 x 79.68 um = 318.72 um (VCC at x = 5.70 and 150.18 um, VEE at x = 7.50
+and 151.98 um); the ten via stacks are one at each strap's crossing with
+a rail of its own net (VCC 2 straps x 2 rails, VEE 2 x 3).
 
 Each differential pair's routed length, from the same run (a pair is a
 line `// pair: P P_N` of the netlist):
@@ -151,15 +150,15 @@ line `// pair: P P_N` of the netlist):
 | d0 / d0_n | 29.280 | 28.800 | 0.480 | 1.64 |
 | d1 / d1_n | 29.700 | 30.240 | 0.540 | 1.79 |
 | d2 / d2_n | 29.760 | 28.800 | 0.960 | 3.23 |
-| e0 / e0_n | 30.600 | 31.560 | 0.960 | 3.04 |
-| e1 / e1_n | 19.680 | 20.100 | 0.420 | 2.09 |
+| e0 / e0_n | 30.600 | 31.080 | 0.480 | 1.54 |
+| e1 / e1_n | 19.680 | 19.620 | 0.060 | 0.30 |
 | sel0 / sel0_n | 29.700 | 29.820 | 0.120 | 0.40 |
 | sel1 / sel1_n | 22.980 | 20.460 | 2.520 | 10.97 |
-| en0 / en0_n | 30.120 | 30.240 | 0.120 | 0.40 |
-| en1 / en1_n | 22.980 | 20.670 | 2.310 | 10.05 |
+| en0 / en0_n | 30.120 | 29.280 | 0.840 | 2.79 |
+| en1 / en1_n | 22.980 | 21.840 | 1.140 | 4.96 |
 | m0 / m0_n | 14.730 | 23.730 | 9.000 | 37.93 |
 | m1 / m1_n | 36.480 | 23.940 | 12.540 | 34.38 |
-| bus / bus_n | 78.600 | 81.780 | 3.180 | 3.89 |
+| bus / bus_n | 75.060 | 77.640 | 2.580 | 3.32 |
 | y / y_n | 22.980 | 22.620 | 0.360 | 1.57 |
 
 figures.py reads each net's wiring twice, from the database (odb's wire
@@ -168,30 +167,29 @@ the two agree per net and layer; in this run they agreed on all 27 routed
 nets and both special nets with wiring (123 per-layer lengths and via
 counts).
 
-Summed by hand from the NETS section of build/block/strips.def, each
-ROUTED and NEW path's centre line as |dx| + |dy| between its points (the
-RECT patches and the vias not counted, as in figures.py):
+Summed by hand again, from the NETS section of this run's
+build/block/strips.def, each ROUTED and NEW path's centre line as |dx| +
+|dy| between its points (the RECT patches and the vias not counted, as
+in figures.py):
 
 | Net | Metal2 (um) | Metal3 (um) | Metal4 (um) | In all (um) |
 |---|---:|---:|---:|---:|
-| bus | 2.940 + 11.340 = 14.280 | 12.960 + 0.240 + 32.160 + 0.240 + 0.240 = 45.840 | 10.500 + 7.980 = 18.480 | 78.600 |
-| bus_n | 1.680 + 1.680 + 10.920 = 14.280 | 34.320 + 1.680 + 9.360 + 0.240 + 0.420 + 0.480 = 46.500 | 21.000 | 81.780 |
+| bus | 2.940 + 10.080 + 11.340 = 24.360 | 13.440 + 28.800 + 0.240 + 0.240 = 42.720 | 7.980 | 75.060 |
+| bus_n | 1.680 + 0.840 = 2.520 | 30.960 + 12.000 + 0.240 + 1.680 = 44.880 | 9.240 + 21.000 = 30.240 | 77.640 |
 | m0 | 0.420 + 0.960 + 3.780 + 1.050 = 6.210 | 0.240 + 0.840 + 7.440 = 8.520 | 0 | 14.730 |
 | m0_n | 1.470 + 0.480 + 5.040 = 6.990 | 6.960 + 9.360 + 0.420 = 16.740 | 0 | 23.730 |
 
-The bus pair's mismatch is 81.780 - 78.600 = 3.180 um, 3.89 % of 81.780
+The bus pair's mismatch is 77.640 - 75.060 = 2.580 um, 3.32 % of 77.640
 um, and m0's 9.000 um, 37.93 % of 23.730 um, as the pair table gives. The
 other 22 nets of the pair table were summed from the same DEF text by a
 throwaway Python script written apart from figures.py (not kept): every
 one of the 26 lengths equals the table's, and so do the layer totals
-(170.250, 202.320 and 443.940 um) and the vias (44 Via2, 29 Via3).
+(168.240, 201.900 and 442.260 um) and the vias (40 Via2, 29 Via3).
 
-What sets the mismatch: nine of the thirteen pairs stay within 3.9 %
-(3.18 um at most, on the bus); sel1 and en1 reach 11 % and 10 % (2.5 um
-and 2.3 um); the two inner pairs m0 and m1, from the first level's
-cmux2_x1 to the second level's, reach 38 % and 34 % (9.0 um and 12.5 um).
-The narrower selbuf moved the routes of d0, d1, d2, e0, e1, bus and y:
-the bus's mismatch grew from 0.54 um (0.68 %) to 3.18 um. cmux2_x1 has
+What sets the mismatch: ten of the thirteen pairs stay within 4.96 %
+(2.58 um at most, on the bus), sel1 reaches 11 % (2.5 um), and the two
+inner pairs m0 and m1, from the first level's cmux2_x1 to the second
+level's, reach 38 % and 34 % (9.0 um and 12.5 um). cmux2_x1 has
 its Y pin at x = 18.96 um and Y_N at x = 0.24 um of the cell, its A and
 A_N at 10.32 um and 16.08 um (lef/cmux2_x1.lef): Y runs 8.64 um along x
 to the next level's A, Y_N 15.84 um to its A_N. The router has no
@@ -218,27 +216,27 @@ ringend). From the same `make block` (build/block/flow.log, lines
 
 | Strip | Loading cells | S0 (fF) | S0_N (fF) | S0 of limit (%) | S0_N of limit (%) |
 |---|---|---:|---:|---:|---:|
-| st3 | 2 ringend, bias, trid_x1 | 7.1067 | 10.2566 | 13.3 | 18.7 |
-| st2 | 2 ringend, bias, trid_x1, busload | 8.9838 | 12.1326 | 16.8 | 22.1 |
+| st3 | 2 ringend, bias, trid_x1 | 7.9321 | 11.5755 | 14.8 | 21.1 |
+| st2 | 2 ringend, bias, trid_x1, busload | 9.8092 | 13.4515 | 18.4 | 24.5 |
 | st0 | 2 ringend, bias, 2 cmux2_x1 | 28.1537 | 28.8489 | 52.7 | 52.6 |
 | st1 | 2 ringend, bias, cmux2_x1 | 15.5217 | 15.8673 | 29.1 | 28.9 |
 | limit | 2 ringend, bias, 4 cmux2_x1 | 53.4177 | 54.8121 | 100 | 100 |
 
-Added up again by hand from the file's weights on S0 / S0_N (ringend
-0.2097 / 0.2096 fF, bias 2.4703 / 2.4665 fF, cmux2_x1 12.632 / 12.9816
-fF, trid_x1 4.217 / 7.3709 fF, busload 1.8771 / 1.876 fF), all ten sums
-equal the log's eight and the file's limit; for example st0's S0 is
-2 x 0.2097 + 2.4703 + 2 x 12.632 = 28.1537 fF. trid_x1 loads S0_N 1.7
-times as much as S0, so the bus strips st3 and st2 load their two lines
-unequally.
+Added up again by hand from the file's weights (`make select-load`,
+2026-12-21) on S0 / S0_N (ringend 0.2097 / 0.2096 fF, bias 2.4703 /
+2.4665 fF, cmux2_x1 12.632 / 12.9816 fF, trid_x1 5.0424 / 8.6898 fF,
+busload 1.8771 / 1.876 fF), all ten sums equal the log's eight and the
+file's limit; for example st3's S0 is 2 x 0.2097 + 2.4703 + 5.0424 =
+7.9321 fF and its S0_N 2 x 0.2096 + 2.4665 + 8.6898 = 11.5755 fF.
+trid_x1 loads S0_N 1.7 times as much as S0, so the bus strips st3 and
+st2 load their two lines unequally.
 
 ## Sign-off
 
-signoff's routed check, run alone on the working tree of the
-select-levels change after the `make block` above (`signoff run
-signoff/bexlay.toml --only routed -j 4`, into a temporary folder,
-2026-12-20; verdict PARTIAL, as for any --only run): 8 of 8 items passed
-in 16 s.
+signoff's routed check in the full signoff run of 2026-12-21 on the
+block above (`signoff run signoff/bexlay.toml -j 6`, 8 cores; verdict
+OPEN, its open items all in signoff/pending): 8 of 8 items passed in
+20 s.
 
 - uses/bias, uses/busload, uses/cmux2_x1, uses/ringend, uses/selbuf,
   uses/trid_x1: "as now drawn" (every row cell, each the same as its own
@@ -249,21 +247,14 @@ in 16 s.
 - noted by signoff: the block's timing, antennas and density are not
   checked.
 
-The full run in CI (.ci/run on a clean clone of a46848c, 2 cores,
-2026-12-20; verdict OPEN, its open items all in signoff/pending) passed
-the routed check's 8 items in 476 s, with the other checks beside it, and
-its faults check passed 6 of 6.
-
-The planted fault strip_flip (tests/faults/strip_flip.patch, made again
-on the placement script with the select load check: the bias cell of the
-bottom strip placed flipped about X in its R0 row) was caught in that CI
-run, as in the full run before the select-levels change, by signoff's
-faults check: "caught by routed:lvs: the ports
-vcc and vee are shorted (that net is the substrate's)". A run of the
-routed check by hand in a patched copy (the same day) also failed its
-drc/KLayout item: Act.a, M1.a and M3.a where the flipped cell's rails and
-tracks meet its neighbours'. The flip is about X: about Y a cell still
-joins (design review, "B1. A strip cell flipped about Y still joins").
+The planted fault strip_flip (tests/faults/strip_flip.patch: the bias
+cell of the bottom strip placed flipped about X in its R0 row) was caught
+in the same run by signoff's faults check: "caught by routed:lvs: the
+ports vcc and vee are shorted (that net is the substrate's)". A run of the
+routed check by hand in a patched copy (2026-12-20, on the block before
+trid_x1 widened) also failed its drc/KLayout item: Act.a, M1.a and M3.a
+where the flipped cell's rails and tracks meet its neighbours'. The flip
+is about X: about Y a cell still joins (design review, "B1. A strip cell flipped about Y still joins").
 
 ## Not checked or not built
 
@@ -271,8 +262,8 @@ joins (design review, "B1. A strip cell flipped about Y still joins").
   can judge the block (signoff/pending plan:block:antenna).
 - Density: the kit's density rules, run by hand on a copy of
   build/block/strips.gds from the `make block` above (run_drc.py
-  --density_only, 2026-12-20), find Metal1 18.06 %, Metal2 4.05 %, Metal3
-  5.46 %, Metal4 3.76 %, Metal5 6.65 % and TopMetal1 5.23 % against a
+  --density_only, 2026-12-21), find Metal1 18.17 %, Metal2 4.15 %, Metal3
+  5.54 %, Metal4 3.75 %, Metal5 6.65 % and TopMetal1 5.23 % against a
   least of 35 % (25 % on TopMetal1): the block has no fill
   (plan:block:density).
 - Wiring from block pins into track ends, for a strip whose selects or
@@ -292,10 +283,10 @@ the new PNG with the change.
 
 The picture in the repository comes from this run: `make block`
 (OpenROAD's detailed router left 0 violations; die 158.88 um x
-79.68 um) and `make block-picture` on the working tree of the
-select-levels change, 2026-12-20. It is 1600 x 800 px, 46 211 bytes, at
-9.11 px/um. picture.py run again on the same GDS, into a temporary file,
-gave the same bytes.
+79.68 um) and then picture.py with the command of `make block-picture`
+on the working tree of the trid_x1 change, 2026-12-21. It is 1600 x 800
+px, 46 150 bytes, at 9.11 px/um. picture.py run again on the same GDS,
+into a temporary file, gave the same bytes.
 
 How it is drawn: KLayout's layout view (the klayout Python module) with
 the kit's layer properties file sg13g2.lyp, read where the kit keeps it,

@@ -12,7 +12,7 @@ not exist yet; listed in signoff/pending).
 | finding | what | covered by | state |
 |---|---|---|---|
 | O1 | selbuf's emitter follower cannot make Type I | selbuf (cells/selbuf.sp) in Fig. 8's arrangement: followers into common-base transistors whose loads sit on VCC (Rsh = 0), bias recovered from the inputs; no follower drives a base. signoff logic of selbuf on its extraction, Type II in and Type I out, at all six corners, ss_cold included (24 of 24 items); the strip bench (benches/strip.sp: ringend, bias, selbuf, cmux2_x1, ringend on signoff's extraction) passes A and B at all six corners with Type I from selbuf: rows strip_pass_a, strip_pass_b, strip_swing (at least 0.17 V; least 0.182 V at ss_bcs_hot with selbuf's 1500 Ohm loads), S0 high 0.002 V and low 0.337 V below VCC at ss_cold (docs/cells/selbuf.md, `make check`) | covered |
-| O2 | trid_x1's disabled state is not a float | trid_x1's three-state view (Verilog `S0 ? A : 1'bz`, Liberty three_state !S0 by scripts/function_lib.py) run first on its schematic with `make schematic-logic`: signoff judges z as a line that reads 0 under a pull to VEE and 1 under a pull to VCC; with one busload on the cell's VCC source as fixture and Y judged in [vdd - 0.24, vdd - 0.18], 24 of 24 items at six corners (the plan's window failed the z steps at the ff corners: docs/cells/trid_x1.md, "Logic before layout"); on the layout signoff's logic passes trid_x1 on its extraction at six corners; the two-driver bus bench (benches/bus.sp) holds the idle bus at a Type II high (rows bus_idle_high, bus_idle_low) | covered: signoff logic and spec in `make check`; the three-state timing arcs are not characterised (plan:liberty:tables) |
+| O2 | trid_x1's disabled state is not a float | trid_x1's three-state view (Verilog `S0 ? A : 1'bz`, Liberty three_state !S0 by scripts/function_lib.py) run first on its schematic with `make schematic-logic`: signoff judges z as a line that reads 0 under a pull to VEE and 1 under a pull to VCC; with one busload on the cell's VCC source as fixture and Y judged in [vdd - 0.24, vdd - 0.18], 24 of 24 items at six corners (the plan's window failed the z steps at the ff corners: docs/cells/trid_x1.md, "Logic"); on the layout signoff's logic passes trid_x1 on its extraction at six corners; the two-driver bus bench (benches/bus.sp) holds the idle bus at a Type II high (rows bus_idle_high, bus_idle_low) | covered: signoff logic and spec in `make check`; the three-state timing arcs are not characterised (plan:liberty:tables) |
 | O3 | energy of a constant-current cell | Liberty energy and leakage by signoff's own definition on the same netlist: scripts/characterise.py on signoff's extraction of cmux2_x1 (docs/liberty.md, "Measured tables"); the standing power of both tails is its leakage (976.9 uW at tt, 977 fJ each ns), against a switching energy of +-0.05 fJ an edge of A and +1.2 / -2.1 fJ of S0 beyond it (tt), and about -C vdd^2 / 2 an output edge by signoff's definition, which subtracts a full-rail swing from a 0.25 V one | covered for cmux2_x1: signoff arcs compares leakage and energy (681 of 681 items, `make check`); the cells to come not built yet |
 | O4 | rebuilt views written onto their committed paths | the Makefile writes build/ only; `make views` copies; signoff `[[rebuilt]]` compares lef/, lib/ and rules/sg13g2.json with build/ | covered: signoff's rebuilt check in `make check` |
 | O5 | kpex netlist names | kpex used as `extracted` only if it matches ports and names | not built yet (plan:measure) |
@@ -39,8 +39,9 @@ not exist yet; listed in signoff/pending).
 | S1 | a device parameter is dropped without a word | every parameter of a kit device drawn or refused at its own netlist line unless it equals the drawn device's default (src/device/params.cpp; scripts/export_pcells.py holds the same table and refuses the same values; README, "Use", lists both); npn13G2 le and we refused off 0.9u and 0.07u (the kit's LVS extracts only that emitter) | covered: tests/unit/test_params.cpp (the two tables equal, each accepted parameter at its default, one off it, file and line), tests/cases/synth/npn_le.sp, npn_we.sp, mos_as.sp, mos_nf.sp, rppd_ps.sp, rsil_trise.sp, cmim_m.sp (tests/cli/test_bad_netlists.sh), the export's refusal in tests/cli/test_synth.sh |
 | S2 | an off-grid length is refused late | a drawn w or l off the 5 nm grid, or an MOS finger w/ng off it, refused at its line before anything is drawn or a PCell variant looked up | covered: tests/cases/synth/rppd_off_grid.sp (l=1.024u), mos_off_grid.sp (l=0.132u), finger_off_grid.sp; tests/cases/synth_ok/on_grid.sp (l=1.025u, w=1.005u, l=0.135u) passes synth, `make synth-drc` and `make synth-lvs` |
 | S3 | the paper's own form cannot be drawn | an npn13G2 collector or base on VCC routed to the rail (the routing row y 14.88 um inside it, docs/frame.md); an emitter on a rail and a collector or base on VEE refused by name | covered: tests/cases/synth_ok/clamp_vcc.sp (Fig. 3 as printed), follower_vcc.sp (Fig. 8), diode_vcc.sp pass the kit's DRC (`make synth-drc`) and the kit's KLayout LVS against their own netlists (`make synth-lvs`, scripts/synth_lvs.py, tests/cli/test_synth_lvs.sh); tests/cases/synth/npn_collector_vee.sp, npn_emitter_vcc.sp |
-| T1 | two drivers of one bus cannot share a strip, and a handover overlaps | the bus bench (benches/bus.sp): each driver in a strip of its own, enabled through its own selbuf; at 4 ns driver 1 goes off and driver 2 on at the same instant with equal data. Without RE (schematic) or with RE = 333 Ohm (extraction) the two pairs overlapped and the pair's base-collector forward bias reached 0.421 V and 0.449 V (ff corners); trid_x1 now carries RE = 667 Ohm in its pair's emitters, so the handover breaks before it makes: row bus_handover_vbc, 0.361 V at most (ff_wcs_cold), and the bus settles within 2 % in 247 to 565 ps (docs/cells/trid_x1.md, "Handover") | covered: with selbuf's 1500 Ohm loads every bus row holds at six corners, bus_vbc_forward 0.3676 V at most (ff_cold; 0.4018 V at ff_wcs_cold with 1667 Ohm), and so does the library-driven bus (bus_lib_handover_vbc 0.3176 V; docs/strip.md) |
-| T2 | trid_x1 draws nothing from its own VCC pin | signoff's fixture for trid_x1 is its busload on the cell's own VCC source, so its power and leakage are counted there; the bus bench reads the bus's supply current at busload's VCC pin (598 uA with a driver on, 622 uA idle, 50 uA peak-to-peak over the handover at tt; docs/cells/trid_x1.md) | covered for the fixture and the bench; trid_x1's Liberty carries no power yet (plan:liberty:tables) |
+| T1 | two drivers of one bus cannot share a strip, and a handover overlaps | the bus bench (benches/bus.sp): each driver in a strip of its own, enabled through its own selbuf; at 4 ns driver 1 goes off and driver 2 on at the same instant with equal data. Without RE (schematic) or with RE = 333 Ohm (extraction) the two pairs overlapped and the pair's base-collector forward bias reached 0.421 V and 0.449 V (ff corners); trid_x1 carries RE = 420 Ohm between its pair's emitters and its tail, so the handover breaks before it makes: row bus_handover_vbc, 0.378 V at most (ff_wcs_cold), and the bus settles within 2 % in 101 to 451 ps (docs/cells/trid_x1.md, "Handover"; `signoff sim signoff/bexlay.toml bus bus_lib`, 2026-12-21) | covered: bus_handover_vbc and bus_lib_handover_vbc (0.345 V) hold at six corners; the bus lines' own swing is T3 |
+| T2 | trid_x1 draws nothing from its own VCC pin | signoff's fixture for trid_x1 is its busload on the cell's own VCC source, so its power and leakage are counted there; the bus bench reads the bus's supply current at busload's VCC pin (604 uA with a driver on, 622 uA idle, 91 uA peak-to-peak over the handover at tt, `signoff sim signoff/bexlay.toml bus`, 2026-12-21; docs/cells/trid_x1.md) | covered for the fixture and the bench; trid_x1's Liberty carries no power yet (plan:liberty:tables) |
+| T3 | trid_x1's clamp and a disabled pair take swing from the bus | rows bus_line1, bus_line2, bus_lib_line1, bus_lib_line2; pair at Nx = 2, RE 420 Ohm: 0.155 V to 0.158 V at ss_bcs_hot | open: three attempts recorded (signoff/pending) |
 | B1 (review of steps 3 and 4) | a strip cell flipped about Y still joins, so a fault so planted is not caught | signoff's [[fault]] strip_flip (tests/faults/strip_flip.patch): the placement script places the bottom strip's bias cell flipped about X in its R0 row | covered: caught by signoff's routed check (docs/block.md, "Sign-off") |
 
 ## Fourth review
@@ -55,7 +56,7 @@ signoff's extraction of the layouts with selbuf's 1500 Ohm loads
 |---|---|---|---|
 | V1 | the select pair crosses under the data high | selbuf's loads at 1500 Ohm, 4.5 x cmux2_x1's Rsh, so that the crossing (I x R_sel / 2 under VCC) tracks the data high (2 x I x Rsh): 17 mV to 33 mV under it at the six corners in the library-driven strip (docs/cells/selbuf.md, "Where S0 and S0_N cross"); rows strip_lib_vbc_forward (0.3484 V at most, ff_wcs_cold) and bus_lib_vbc_forward (0.3533 V), both against 0.40 V | covered: signoff spec in `make check` |
 | V2 | the benches' inputs do not follow the corner | benches/strip_lib.sp and benches/bus_lib.sp take every input from a driver strip of cmux2_x1, so at the library's own levels (high 0.157 V to 0.255 V under VCC over the corners); their rows hold at six corners; the fixed-level benches stay as they were (benches/strip.sp, benches/bus.sp), every bus row met, strip_vbc_forward missed at the ff corners (0.5502 V at ff_wcs_cold) | covered; strip_vbc_forward open (bexlay:spec:strip_vbc_forward) |
-| V3 | a fan-out counted in cells misses heavier cells | each cell's load on S0 and S0_N in fF from its extraction at six corners (scripts/select_load.py, lib/char/select_load.json: cmux2_x1 12.63 fF and 12.98 fF, trid_x1 4.22 fF and 7.37 fF); selbuf's limit is the load of the strip that strip_lib simulates, four cmux2_x1 with a bias cell and two ringends (53.42 fF and 54.81 fF); scripts/block/place.tcl refuses a strip past it; cmux2_x1's weight plus the bias cell's agrees with characterise.py's S0 pin capacitance within 0.2 % (docs/cells/selbuf.md, "Load limit") | covered: tests/cli/test_select_load.sh, tests/cli/test_block_place.sh (a strip 0.01 fF past the limit on S0 and on S0_N refused), strip_lib's rows at six corners |
+| V3 | a fan-out counted in cells misses heavier cells | each cell's load on S0 and S0_N in fF from its extraction at six corners (scripts/select_load.py, lib/char/select_load.json: cmux2_x1 12.63 fF and 12.98 fF, trid_x1 5.04 fF and 8.69 fF); selbuf's limit is the load of the strip that strip_lib simulates, four cmux2_x1 with a bias cell and two ringends (53.42 fF and 54.81 fF); scripts/block/place.tcl refuses a strip past it; cmux2_x1's weight plus the bias cell's agrees with characterise.py's S0 pin capacitance within 0.2 % (docs/cells/selbuf.md, "Load limit") | covered: tests/cli/test_select_load.sh, tests/cli/test_block_place.sh (a strip 0.01 fF past the limit on S0 and on S0_N refused), strip_lib's rows at six corners |
 | V4 | the fixed-level rows may never be met | strip_vbc_forward carries out_of_reach with three attempts (selbuf's load sweep, the emitter-resistor sweep, the chosen layout; docs/strip.md, "Attempts at the fixed-level rows") and stays in signoff/pending | open (bexlay:spec:strip_vbc_forward) |
 
 ## Second review of the plan

@@ -42,7 +42,7 @@ ff_cold in strip_lib, where each driver carries four mux inputs.
 | bench | drivers | they drive |
 |---|---|---|
 | strip_lib | three | selbuf's A (SEL), the muxes' A (DA) and B (DB), each mux input of the four muxes |
-| bus_lib | five | the two enables (each strip's selbuf), the mux strip's select, both trid_x1 data inputs (one pattern, 0 for both at the handover), the mux's B |
+| bus_lib | five | the two enables (each strip's selbuf), the mux strip's select, driver 1's data (D), driver 2's data and the mux's B (one driver, DB) |
 
 ## Patterns and windows
 
@@ -67,10 +67,36 @@ pull Y_N if they overlap. Every edge is 20 ps long. Each mux output carries
 Both bus benches: driver 1 is enabled until 4 ns, driver 2 from 4 to 8 ns,
 neither after (the idle bus); at 4 ns one turns off and the other on at the
 same instant, with both holding 0 (the handover). The mux reads the bus on
-A until 10 ns and B after; B is 1 until 12 ns. Windows: 1.9 and 3.9 ns
-(driver 1 passes 1, then 0), 5.9 and 7.9 ns (driver 2 passes 0, then 1),
-9.9 ns (idle bus), 11.9 and 13.9 ns (B passes 1, then 0). busload's VCC pin
-has a source of its own, so the bus's whole supply current is read there.
+A until 10 ns and B after; B is 1 until 12 ns. busload's VCC pin has a
+source of its own, so the bus's whole supply current is read there.
+
+A disabled driver's pair leaks a little of its tail into the bus line
+that its data selects, so each window also sets the disabled driver's
+data. In bus the two drivers' data are apart (D1, D2):
+
+| window | enabled | its data | the other driver's data |
+|---|---|---|---|
+| 1.9 ns | driver 1 | 1 | 0, opposite |
+| 3.9 ns | driver 1 | 0 | 0, equal |
+| 5.9 ns | driver 2 | 0 | 0, equal |
+| 7.9 ns | driver 2 | 1 | 0, opposite |
+| 9.9 ns | neither (idle) | | D1 0, D2 1 |
+
+In bus_lib driver 2's data comes from the driver that also makes the
+mux's B (DB), so that the disabled driver holds the opposite data at every
+window of the bus lines, and both hold 0 at the handover:
+
+| window | enabled | its data | the other driver's data |
+|---|---|---|---|
+| 1.9 ns | driver 1 | 1 | 0, opposite |
+| 2.9 ns | driver 1 | 0 | 1, opposite (DB 1 from 2 ns to 3 ns) |
+| 3.9 ns | driver 1 | 0 | 0, equal (the mux's figure only) |
+| 5.9 ns | driver 2 | 1 (DB from 5 ns) | 0, opposite |
+| 7.9 ns | driver 2 | 0 (DB from 7 ns) | 1, opposite |
+| 9.9 ns | neither (idle) | | D 1, DB 1 (from 9 ns), equal |
+
+Both: 11.9 and 13.9 ns, B passes 1, then 0. bus_lib's handover window
+ends at 4.9 ns, before driver 2's data edge of 5 ns.
 
 ## Figures
 
@@ -88,10 +114,10 @@ has a source of its own, so the bus's whole supply current is read there.
 | s0_rise_ps | strip, strip_lib | S0's rise from 20 % to 80 % at 4 ns |
 | sb_tail_vds_min | strip, strip_lib | the least of selbuf's tail drains (its nodes C and D) over 1 to 10 ns |
 | drv1_pass, drv2_pass | bus, bus_lib | the mux passes each driver's data |
-| line1_pass, line2_pass | bus, bus_lib | the bus lines themselves with one driver on: the smaller of V(BY) - V(BY_N) with its data 1 and V(BY_N) - V(BY) with it 0, at the windows of drv1_pass and drv2_pass |
+| line1_pass, line2_pass | bus, bus_lib | the bus lines themselves with one driver on: the smaller of V(BY) - V(BY_N) with its data 1 and V(BY_N) - V(BY) with it 0 (bus: 1.9 and 3.9 ns, 7.9 and 5.9 ns; bus_lib: 1.9 and 2.9 ns, 5.9 and 7.9 ns) |
 | idle_depth_min, idle_depth_max | bus, bus_lib | VCC less the higher and the lower idle bus line at 9.9 ns |
 | pass_b, swing_b | bus, bus_lib | the mux passes B over the idle bus |
-| hand_vbc_max, settle_ps | bus, bus_lib | the largest base-collector forward bias from 4 to 5.9 ns, and the time after 4 ns that the bus takes to stay within 2 % of its final differential |
+| hand_vbc_max, settle_ps | bus, bus_lib | the largest base-collector forward bias from 4 ns to 5.9 ns (bus_lib: 4.9 ns), and the time after 4 ns that the bus takes to stay within 2 % of its differential at the window's end |
 | en1_cross_depth, en2_cross_depth, sm_cross_depth | bus_lib | VCC less the level at which each strip's S0 crosses S0_N (the two enables at 4 ns, the mux's select at 10 ns) |
 
 The posts (scripts/strip_post.py, scripts/bus_post.py) read every node of
@@ -101,9 +127,10 @@ writes the node's vector as one value, and the raw reader refuses it.
 
 ## Results
 
-`signoff sim signoff/bexlay.toml strip strip_lib bus bus_lib`, 2026-12-20,
-on signoff's extraction of the layouts with selbuf's 1500 Ohm loads. Each
-row's limit and its worst corner:
+The full signoff run of 2026-12-21 (`signoff run signoff/bexlay.toml
+-j 6`), on signoff's extraction of the layouts with selbuf's 1500 Ohm
+loads and trid_x1's pair at Nx = 2 with RE = 420 Ohm. Each row's limit and
+its worst corner:
 
 | row | figure | limit | worst | corner |
 |---|---|---|---|---|
@@ -112,33 +139,39 @@ row's limit and its worst corner:
 | strip_lib_swing | strip_lib.swing_min | at least 0.17 V | 0.1766 V | ss_bcs_hot |
 | strip_lib_vbc_forward | strip_lib.vbc_fwd_max | at most 0.40 V | 0.3484 V | ff_wcs_cold |
 | strip_lib_vce | strip_lib.vce_max | at most 1.4 V | 1.2901 V | ff_cold |
-| bus_lib_drv1 | bus_lib.drv1_pass | at least 0.17 V | 0.1717 V | ss_bcs_hot |
-| bus_lib_drv2 | bus_lib.drv2_pass | at least 0.17 V | 0.1714 V | ss_bcs_hot |
-| bus_lib_idle_high | bus_lib.idle_depth_min | at least 0.10 V | 0.1599 V | ss_bcs_hot |
+| bus_lib_drv1 | bus_lib.drv1_pass | at least 0.17 V | 0.1748 V | ss_bcs_hot |
+| bus_lib_drv2 | bus_lib.drv2_pass | at least 0.17 V | 0.1883 V | ss_bcs_hot |
+| bus_lib_line1 | bus_lib.line1_pass | at least 0.17 V | 0.1571 V, missed | ss_bcs_hot |
+| bus_lib_line2 | bus_lib.line2_pass | at least 0.17 V | 0.1549 V, missed | ss_bcs_hot |
+| bus_lib_idle_high | bus_lib.idle_depth_min | at least 0.10 V | 0.1600 V | ss_bcs_hot |
 | bus_lib_idle_low | bus_lib.idle_depth_max | at most 0.30 V | 0.2583 V | ff_cold |
-| bus_lib_pass_b | bus_lib.pass_b | at least 0.17 V | 0.1837 V | ss_bcs_hot |
-| bus_lib_swing_b | bus_lib.swing_b | at least 0.17 V | 0.1864 V | ss_bcs_hot |
-| bus_lib_vbc_forward | bus_lib.vbc_fwd_max | at most 0.40 V | 0.3533 V | ff_wcs_cold |
-| bus_lib_handover_vbc | bus_lib.hand_vbc_max | at most 0.40 V | 0.3176 V | ff_wcs_cold |
+| bus_lib_pass_b | bus_lib.pass_b | at least 0.17 V | 0.1861 V | ss_bcs_hot |
+| bus_lib_swing_b | bus_lib.swing_b | at least 0.17 V | 0.1881 V | ss_bcs_hot |
+| bus_lib_vbc_forward | bus_lib.vbc_fwd_max | at most 0.40 V | 0.3451 V | ff_wcs_cold |
+| bus_lib_handover_vbc | bus_lib.hand_vbc_max | at most 0.40 V | 0.3451 V | ff_wcs_cold |
 | bus_lib_vce | bus_lib.vce_max | at most 1.4 V | 1.2813 V | ff_cold |
 | strip_pass_a | strip.pass_a | at least 0.17 V | 0.1826 V | ss_bcs_hot |
 | strip_pass_b | strip.pass_b | at least 0.17 V | 0.1818 V | ss_bcs_hot |
 | strip_swing | strip.swing_min | at least 0.17 V | 0.1818 V | ss_bcs_hot |
 | strip_vbc_forward | strip.vbc_fwd_max | at most 0.40 V | 0.5502 V, missed | ff_wcs_cold |
 | strip_vce | strip.vce_max | at most 1.4 V | 1.1985 V | ss_cold |
-| bus_drv1 | bus.drv1_pass | at least 0.17 V | 0.1736 V | ss_bcs_hot |
-| bus_drv2 | bus.drv2_pass | at least 0.17 V | 0.1732 V | ss_bcs_hot |
-| bus_idle_high | bus.idle_depth_min | at least 0.10 V | 0.1616 V | ss_bcs_hot |
+| bus_drv1 | bus.drv1_pass | at least 0.17 V | 0.1849 V | ss_bcs_hot |
+| bus_drv2 | bus.drv2_pass | at least 0.17 V | 0.1848 V | ss_bcs_hot |
+| bus_line1 | bus.line1_pass | at least 0.17 V | 0.1581 V, missed | ss_bcs_hot |
+| bus_line2 | bus.line2_pass | at least 0.17 V | 0.1566 V, missed | ss_bcs_hot |
+| bus_idle_high | bus.idle_depth_min | at least 0.10 V | 0.1630 V | ss_bcs_hot |
 | bus_idle_low | bus.idle_depth_max | at most 0.30 V | 0.2583 V | ff_cold |
 | bus_pass_b | bus.pass_b | at least 0.17 V | 0.1833 V | ss_bcs_hot |
 | bus_swing_b | bus.swing_b | at least 0.17 V | 0.1833 V | ss_bcs_hot |
-| bus_vbc_forward | bus.vbc_fwd_max | at most 0.40 V | 0.3676 V | ff_cold |
-| bus_handover_vbc | bus.hand_vbc_max | at most 0.40 V | 0.3393 V | ff_cold |
+| bus_vbc_forward | bus.vbc_fwd_max | at most 0.40 V | 0.3784 V | ff_wcs_cold |
+| bus_handover_vbc | bus.hand_vbc_max | at most 0.40 V | 0.3784 V | ff_wcs_cold |
 | bus_vce | bus.vce_max | at most 1.4 V | 1.1985 V | ss_cold |
 
 Every row holds but strip_vbc_forward, the fixed-level strip at the ff
-corners (0.5426 V at ff_cold, 0.5502 V at ff_wcs_cold). It stays in
-signoff/pending with the records of three attempts (below).
+corners (0.5426 V at ff_cold, 0.5502 V at ff_wcs_cold), and the four rows
+of the bus lines themselves, which miss at ss_hot and ss_bcs_hot on both
+benches (docs/cells/trid_x1.md, "The bus lines' swing"). They stay in
+signoff/pending with the records of three attempts each (below).
 
 ## The select crossing against the data high
 
@@ -168,12 +201,12 @@ with the tail current (strip run above): 0.0255 V under it at tt, 0.0762 V
 and 0.0801 V under it at ff_cold and ff_wcs_cold, and 0.025 V to 0.031 V
 over it at the ss corners, so the ff corners overlap and miss.
 
-In bus_lib at tt, the enable of driver 1 (turning off) crosses 0.0230 V
-under the drivers' data high and that of driver 2 (turning on) 0.0003 V
-over it; the mux strip's select crosses 0.0093 V under the idle bus's
-lines. Driver 2's enable crosses 3.1 ps to 4.1 ps before driver 1's at
-every corner, and trid_x1's RE keeps that handover under the limit
-(bus_lib_handover_vbc above).
+In bus_lib at tt (the full run above), the enable of driver 1 (turning
+off) crosses 0.0248 V under the drivers' data high and that of driver 2
+(turning on) 0.0001 V under it; the mux strip's select crosses 0.0094 V
+under the idle bus's higher line. Driver 2's enable crosses 3.4 ps to
+4.3 ps before driver 1's at every corner, and trid_x1's RE keeps that
+handover under the limit (bus_lib_handover_vbc above).
 
 ## Attempts at the fixed-level rows
 
@@ -188,6 +221,25 @@ The fixed-level row strip_vbc_forward is out of reach of the designs tried:
 A select buffer whose swing does not follow the tail current is one way
 still to try: a crossing at or over VCC - 0.20 V at the ff corners with a
 low deep enough at the ss corners.
+
+## Attempts at the bus-line rows
+
+The rows bus_line1, bus_line2, bus_lib_line1 and bus_lib_line2 (the bus
+lines themselves with one driver on, at least 0.17 V) are out of reach of
+the designs tried together with bus_handover_vbc. Each attempt's record is
+a file that the rows' out_of_reach names:
+
+| attempt | record | result |
+|---|---|---|
+| trid_x1's RE alone, 0 to 667 Ohm, pair at Nx = 1 | signoff/attempts/bus_lines_re.md | the bus lines reach 0.17 V with every kind of input only with RE shorted, where bus_handover_vbc reaches 0.566 V |
+| a capacitor of 50 fF to 100 fF on the tail node, RE 0 to 333 Ohm | signoff/attempts/bus_lines_tail_cap.md | the bus lines do not move; bus_handover_vbc stays at 0.415 V to 0.460 V |
+| the pair at Nx = 2, 3 and 4, RE 250 to 583 Ohm, and the chosen layout (Nx = 2, 420 Ohm) | signoff/attempts/bus_lines_pair_area.md | with an opposing disabled driver the bus lines reach 0.159 V at most among the designs whose handover holds; the chosen layout gives 0.1549 V to 0.1581 V at ss_bcs_hot |
+
+Both limits come from selbuf's Type I levels against the data high: at
+the hot ss corners S0_N's low lies 0.15 V under the library's data high
+and its high only 0.12 V over it, so an enabled clamp keeps, and a
+disabled pair leaks, a share of its tail that grows with VT. RE, which
+holds the handover, adds I x RE to the first.
 
 ## Cost
 

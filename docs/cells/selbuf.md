@@ -120,12 +120,12 @@ ringends. Each cell's weight is its charge over swing on the line, S0 and
 S0_N moving 0.40 V in opposite directions in 50 ps, on signoff's
 extraction, the largest over both edges, every state of the cell's other
 inputs and the six corners (scripts/select_load.py, `make select-load`,
-lib/char/select_load.json, 2026-12-20):
+lib/char/select_load.json, 2026-12-21):
 
 | cell | S0 | S0_N | worst corner |
 |---|---|---|---|
 | cmux2_x1 | 12.632 fF | 12.982 fF | ss_bcs_hot (11.68 fF and 12.03 fF at ff_wcs_cold) |
-| trid_x1 | 4.217 fF | 7.371 fF | ss_bcs_hot on S0_N, its clamp's base; S0 is wiring alone |
+| trid_x1 | 5.042 fF | 8.690 fF | ss_bcs_hot on S0_N, its clamp's base; S0 is wiring alone |
 | bias | 2.470 fF | 2.467 fF | wiring alone, every corner |
 | busload | 1.877 fF | 1.876 fF | wiring alone |
 | ringend | 0.210 fF | 0.210 fF | wiring alone |
@@ -138,7 +138,7 @@ against 71 ps to 89 ps with one cmux2_x1 (docs/strip.md).
 scripts/block/place.tcl sums the weights of each strip's cells other than
 its selbuf and refuses a strip over either line's limit; `make block`
 first checks the file against the extraction. The strips of blocks/strips
-load their lines with 7.1 fF to 28.8 fF (docs/block.md).
+load their lines with 7.9 fF to 28.8 fF (docs/block.md).
 
 Second reading: scripts/characterise.py measures cmux2_x1's S0 pin
 capacitance as charge over swing with signoff's fixture, a bias cell whose
