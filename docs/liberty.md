@@ -20,7 +20,7 @@ ringend) carry the wiring capacitance of the extraction.
 | capacitance of each input and inout pin | the sum of the capacitors with one end on the pin's net in `.subckt CELL` of build/extracted/CELL.spice (`signoff extract`, run by `make`) |
 | timing, internal power, leakage, the capacitance of the inputs of its legal pairs, max_capacitance | lib/char/CELL.json where it exists (section "Measured tables") |
 | function of each output | `assign OUT = EXPR;` in module CELL of the Verilog model that the configuration names (`verilog = "verilog/{cell}.v"`), written in Liberty's operators: `~` as `!`, `c ? a : b` as `(c & a) \| (!c & b)`; cmux2_x1's Y is `(S0 & B) \| (!S0 & A)`, Y_N `!((S0 & B) \| (!S0 & A))`. An output with no assign (bias's analog BIAS) has none |
-| three_state of an output, and its capacitance | `assign OUT = EN ? VALUE : 1'bz;` gives OUT the function VALUE and the three_state `!EN` (the state in which OUT is high-impedance); `EN ? 1'bz : VALUE` gives `EN`; 1'bz anywhere else is refused. trid_x1's Y is `A` with three_state `!S0`, Y_N `!A` with `!S0`. A three-state output takes its capacitance from the extraction as an input does (signoff's liberty check asks for one) |
+| three_state of an output, and its capacitance | `assign OUT = EN ? VALUE : 1'bz;` gives OUT the function VALUE and the three_state `!EN` (the state in which OUT is high-impedance); `EN ? 1'bz : VALUE` gives `EN`; 1'bz anywhere else is refused. trid_x1's Y is `A` with three_state `!S0`, Y_N `!A` with `!S0`. A three-state output carries the capacitance of the extraction's wiring alone, without its driver's junctions, and so fails the requirement of a three-state pin's capacitance measured with the driver off (signoff/pending, plan:liberty:three_state_pins) |
 
 Net names compare case-blind, as in SPICE (ngspice folds case): a pin `S0`
 takes the capacitors on `s0`. The generator stops with a message naming the

@@ -17,7 +17,7 @@ and 2).
 | inputs | A, A_N Type II (high VCC - 0.20 V, low VCC - 0.45 V); S0, S0_N Type I, the strip's select tracks | the level plan (docs/headroom.md) |
 | outputs | Y, Y_N open collectors onto busload's loads: enabled, the bus's Type II levels; disabled, no current but its pair's leakage | the bus benches, below |
 | bus lines, one driver on | 0.155 V at ss_bcs_hot and 0.165 V at ss_hot, under the stated 0.17 V; 0.19 V or more at the other corners (library-driven, the disabled driver holding the opposite data) | bus_lib_line1, bus_lib_line2 (signoff/pending) |
-| Liberty | function-only: function A (Y), !A (Y_N), three_state !S0; no timing tables yet | lib/, signoff/pending |
+| Liberty | function-only: function A (Y), !A (Y_N), three_state !S0; no timing tables yet. The capacitance of Y, Y_N and YSH (0.820 fF, 0.824 fF and 1.154 fF at tt) is the extraction's wiring alone, several times under the pins' capacitance with the driver off, and fails the requirement of a three-state pin's capacitance measured with the driver off | lib/, signoff/pending |
 
 ## Circuit
 
@@ -230,9 +230,18 @@ file, same run: 0.244059 V and 0.244059 V at tt, 0.368630 V and
   bus_idle_high with the patch in a copy: 0.00021 V to 0.0056 V over the
   six corners against at least 0.10 V, both idle lines at VCC.
 
-## Not measured yet
+## Not measured yet, and what fails
 
-- Timing tables, the S0 three-state arcs and measured pin capacitance
-  (signoff/pending: plan:liberty:tables and the trid_x1 rows).
+- Timing tables and the S0 three-state arcs (signoff/pending:
+  plan:liberty:tables and the trid_x1 rows).
+- The inputs' capacitance in the Liberty is the extraction's wiring alone,
+  without the HBT junctions (signoff/pending, the trid_x1 capacitance
+  row).
+- The three-state pins Y, Y_N and YSH carry the extraction's wiring alone
+  too, several times under their capacitance with the driver off, where
+  the collector-base and collector-substrate junctions of Q1 and Q2 (on
+  Y_N and Y) and of Q3 (on YSH) load them. This fails the requirement of
+  a three-state pin's capacitance measured with the driver off
+  (signoff/pending, plan:liberty:three_state_pins).
 - A bus of more than two drivers (busload is sized for two).
 - Mismatch.
