@@ -15,23 +15,27 @@ Each run on a clean clone of main with an empty HOME, `taskset -c 0,1`:
 | the routed block | 122e8c6 | 2494 s | OPEN |
 | the routed block, last commit | 21706de | 2835 s | OPEN |
 | select levels that track the data levels (strip_lib, bus_lib, selbuf's load limit) | a46848c | 3354 s | OPEN: liberty, arcs, spec, each under its pending rows |
+| trid_x1's bus lines (pair at Nx = 2, RE 420 Ohm; bus_lib's disabled driver opposing) | b49209b | 3223 s | OPEN: logic, liberty, arcs, spec, each under its pending rows |
 
 ## Where signoff's time goes
 
 signoff runs its checks side by side, so their seconds add up to more than
-the run. From build/signoff/bexlay/report.json of the run at a46848c, on
-2 cores:
+the run. From build/signoff/bexlay/report.json of the CI run at b49209b,
+on 2 cores:
 
 | check | seconds |
 |---|---|
-| spec (quiet, headroom, tail, strip, strip_lib, bus, bus_lib at six corners) | 1992 |
-| logic | 1508 |
-| arcs | 1451 |
-| abutment | 517 |
-| drc | 486 |
-| routed | 476 |
-| faults (six planted faults) | 390 |
+| spec (quiet, headroom, tail, strip, strip_lib, bus, bus_lib at six corners) | 2045 |
+| logic | 1656 |
+| arcs | 1538 |
+| routed | 524 |
+| drc | 467 |
+| faults (six planted faults) | 361 |
+| abutment | 59 |
 | lvs, pex, lef, original, rebuilt, liberty | 5 or less each |
+
+The abutment check took 517 s at a46848c and 59 s at b49209b, where its
+report holds one item; why it shortened was not looked into.
 
 The benches that the select-levels landing added cost, on this machine's
 8 cores with the six corners side by side (`signoff sim`, 2026-12-20;
@@ -42,8 +46,8 @@ bench remains the largest single cost (6 to 7 minutes a corner).
 
 ## Projection
 
-3354 s leaves 246 s under the budget with the six core cells. Every
-further logic cell adds its quiet, logic, arcs and bench runs, about
+3223 s (b49209b) leaves 377 s under the budget with the six core
+cells. Every further logic cell adds its quiet, logic, arcs and bench runs, about
 690 s on 2 cores for the quiet rows alone in their present form, so no
 cell can land before CI's cost is cut. The per-cell minutes and the
 projection for wave 2 and release 2 are not made yet
