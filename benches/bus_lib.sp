@@ -86,8 +86,8 @@ meas tran lbyn5 FIND v(by_n) AT=9.9n
 meas tran lt1min MIN v(xl_t1.t) FROM=1n TO=14n
 meas tran lt2min MIN v(xl_t2.t) FROM=1n TO=14n
 meas tran libon AVG i(vbus) FROM=1n TO=3.9n
-meas tran libmax MAX i(vbus) FROM=4n TO=5.9n
-meas tran libmin MIN i(vbus) FROM=4n TO=5.9n
+meas tran libmax MAX i(vbus) FROM=4n TO=4.9n
+meas tran libmin MIN i(vbus) FROM=4n TO=4.9n
 meas tran ldh FIND v(ld) AT=1.9n
 * the bus lines themselves, one driver on
 let bvd = v(by) - v(by_n)
