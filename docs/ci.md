@@ -16,6 +16,7 @@ Each run on a clean clone of main with an empty HOME, `taskset -c 0,1`:
 | the routed block, last commit | 21706de | 2835 s | OPEN |
 | select levels that track the data levels (strip_lib, bus_lib, selbuf's load limit) | a46848c | 3354 s | OPEN: liberty, arcs, spec, each under its pending rows |
 | trid_x1's bus lines (pair at Nx = 2, RE 420 Ohm; bus_lib's disabled driver opposing) | b49209b | 3223 s | OPEN: logic, liberty, arcs, spec, each under its pending rows |
+| trid_x1's three-state pins in the documents; bus_lib's handover current window | 2e5154d | 2787 s | OPEN: logic, liberty, arcs, spec, each under its pending rows |
 
 ## Where signoff's time goes
 
@@ -36,6 +37,12 @@ on 2 cores:
 
 The abutment check took 517 s at a46848c and 59 s at b49209b, where its
 report holds one item; why it shortened was not looked into.
+
+The runs at b49209b and 2e5154d differ by 436 s, though the second
+changed documents and one measure window only: drc took 467 s and 41 s,
+routed 524 s and 66 s, logic 1656 s and 1227 s, arcs 1538 s and 1156 s,
+spec 2045 s and 1646 s. The cause was not looked into, so the larger
+figure is the one to plan with.
 
 The benches that the select-levels landing added cost, on this machine's
 8 cores with the six corners side by side (`signoff sim`, 2026-12-20;
