@@ -17,6 +17,7 @@ Each run on a clean clone of main with an empty HOME, `taskset -c 0,1`:
 | select levels that track the data levels (strip_lib, bus_lib, selbuf's load limit) | a46848c | 3354 s | OPEN: liberty, arcs, spec, each under its pending rows |
 | trid_x1's bus lines (pair at Nx = 2, RE 420 Ohm; bus_lib's disabled driver opposing) | b49209b | 3223 s | OPEN: logic, liberty, arcs, spec, each under its pending rows |
 | trid_x1's three-state pins in the documents; bus_lib's handover current window | 2e5154d | 2787 s | OPEN: logic, liberty, arcs, spec, each under its pending rows |
+| docs/ci.md alone, the same code as 2e5154d | bc4cb64 | 3753 s, over the 60 minutes | OPEN: logic, liberty, arcs, spec, each under its pending rows |
 
 ## Where signoff's time goes
 
@@ -38,11 +39,12 @@ on 2 cores:
 The abutment check took 517 s at a46848c and 59 s at b49209b, where its
 report holds one item; why it shortened was not looked into.
 
-The runs at b49209b and 2e5154d differ by 436 s, though the second
-changed documents and one measure window only: drc took 467 s and 41 s,
-routed 524 s and 66 s, logic 1656 s and 1227 s, arcs 1538 s and 1156 s,
-spec 2045 s and 1646 s. The cause was not looked into, so the larger
-figure is the one to plan with.
+The runs at b49209b, 2e5154d and bc4cb64 differ by up to 966 s, though
+the last two ran the same code: drc took 467 s, 41 s and 63 s, routed
+524 s, 66 s and 94 s, abutment 59 s, 79 s and 520 s, logic 1656 s,
+1227 s and 1936 s, arcs 1538 s, 1156 s and 1812 s, spec 2045 s, 1646 s
+and 2454 s. The cause was not looked into. The largest, 3753 s, is over
+the budget of 60 minutes and is the one to plan with.
 
 The benches that the select-levels landing added cost, on this machine's
 8 cores with the six corners side by side (`signoff sim`, 2026-12-20;
@@ -53,9 +55,9 @@ bench remains the largest single cost (6 to 7 minutes a corner).
 
 ## Projection
 
-3223 s (b49209b) leaves 377 s under the budget with the six core
-cells. Every further logic cell adds its quiet, logic, arcs and bench runs, about
-690 s on 2 cores for the quiet rows alone in their present form, so no
+3753 s (bc4cb64), the largest of three runs of the same library, is
+153 s over the budget with the six core cells. Every further logic cell
+adds its quiet, logic, arcs and bench runs, about 690 s on 2 cores for the quiet rows alone in their present form, so no
 cell can land before CI's cost is cut. The per-cell minutes and the
 projection for wave 2 and release 2 are not made yet
 (signoff/pending, plan:ci:projection).
